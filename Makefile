@@ -1,0 +1,55 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BLOCKS := bias level_shifter detector driver
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $*' $@
+
+clean:
+	rm -rf build
+
+# DEVICE SWEEPS
+.PHONY: gmid
+gmid: build/gmid/.done
+
+build/gmid/.done: bench/gmid/sweep.py bench/gmid/plot.py
+	python3 bench/gmid/sweep.py build/gmid
+	python3 bench/gmid/plot.py build/gmid doc/plots
+	@touch $@
+
+# WAKE SEQUENCER
+RTL_NETLIST := build/rtl/wake_sequencer.v
+RTL_SPICE := build/rtl/wake_sequencer.spice
+
+.PHONY: rtl logic
+
+rtl: $(RTL_NETLIST) $(RTL_SPICE)
+
+$(RTL_NETLIST): rtl/wake_sequencer.sv flow/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c flow/synth.tcl
+
+$(RTL_SPICE): $(RTL_NETLIST) flow/netlist_spice.py
+	python3 flow/netlist_spice.py $< $@
+
+logic: $(RTL_NETLIST)
+	@echo "RTL:"
+	@python3 bench/logic/run_logic.py --strict
+	@echo "gate netlist:"
+	@python3 bench/logic/run_logic.py --netlist --strict
+
+.PHONY: flow
+
+flow:
+	@python3 flow/run_flow.py

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""ID/W, fT and gm*ro of a device at a chosen gm/ID, read from the sweep tables."""
+
+import argparse
+import csv
+from pathlib import Path
+
+
+def lookup(tables, device, length, gm_id, vsb=0.0):
+    name = f"{device}_L{length:g}" + (f"_vsb{vsb:g}" if vsb else "")
+    with open(Path(tables) / f"{name}.csv") as stream:
+        rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(stream)]
+    # gm/ID falls as VGS rises, so walk down to the first point below the target.
+    rows.sort(key=lambda row: row["vgs"])
+    for low, high in zip(rows, rows[1:]):
+        if (low["gm_id"] - gm_id) * (high["gm_id"] - gm_id) <= 0 and low["gm_id"] != high["gm_id"]:
+            share = (gm_id - low["gm_id"]) / (high["gm_id"] - low["gm_id"])
+            return {key: low[key] + share * (high[key] - low[key]) for key in low}
+    raise SystemExit(f"gm/ID {gm_id} is outside the sweep of {name}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("device")
+    parser.add_argument("length", type=float)
+    parser.add_argument("gm_id", type=float)
+    parser.add_argument("--vsb", type=float, default=0.0)
+    parser.add_argument("--tables", default="build/gmid")
+    args = parser.parse_args()
+    point = lookup(args.tables, args.device, args.length, args.gm_id, args.vsb)
+    print(f"VGS {point['vgs']:.3f} V, ID/W {point['id_w'] * 1e6:.3g} uA/um, fT {point['ft_hz'] / 1e9:.3g} GHz, gm*ro {point['gm_ro']:.3g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,93 @@
+ADARS whole circuit, one wake and a short pattern
+.param vdd=1.8 vddh=5.0
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* CORE INPUTS THROUGH BUFFERS
+vclk_src clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
+xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+vpd_src pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1500n 0 1500.1n {vdd})
+xbpd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+vin_src in_src 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0 1050n 0 1050.1n {vdd}
++ 1150n {vdd} 1150.1n 0 1250n 0 1250.1n {vdd} 1270n {vdd} 1270.1n 0
++ 1350n 0 1350.1n {vdd} 1450n {vdd} 1450.1n 0 1480n 0 1480.1n {vdd})
+xbin in_src 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
+vcount_src count_src 0 0
+xbcount count_src 0 0 vdd vdd count sky130_fd_sc_hd__buf_2
+
+* CIRCUIT AND ROW
+.include ../spice/adars.spice
+.include ../build/rtl/wake_sequencer.spice
+xdut vdd vddh 0 in pd clk count count count count count count row adars
+rrow row far 500
+crow far 0 2p
+
+.tran 20p 1600n
+
+.control
+set num_threads=1
+save v(far) v(in) v(pd) v(xdut.clamp) v(vdd) v(vddh)
+run
+let half = v(vdd)[0] / 2
+let halfh = v(vddh)[0] / 2
+let low10 = 0.1 * v(vddh)[0]
+let high90 = 0.9 * v(vddh)[0]
+
+* WAKE
+meas tran wake trig v(pd) val=$&half fall=1 targ v(far) val=$&halfh rise=1
+meas tran early max v(far) from=0 to=700n
+
+* DELAY AND EDGES
+meas tran tplh trig v(in) val=$&half rise=1 td=1000n targ v(far) val=$&halfh rise=1 td=1000n
+meas tran tphl trig v(in) val=$&half fall=1 td=1100n targ v(far) val=$&halfh fall=1 td=1100n
+meas tran rise trig v(far) val=$&low10 rise=1 td=1000n targ v(far) val=$&high90 rise=1 td=1000n
+meas tran fall trig v(far) val=$&high90 fall=1 td=1100n targ v(far) val=$&low10 fall=1 td=1100n
+
+* PD TO CLAMP
+meas tran clamp_off trig v(pd) val=$&half fall=1 targ v(xdut.clamp) val=$&halfh fall=1
+meas tran clamp_on trig v(pd) val=$&half rise=1 td=1400n targ v(xdut.clamp) val=$&halfh rise=1 td=1400n
+
+* ROW LEVELS
+compose sample_at values 90n 500n 950n 1040n 1140n 1240n 1265n 1340n 1440n 1475n 1495n 1590n
+compose expect values 0 0 1 0 1 0 1 0 1 0 1 0
+let errors = 0
+let index = 0
+while index < length(sample_at)
+  let when = sample_at[index]
+  meas tran level find v(far) at=$&when
+  if expect[index] = 1
+    if level < high90
+      let errors = errors + 1
+    end
+  else
+    if level > low10
+      let errors = errors + 1
+    end
+  end
+  let index = index + 1
+end
+if early > 0.3
+  let errors = errors + 1
+end
+
+let wake_ns = wake * 1e9
+let tpd_ns = max(tplh, tphl) * 1e9
+let tplh_ns = tplh * 1e9
+let tphl_ns = tphl * 1e9
+let rise_ns = rise * 1e9
+let fall_ns = fall * 1e9
+let pd_clamp_fall_ns = clamp_off * 1e9
+let pd_clamp_rise_ns = clamp_on * 1e9
+echo "errors = $&errors"
+echo "wake_ns = $&wake_ns"
+echo "tpd_ns = $&tpd_ns"
+echo "tplh_ns = $&tplh_ns"
+echo "tphl_ns = $&tphl_ns"
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
+echo "pd_clamp_fall_ns = $&pd_clamp_fall_ns"
+echo "pd_clamp_rise_ns = $&pd_clamp_rise_ns"
+.endc
+.end

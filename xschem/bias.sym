@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 -60 40 60 40 {}
+L 4 -60 -40 -60 40 {}
+L 4 60 -40 60 40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 20 -60 20 {}
+L 4 60 0 80 0 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VDD dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VSS dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=PD dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=IBN dir=inout}
+T {VDD} -55 -26 0 0 0.15 0.15 {}
+T {VSS} -55 -6 0 0 0.15 0.15 {}
+T {PD} -55 14 0 0 0.15 0.15 {}
+T {IBN} 35 -6 0 0 0.15 0.15 {}
+T {@symname} -25 -60 0 0 0.2 0.2 {}
+T {@name} -25 45 0 0 0.2 0.2 {}

@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""Types out xschem/detector.sch from the device table below."""
+import sys
+
+P = dict(
+    bias_unit_l=8, res_seg_l=177, res_segs=10,
+    hyst_l=20, hyst_segs=4, fast_w=3.4, fast_nf=1, hyst_fast_w=0.42, hyst_fast_l=13, fast_n_w=16, fast_n_nf=4,
+    rep_l=20, rep_segs=6, rep_fast_l=5.0,
+)
+
+
+ADAS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
+        'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
+        'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
+
+PINS = {
+    'n': {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
+    'p': {'S': (20, -30), 'D': (20, 30), 'G': (-20, 0), 'B': (20, 0)},
+    'r': {'P': (0, -30), 'M': (0, 30), 'B': (-20, 0)},
+    'c': {'c0': (0, -30), 'c1': (0, 30)},
+    'w': {'p': (0, -30), 'm': (0, 30)},
+}
+SYM = {
+    'nfet_01v8': ('sky130_fd_pr/nfet_01v8.sym', 'n'),
+    'pfet_01v8': ('sky130_fd_pr/pfet_01v8.sym', 'p'),
+    'nfet_g5v0d10v5': ('sky130_fd_pr/nfet_g5v0d10v5.sym', 'n'),
+    'pfet_g5v0d10v5': ('sky130_fd_pr/pfet_g5v0d10v5.sym', 'p'),
+    'res_high_po': ('sky130_fd_pr/res_high_po.sym', 'r'),
+    'cap_mim_m3_1': ('sky130_fd_pr/cap_mim_m3_1.sym', 'c'),
+    'capa': ('capa.sym', 'w'),
+}
+
+PORTS = [('VDDH', 'io'), ('VSS', 'io'), ('VDD', 'io'), ('PD', 'in'), ('CLAMP', 'out'), ('RAIL_OK', 'out')]
+
+
+def mos(kind, name, w, l, d, g, s, b, why='', nf=1):
+    return dict(type=kind, name=name, W=w, L=l, nf=nf, pins=dict(D=d, G=g, S=s, B=b), why=why)
+
+
+def nh(name, w, l, d, g, s, why='', nf=1, b='VSS'):
+    return mos('nfet_g5v0d10v5', name, w, l, d, g, s, b, why, nf)
+
+
+def ph(name, w, l, d, g, s, why='', nf=1, b='VDDH'):
+    return mos('pfet_g5v0d10v5', name, w, l, d, g, s, b, why, nf)
+
+
+def nt(name, w, l, d, g, s, why='', nf=1):
+    return mos('nfet_01v8', name, w, l, d, g, s, 'VSS', why, nf)
+
+
+def pt(name, w, l, d, g, s, why='', nf=1):
+    return mos('pfet_01v8', name, w, l, d, g, s, 'VDD', why, nf)
+
+
+def wire(name, net, value='3f'):
+    return dict(type='capa', name=name, value=value, pins=dict(p=net, m='VSS'), why='wire estimate')
+
+
+def groups():
+    u = P['bias_unit_l']
+    g = []
+
+    # BIAS
+    bias = [
+        nh('M1', 4, 2, 'NB', 'NB', 'VSS', 'PTAT pair unit, weak inversion'),
+        nh('M2', 32, 2, 'PB', 'NB', 'NR0', 'PTAT pair, 8 units', nf=8),
+        ph('M3', 0.42, u, 'PB', 'PB', 'VDDH', 'mirror diode, gm/ID about 8, 16x Lmin'),
+        ph('M4', 0.42, u, 'NB', 'PB', 'VDDH', 'mirror, as M3'),
+    ]
+    segs = P['res_segs']
+    for i in range(segs):
+        top = f'NR{i}'
+        bot = 'VSS' if i == segs - 1 else f'NR{i + 1}'
+        bias.append(dict(type='res_high_po', name=f'R{i + 1}', W=0.35, L=P['res_seg_l'],
+                         pins=dict(P=top, M=bot, B='VSS'),
+                         why='PTAT resistor segment' if i == 0 else ''))
+    bias += [wire('C1', 'NB'), wire('C2', 'PB')]
+    g.append(('BIAS', bias))
+
+    # START-UP
+    g.append(('START-UP', [
+        ph('M5', 0.42, 1, 'NB', 'START', 'VDDH', 'start-up injector, off once START is high'),
+        ph('M6', 0.42, u, 'START', 'PB', 'VDDH', 'charges START from the bias'),
+        dict(type='cap_mim_m3_1', name='C3', W=5, L=5, pins=dict(c0='START', c1='VSS'),
+             why='holds START low while VDDH ramps'),
+    ]))
+
+    # SENSE LOAD
+    load = [
+        ph('M7', 0.42, u, 'SENSE', 'PB', 'VDDH', 'slow load, 1 unit'),
+    ]
+    n = P['hyst_segs']
+    for i in range(n):
+        top = 'VDDH' if i == 0 else f'NH0{i}'
+        bot = 'NH1' if i == n - 1 else f'NH0{i + 1}'
+        load.append(ph(f'M8{"abcdefgh"[i]}', 0.42, P['hyst_l'], bot, 'PB', top,
+                       'hysteresis leg segment, long for a fraction of a unit' if i == 0 else ''))
+    load += [
+        ph('M9', 0.42, 0.5, 'SENSE', 'GOOD', 'NH1', 'switch, on while the rail is bad'),
+        ph('M11', P['fast_w'], u, 'SENSE', 'PF', 'VDDH', 'fast load, 8 units of M14', nf=P['fast_nf']),
+        ph('M12', P['hyst_fast_w'], P['hyst_fast_l'], 'NH2', 'PF', 'VDDH', 'fast hysteresis leg, 1 unit of M14'),
+        ph('M13', 0.42, 0.5, 'SENSE', 'GOOD', 'NH2', 'switch, on while the rail is bad'),
+        wire('C4', 'SENSE'),
+    ]
+    g.append(('SENSE LOAD', load))
+
+    # FAST LOAD BIAS
+    g.append(('FAST LOAD BIAS', [
+        ph('M14', 0.42, u, 'PF', 'PF', 'VDDH', 'fast load diode, as M3'),
+        ph('M15', 0.42, 0.5, 'PF', 'PDHB', 'VDDH', 'turns the fast load off in power-down'),
+        nh('M16', 1, 0.5, 'PF', 'PDHB', 'NF1', 'fast load enable'),
+        nh('M17', P['fast_n_w'], 2, 'NF1', 'NB', 'VSS', '4 units of M1', nf=P['fast_n_nf']),
+        wire('C11', 'PF'),
+    ]))
+
+    # REPLICA
+    rep = []
+    n = P['rep_segs']
+    for i in range(n):
+        top = 'SENSE' if i == 0 else f'NS{i}'
+        bot = 'NT1' if i == n - 1 else f'NS{i + 1}'
+        rep.append(nh(f'M{20 + i}', 0.42, P['rep_l'], top, 'VDD', bot,
+                      'slow replica cascode, one segment' if i == 0 else ''))
+    rep.append(nt('M30', 0.42, 0.15, 'NT1', 'VDD', 'VSS', 'slow replica thin device'))
+    rep.append(nh('M31', 0.42, P['rep_fast_l'], 'SENSE', 'VDD', 'NT2', 'fast replica cascode'))
+    rep.append(nt('M32', 0.42, 0.15, 'NT2', 'VDD', 'NT3', 'fast replica thin device'))
+    rep.append(nh('M33', 1, 0.5, 'NT3', 'PDHB', 'VSS', 'fast replica enable, switches with the load'))
+    g.append(('REPLICA', rep))
+
+    # DECISION
+    g.append(('DECISION', [
+        ph('M40', 0.42, u, 'NG', 'PB', 'VDDH', 'starves the pull-up, so GOOD needs the bias'),
+        ph('M41', 0.42, 0.5, 'GOOD', 'SENSE', 'NG', ''),
+        nh('M42', 0.42, 0.5, 'GOOD', 'SENSE', 'VSS', 'unstarved, fast toward bad'),
+        ph('M43', 0.42, 0.5, 'BAD', 'GOOD', 'VDDH', 'unstarved pull-up, holds BAD without bias'),
+        nh('M44', 0.42, 0.5, 'BAD', 'GOOD', 'ND', ''),
+        nh('M45', 4, 2, 'ND', 'NB', 'VSS', 'starved pull-down, needs the bias'),
+        wire('C5', 'GOOD'), wire('C6', 'BAD'),
+    ]))
+
+    # RAIL_OK
+    g.append(('RAIL_OK', [
+        ph('M46', 1, 0.5, 'RAIL_OK', 'BAD', 'VDD', 'thick input, output on VDD', b='VDD'),
+        nh('M47', 0.42, 0.5, 'RAIL_OK', 'BAD', 'VSS'),
+    ]))
+
+    # PD LATCH
+    g.append(('PD LATCH', [
+        pt('M50', 0.84, 0.15, 'PDB', 'PD', 'VDD', 'PD inverter'),
+        nt('M51', 0.42, 0.15, 'PDB', 'PD', 'VSS'),
+        ph('M52', 0.42, 1, 'PDHB', 'PDH', 'VDDH', 'unstarved latch pull-up'),
+        ph('M53', 0.42, 1, 'PDH', 'PDHB', 'VDDH', 'unstarved latch pull-up'),
+        nh('M54', 2, 0.5, 'PDHB', 'VDD', 'NL1', 'cascode gated from VDD'),
+        nt('M55', 2, 0.15, 'NL1', 'PD', 'VSS', 'pull-down, 3:1 at ss, -40 C, 1.62 V, 5.5 V'),
+        nh('M56', 2, 0.5, 'PDH', 'VDD', 'NL2', 'cascode gated from VDD'),
+        nt('M57', 2, 0.15, 'NL2', 'PDB', 'VSS', 'pull-down, as M55'),
+        wire('C7', 'PDH'), wire('C8', 'PDHB'),
+    ]))
+
+    # CLAMP OR
+    g.append(('CLAMP OR', [
+        ph('M60', 1, 0.5, 'NO', 'PDH', 'VDDH'),
+        ph('M61', 1, 0.5, 'CLAMPB', 'BAD', 'NO'),
+        nh('M62', 0.42, 0.5, 'CLAMPB', 'PDH', 'VSS'),
+        nh('M63', 0.42, 0.5, 'CLAMPB', 'BAD', 'VSS'),
+        ph('M64', 2, 0.5, 'CLAMP', 'CLAMPB', 'VDDH', 'drives the clamp gate'),
+        nh('M65', 1, 0.5, 'CLAMP', 'CLAMPB', 'VSS'),
+        wire('C9', 'CLAMPB'), wire('C10', 'CLAMP'),
+    ]))
+    return g
+
+
+def write(out):
+    lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+    y = -400
+    for i, (port, kind) in enumerate(PORTS):
+        sym = {'in': 'ipin.sym', 'out': 'opin.sym', 'io': 'iopin.sym'}[kind]
+        lines.append(f'C {{{sym}}} -600 {y} 0 0 {{name=p{i} lab={port}}}')
+        y += 30
+    label = 0
+    for row, (title, devices) in enumerate(groups()):
+        y0 = row * 300
+        lines.append(f'T {{{title}}} -40 {y0 - 110} 0 0 0.4 0.4 {{}}')
+        for i, dev in enumerate(devices):
+            symbol, pintype = SYM[dev['type']]
+            x = i * 200
+            if pintype in 'np':
+                attrs = (f'name={dev["name"]} W={dev["W"]} L={dev["L"]} nf={dev["nf"]} mult=1 '
+                         f'{ADAS} model={dev["type"]} spiceprefix=X')
+            elif pintype == 'r':
+                attrs = f'name={dev["name"]} W={dev["W"]} L={dev["L"]} model=res_high_po spiceprefix=X mult=1'
+            elif pintype == 'c':
+                attrs = f'name={dev["name"]} model=cap_mim_m3_1 W={dev["W"]} L={dev["L"]} MF=1 spiceprefix=X'
+            else:
+                attrs = f'name={dev["name"]} m=1 value={dev["value"]}'
+            lines.append(f'C {{{symbol}}} {x} {y0} 0 0 {{{attrs}}}')
+            for pin, net in dev['pins'].items():
+                dx, dy = PINS[pintype][pin]
+                flip = '0 1' if dx >= 0 else '0 0'
+                lines.append(f'C {{lab_pin.sym}} {x + dx} {y0 + dy} {flip} {{name=l{label} lab={net}}}')
+                label += 1
+            if dev.get('why'):
+                lines.append(f'T {{{dev["why"]}}} {x - 30} {y0 + 45} 0 0 0.15 0.15 {{}}')
+    open(out, 'w').write('\n'.join(lines) + '\n')
+
+
+if __name__ == '__main__':
+    for arg in sys.argv[2:]:
+        key, value = arg.split('=')
+        P[key] = float(value) if "." in value else int(value)
+    write(sys.argv[1])
