@@ -4,9 +4,35 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := bias level_shifter detector driver
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all setup netlists tt check tests signoff clean
 
-all: netlists
+TOOLS := ngspice xschem yosys iverilog vvp openroad signoff python3
+PYTHON_PACKAGES := pytest
+
+all: netlists rtl
+
+# SET-UP
+# The EDA tools come with the machine; only the Python test packages are installed here.
+setup: build/.setup
+
+build/.setup:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	@mkdir -p $(@D) && touch $@
+
+# MAIN JOB AND TESTS
+tt: setup netlists rtl
+	signoff sim signoff/adars.toml top --corner tt
+
+check: setup netlists rtl tests signoff
+
+tests:
+	python3 -m pytest -q tests
+
+signoff:
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+	signoff run signoff/adars.toml
 
 netlists: $(NETLISTS)
 

@@ -24,7 +24,7 @@ xdut vdd vddh 0 in pd clk count count count count count count row adars
 rrow row far 500
 crow far 0 2p
 
-.tran 20p 1600n
+.tran 0.5n 1600n
 
 .control
 set num_threads=1

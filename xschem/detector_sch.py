@@ -3,9 +3,9 @@
 import sys
 
 P = dict(
-    bias_unit_l=8, res_seg_l=177, res_segs=10,
-    hyst_l=20, hyst_segs=4, fast_w=3.4, fast_nf=1, hyst_fast_w=0.42, hyst_fast_l=13, fast_n_w=16, fast_n_nf=4,
-    rep_l=20, rep_segs=6, rep_fast_l=5.0,
+    bias_unit_l=8, res_seg_l=177, res_segs=15,
+    hyst_l=20, hyst_segs=2, rep_l=20, rep_segs=3, cmp_l=1,
+    fast_w=33.6, fast_nf=4, fast_cas_w=2.1, hyst_fast_w=10.08, hyst_fast_nf=3, rep_fast_l=5,
 )
 
 
@@ -64,9 +64,11 @@ def groups():
     # BIAS
     bias = [
         nh('M1', 4, 2, 'NB', 'NB', 'VSS', 'PTAT pair unit, weak inversion'),
-        nh('M2', 32, 2, 'PB', 'NB', 'NR0', 'PTAT pair, 8 units', nf=8),
+        nh('M2', 32, 2, 'PC', 'NB', 'NR0', 'PTAT pair, 8 units', nf=8),
         ph('M3', 0.42, u, 'PB', 'PB', 'VDDH', 'mirror diode, gm/ID about 8, 16x Lmin'),
-        ph('M4', 0.42, u, 'NB', 'PB', 'VDDH', 'mirror, as M3'),
+        ph('M10', 0.42, u, 'PC', 'PC', 'PB', 'cascode bias diode, sets the mirror outputs at the VDS of M3'),
+        ph('M4', 0.42, u, 'NA', 'PB', 'VDDH', 'mirror, as M3'),
+        ph('M19', 0.42, u, 'NB', 'PC', 'NA', 'cascode, as M10'),
     ]
     segs = P['res_segs']
     for i in range(segs):
@@ -88,7 +90,8 @@ def groups():
 
     # SENSE LOAD
     load = [
-        ph('M7', 0.42, u, 'SENSE', 'PB', 'VDDH', 'slow load, 1 unit'),
+        ph('M7', 0.42, u, 'NL', 'PB', 'VDDH', 'slow load, 1 unit'),
+        ph('M26', 0.42, u, 'SENSE', 'PC', 'NL', 'cascode, as M10'),
     ]
     n = P['hyst_segs']
     for i in range(n):
@@ -98,21 +101,9 @@ def groups():
                        'hysteresis leg segment, long for a fraction of a unit' if i == 0 else ''))
     load += [
         ph('M9', 0.42, 0.5, 'SENSE', 'GOOD', 'NH1', 'switch, on while the rail is bad'),
-        ph('M11', P['fast_w'], u, 'SENSE', 'PF', 'VDDH', 'fast load, 8 units of M14', nf=P['fast_nf']),
-        ph('M12', P['hyst_fast_w'], P['hyst_fast_l'], 'NH2', 'PF', 'VDDH', 'fast hysteresis leg, 1 unit of M14'),
-        ph('M13', 0.42, 0.5, 'SENSE', 'GOOD', 'NH2', 'switch, on while the rail is bad'),
         wire('C4', 'SENSE'),
     ]
     g.append(('SENSE LOAD', load))
-
-    # FAST LOAD BIAS
-    g.append(('FAST LOAD BIAS', [
-        ph('M14', 0.42, u, 'PF', 'PF', 'VDDH', 'fast load diode, as M3'),
-        ph('M15', 0.42, 0.5, 'PF', 'PDHB', 'VDDH', 'turns the fast load off in power-down'),
-        nh('M16', 1, 0.5, 'PF', 'PDHB', 'NF1', 'fast load enable'),
-        nh('M17', P['fast_n_w'], 2, 'NF1', 'NB', 'VSS', '4 units of M1', nf=P['fast_n_nf']),
-        wire('C11', 'PF'),
-    ]))
 
     # REPLICA
     rep = []
@@ -121,22 +112,40 @@ def groups():
         top = 'SENSE' if i == 0 else f'NS{i}'
         bot = 'NT1' if i == n - 1 else f'NS{i + 1}'
         rep.append(nh(f'M{20 + i}', 0.42, P['rep_l'], top, 'VDD', bot,
-                      'slow replica cascode, one segment' if i == 0 else ''))
+                      'slow replica cascode, one of three segments' if i == 0 else ''))
     rep.append(nt('M30', 0.42, 0.15, 'NT1', 'VDD', 'VSS', 'slow replica thin device'))
-    rep.append(nh('M31', 0.42, P['rep_fast_l'], 'SENSE', 'VDD', 'NT2', 'fast replica cascode'))
-    rep.append(nt('M32', 0.42, 0.15, 'NT2', 'VDD', 'NT3', 'fast replica thin device'))
-    rep.append(nh('M33', 1, 0.5, 'NT3', 'PDHB', 'VSS', 'fast replica enable, switches with the load'))
     g.append(('REPLICA', rep))
+
+    # FAST PATH
+    g.append(('FAST PATH', [
+        ph('M15', 2, 0.5, 'NW', 'PDH', 'VDDH', 'fast path supply, off in power-down'),
+        ph('M11', P['fast_w'], u, 'NK', 'PB', 'NW',
+           '80 unit widths, about 30 units at tt since the 0.42 um unit sits at a higher threshold', nf=P['fast_nf']),
+        ph('M27', P['fast_cas_w'], 0.5, 'FAST', 'PC', 'NK', 'cascode, W/L of M10 scaled, short to keep FAST light'),
+        ph('M12', P['hyst_fast_w'], u, 'NH2', 'PB', 'NW', 'hysteresis leg, 30% of M11', nf=P['hyst_fast_nf']),
+        ph('M13', 0.42, 0.5, 'FAST', 'FAST_GOOD', 'NH2', 'switch, on while the rail is bad'),
+        nh('M31', 0.42, P['rep_fast_l'], 'FAST', 'VDD', 'NT2', 'fast replica cascode, length sets the trip'),
+        nt('M32', 0.42, 0.15, 'NT2', 'VDD', 'NT3', 'fast replica thin device'),
+        nh('M33', 1, 0.5, 'NT3', 'PDHB', 'VSS', 'fast replica enable'),
+        nh('M34', 0.42, 0.5, 'FAST', 'PDH', 'VSS', 'holds FAST low in power-down'),
+        ph('M35', 0.42, u, 'NF', 'PB', 'VDDH', 'starves the pull-up, as M40'),
+        ph('M36', 0.42, 0.5, 'FAST_GOOD', 'FAST', 'NF'),
+        nh('M37', 0.42, P['cmp_l'], 'FAST_GOOD', 'FAST', 'VSS', 'no threshold lift, so FAST swings less than SENSE'),
+        wire('C11', 'FAST'), wire('C12', 'FAST_GOOD'),
+    ]))
 
     # DECISION
     g.append(('DECISION', [
         ph('M40', 0.42, u, 'NG', 'PB', 'VDDH', 'starves the pull-up, so GOOD needs the bias'),
         ph('M41', 0.42, 0.5, 'GOOD', 'SENSE', 'NG', ''),
-        nh('M42', 0.42, 0.5, 'GOOD', 'SENSE', 'VSS', 'unstarved, fast toward bad'),
+        nh('M42', 0.42, P['cmp_l'], 'GOOD', 'SENSE', 'NC', 'unstarved, fast toward bad'),
         ph('M43', 0.42, 0.5, 'BAD', 'GOOD', 'VDDH', 'unstarved pull-up, holds BAD without bias'),
-        nh('M44', 0.42, 0.5, 'BAD', 'GOOD', 'ND', ''),
+        ph('M49', 0.42, 0.5, 'BAD', 'FAST_GOOD', 'VDDH', 'fast path into the OR'),
+        nh('M44', 0.42, 0.5, 'BAD', 'GOOD', 'NN', ''),
+        nh('M39', 0.42, 0.5, 'NN', 'FAST_GOOD', 'ND', ''),
         nh('M45', 4, 2, 'ND', 'NB', 'VSS', 'starved pull-down, needs the bias'),
         wire('C5', 'GOOD'), wire('C6', 'BAD'),
+        nh('M48', 0.42, 1, 'NC', 'NC', 'VSS', 'diode, lifts the SENSE threshold above the VDS at which the replica saturates'),
     ]))
 
     # RAIL_OK
@@ -149,8 +158,8 @@ def groups():
     g.append(('PD LATCH', [
         pt('M50', 0.84, 0.15, 'PDB', 'PD', 'VDD', 'PD inverter'),
         nt('M51', 0.42, 0.15, 'PDB', 'PD', 'VSS'),
-        ph('M52', 0.42, 1, 'PDHB', 'PDH', 'VDDH', 'unstarved latch pull-up'),
-        ph('M53', 0.42, 1, 'PDH', 'PDHB', 'VDDH', 'unstarved latch pull-up'),
+        ph('M52', 0.42, 2.5, 'PDHB', 'PDH', 'VDDH', 'unstarved latch pull-up, long for 3:1'),
+        ph('M53', 0.42, 2.5, 'PDH', 'PDHB', 'VDDH', 'as M52'),
         nh('M54', 2, 0.5, 'PDHB', 'VDD', 'NL1', 'cascode gated from VDD'),
         nt('M55', 2, 0.15, 'NL1', 'PD', 'VSS', 'pull-down, 3:1 at ss, -40 C, 1.62 V, 5.5 V'),
         nh('M56', 2, 0.5, 'PDH', 'VDD', 'NL2', 'cascode gated from VDD'),
@@ -172,7 +181,8 @@ def groups():
 
 
 def write(out):
-    lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+    lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}',
+             'T {Generated by xschem/detector_sch.py. Edit the script and regenerate.} -600 -520 0 0 0.3 0.3 {}']
     y = -400
     for i, (port, kind) in enumerate(PORTS):
         sym = {'in': 'ipin.sym', 'out': 'opin.sym', 'io': 'iopin.sym'}[kind]

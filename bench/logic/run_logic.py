@@ -21,6 +21,17 @@ def fail(message, log=None):
     sys.exit(1)
 
 
+def read_figures(text):
+    """The bench's counts, each printed exactly once as 'name = N'."""
+    values = {}
+    for name in FIGURES:
+        found = re.findall(rf"^{name} = (\d+)$", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"no single '{name} = N' line in the simulation log")
+        values[name] = int(found[0])
+    return values
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the wake_sequencer testbench in Icarus.")
     parser.add_argument("--netlist", action="store_true",
@@ -73,12 +84,10 @@ def main():
     # FIGURES
     with open(run_log) as handle:
         text = handle.read()
-    values = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\d+)$", text, re.M)
-        if len(found) != 1:
-            fail(f"no single '{name} = N' line in the simulation log", run_log)
-        values[name] = int(found[0])
+    try:
+        values = read_figures(text)
+    except ValueError as error:
+        fail(str(error), run_log)
     for name in FIGURES:
         print(f"{name} = {values[name]}")
     if args.strict and any(values.values()):

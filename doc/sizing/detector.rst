@@ -11,8 +11,13 @@ GOOD and BAD follow SENSE through two inverters whose returning edges are starve
 bias, so BAD is high whenever the bias is absent. BAD switches the hysteresis legs, feeds
 RAIL_OK through a thick inverter on VDD, and enters the 5 V OR with the PD latch.
 
-The gm/ID sweep tables were not yet available. The values below were read from operating
-points of the block at tt and from DC sweeps of the replica stack at tt, ss and ff.
+The gm/ID sweep tables were not yet available. The values below were read from an
+operating point of the block at tt, awake, with VDD at 1.8 V. The replica devices sit in
+triode at full VDD, so their gm/ID there says little. Their lengths were set from the
+trips found in slow VDD ramps at tt.
+
+M11 and M14 sit at gm/ID 4.0 and 3.5, below the range of 5 to 10 wanted for mirrors.
+They must be widened together, and the fast replica retuned, in the next pass.
 
 .. list-table::
    :header-rows: 1
@@ -26,13 +31,13 @@ points of the block at tt and from DC sweeps of the replica stack at tt, ss and 
    * - M1
      - nfet_g5v0d10v5
      - 4 / 2 / 1
-     - about 25
+     - 18
      - operating point, tt
      - PTAT pair unit, weak inversion by design
    * - M2
      - nfet_g5v0d10v5
      - 32 / 2 / 8
-     - about 25
+     - 18
      - operating point, tt
      - eight units of M1, sets the PTAT drop across R1 to R10
    * - R1 to R10
@@ -41,12 +46,18 @@ points of the block at tt and from DC sweeps of the replica stack at tt, ss and 
      - n/a
      - 
      - 1.76 Mohm for about 50 nA a unit at tt
-   * - M3, M4, M6, M7, M14, M40
+   * - M3, M4, M6, M7, M40
      - pfet_g5v0d10v5
      - 0.42 / 8 / 1
-     - about 8
+     - 7.4 to 7.8
      - operating point, tt
      - mirror unit, 16 times minimum length
+   * - M14
+     - pfet_g5v0d10v5
+     - 0.42 / 8 / 1
+     - 3.5
+     - operating point, tt
+     - fast load diode, carries four units from M17
    * - M5
      - pfet_g5v0d10v5
      - 0.42 / 1 / 1
@@ -62,32 +73,32 @@ points of the block at tt and from DC sweeps of the replica stack at tt, ss and 
    * - M8a to M8d
      - pfet_g5v0d10v5
      - 0.42 / 20 / 1 each
-     - about 5
-     - operating point, tt
+     - not read
+     - 
      - slow hysteresis leg, about a tenth of a unit
    * - M11
      - pfet_g5v0d10v5
      - 3.4 / 8 / 1
-     - about 8
+     - 4.0
      - operating point, tt
      - fast load, eight units of M14
    * - M12
      - pfet_g5v0d10v5
      - 0.42 / 13 / 1
-     - about 7
-     - operating point, tt
+     - not read
+     - 
      - fast hysteresis leg, about 8% of M11
    * - M17
      - nfet_g5v0d10v5
      - 16 / 2 / 4
-     - about 25
+     - 18
      - operating point, tt
      - four units of M1 into the fast load diode
    * - M20 to M25
      - nfet_g5v0d10v5
      - 0.42 / 20 / 1 each
-     - about 3
-     - replica DC sweep
+     - 1.0 to 1.3
+     - operating point, tt
      - slow replica cascode, 120 um in all, sets the falling trip with one unit
    * - M30, M32
      - nfet_01v8
@@ -98,8 +109,8 @@ points of the block at tt and from DC sweeps of the replica stack at tt, ss and 
    * - M31
      - nfet_g5v0d10v5
      - 0.42 / 5 / 1
-     - about 4
-     - replica DC sweep
+     - 1.1
+     - operating point, tt
      - fast replica cascode, trip matched to the slow replica at tt
    * - M33, M16
      - nfet_g5v0d10v5
@@ -116,8 +127,8 @@ points of the block at tt and from DC sweeps of the replica stack at tt, ss and 
    * - M45
      - nfet_g5v0d10v5
      - 4 / 2 / 1
-     - about 25
-     - operating point, tt
+     - not read
+     - 
      - starved pull-down of BAD, so BAD stays high with no bias
    * - M52, M53
      - pfet_g5v0d10v5
