@@ -79,3 +79,19 @@ logic: $(RTL_NETLIST)
 
 flow:
 	@python3 flow/run_flow.py
+
+# DATASHEET PLOTS
+.PHONY: plots
+plots: netlists rtl
+	python3 bench/plots/top_waves.py tt
+
+# BEHAVIOURAL MODEL
+MODEL_OSDI := build/model/adars.osdi
+
+.PHONY: model
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/adars.va
+	@mkdir -p $(@D)
+	openvaf model/adars.va -o $@

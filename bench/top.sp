@@ -30,6 +30,7 @@ crow far 0 2p
 set num_threads=1
 save v(far) v(in) v(pd) v(xdut.clamp) v(vdd) v(vddh)
 run
+wrdata top_waves.txt v(in) v(pd) v(far) v(xdut.clamp)
 let half = v(vdd)[0] / 2
 let halfh = v(vddh)[0] / 2
 let low10 = 0.1 * v(vddh)[0]

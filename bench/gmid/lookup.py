@@ -19,16 +19,35 @@ def lookup(tables, device, length, gm_id, vsb=0.0):
     raise SystemExit(f"gm/ID {gm_id} is outside the sweep of {name}")
 
 
+def gm_id_at(tables, device, length, id_w, vsb=0.0):
+    """The gm/ID at which the device carries this current density, for sizing rows read backwards."""
+    name = f"{device}_L{length:g}" + (f"_vsb{vsb:g}" if vsb else "")
+    with open(Path(tables) / f"{name}.csv") as stream:
+        rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(stream)]
+    rows.sort(key=lambda row: row["id_w"])
+    for low, high in zip(rows, rows[1:]):
+        if low["id_w"] <= id_w <= high["id_w"] and low["id_w"] != high["id_w"]:
+            share = (id_w - low["id_w"]) / (high["id_w"] - low["id_w"])
+            return {key: low[key] + share * (high[key] - low[key]) for key in low}
+    raise SystemExit(f"ID/W {id_w} is outside the sweep of {name}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("device")
     parser.add_argument("length", type=float)
-    parser.add_argument("gm_id", type=float)
+    parser.add_argument("gm_id", type=float, nargs="?")
+    parser.add_argument("--id-w", type=float, help="current density in A/um, in place of gm/ID")
     parser.add_argument("--vsb", type=float, default=0.0)
     parser.add_argument("--tables", default="build/gmid")
     args = parser.parse_args()
-    point = lookup(args.tables, args.device, args.length, args.gm_id, args.vsb)
-    print(f"VGS {point['vgs']:.3f} V, ID/W {point['id_w'] * 1e6:.3g} uA/um, fT {point['ft_hz'] / 1e9:.3g} GHz, gm*ro {point['gm_ro']:.3g}")
+    if (args.gm_id is None) == (args.id_w is None):
+        parser.error("give gm/ID or --id-w")
+    if args.id_w is None:
+        point = lookup(args.tables, args.device, args.length, args.gm_id, args.vsb)
+    else:
+        point = gm_id_at(args.tables, args.device, args.length, args.id_w, args.vsb)
+    print(f"gm/ID {point['gm_id']:.3g} 1/V, VGS {point['vgs']:.3f} V, ID/W {point['id_w'] * 1e6:.3g} uA/um, fT {point['ft_hz'] / 1e9:.3g} GHz, gm*ro {point['gm_ro']:.3g}")
 
 
 if __name__ == "__main__":

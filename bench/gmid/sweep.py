@@ -65,9 +65,8 @@ def run(model, polarity, length, vds, vsb, vmax):
                 "vgs": vgs, "id_a": identity, "gm_id": gm / identity, "id_w": identity / WIDTH,
                 "ft_hz": gm / (2 * math.pi * cgg), "gm_ro": gm / gds if gds > 0 else float("inf"),
             })
-        # Below the peak of gm/ID the drain current is junction leakage, not channel current.
-        peak = max(range(len(rows)), key=lambda index: rows[index]["gm_id"])
-        rows = rows[peak:]
+        # Below about 0.1 nA/um the drain current is junction leakage, not channel current.
+        rows = [row for row in rows if row["id_w"] > 1e-10]
         if len(rows) < 50:
             sys.exit(f"too few points for {model} L={length}: {len(rows)}")
         return rows
