@@ -65,7 +65,7 @@ def groups():
     bias = [
         nh('M1', 4, 2, 'NB', 'NB', 'VSS', 'PTAT pair unit, weak inversion'),
         nh('M2', 32, 2, 'PC', 'NB', 'NR0', 'PTAT pair, 8 units', nf=8),
-        ph('M3', 0.42, u, 'PB', 'PB', 'VDDH', 'mirror diode, gm/ID about 8, 16x Lmin'),
+        ph('M3', 0.42, u, 'PB', 'PB', 'VDDH', 'mirror diode, gm/ID 9.5, 16x Lmin'),
         ph('M10', 0.42, u, 'PC', 'PC', 'PB', 'cascode bias diode, sets the mirror outputs at the VDS of M3'),
         ph('M4', 0.42, u, 'NA', 'PB', 'VDDH', 'mirror, as M3'),
         ph('M19', 0.42, u, 'NB', 'PC', 'NA', 'cascode, as M10'),

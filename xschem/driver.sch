@@ -21,7 +21,7 @@ C {lab_pin.sym} -820 -180 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} -780 -150 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -780 -180 0 1 {name=l8 lab=VSS}
 T {stage 2} -600 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -300 0 0 {name=MP2 W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -300 0 0 {name=MP2 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -580 -330 0 1 {name=l9 lab=VDDH}
 C {lab_pin.sym} -620 -300 0 0 {name=l10 lab=S1}
 C {lab_pin.sym} -580 -270 0 1 {name=l11 lab=S2}
@@ -32,35 +32,35 @@ C {lab_pin.sym} -620 -180 0 0 {name=l14 lab=S1}
 C {lab_pin.sym} -580 -150 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -580 -180 0 1 {name=l16 lab=VSS}
 T {PMOS predrive, fast rise and slow fall, so the final PMOS turns off first} -400 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -300 0 0 {name=MP3P W=24 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -300 0 0 {name=MP3P W=18 L=0.5 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -380 -330 0 1 {name=l17 lab=VDDH}
 C {lab_pin.sym} -420 -300 0 0 {name=l18 lab=S2}
 C {lab_pin.sym} -380 -270 0 1 {name=l19 lab=GATE_P}
 C {lab_pin.sym} -380 -300 0 1 {name=l20 lab=VDDH}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 -180 0 0 {name=MN3P W=6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 -180 0 0 {name=MN3P W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -380 -210 0 1 {name=l21 lab=GATE_P}
 C {lab_pin.sym} -420 -180 0 0 {name=l22 lab=S2}
 C {lab_pin.sym} -380 -150 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} -380 -180 0 1 {name=l24 lab=VSS}
 T {NMOS predrive, fast fall and slow rise, so the final NMOS turns off first} -200 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -300 0 0 {name=MP3N W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -300 0 0 {name=MP3N W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l25 lab=VDDH}
 C {lab_pin.sym} -220 -300 0 0 {name=l26 lab=S2}
 C {lab_pin.sym} -180 -270 0 1 {name=l27 lab=GATE_N}
 C {lab_pin.sym} -180 -300 0 1 {name=l28 lab=VDDH}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 -180 0 0 {name=MN3N W=10 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 -180 0 0 {name=MN3N W=8 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -180 -210 0 1 {name=l29 lab=GATE_N}
 C {lab_pin.sym} -220 -180 0 0 {name=l30 lab=S2}
 C {lab_pin.sym} -180 -150 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} -180 -180 0 1 {name=l32 lab=VSS}
-T {output PMOS, about 120 ohm over the edge at ss_hot} 0 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MP4 W=100 L=0.5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {output PMOS, about 100 ohm over the edge at ss_hot} 0 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MP4 W=72 L=0.5 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l33 lab=VDDH}
 C {lab_pin.sym} -20 -300 0 0 {name=l34 lab=GATE_P}
 C {lab_pin.sym} 20 -270 0 1 {name=l35 lab=ROW}
 C {lab_pin.sym} 20 -300 0 1 {name=l36 lab=VDDH}
 T {output NMOS, matched to the PMOS pull-up} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -180 0 0 {name=MN4 W=50 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -180 0 0 {name=MN4 W=36 L=0.5 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 1 {name=l37 lab=ROW}
 C {lab_pin.sym} -20 -180 0 0 {name=l38 lab=GATE_N}
 C {lab_pin.sym} 20 -150 0 1 {name=l39 lab=VSS}

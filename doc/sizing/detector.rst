@@ -1,23 +1,111 @@
-Detector
+detector
 ========
 
-The detector runs on VDDH from its own bias, a weak-inversion PTAT pair (M1, M2, eight
-units) over 1.76 Mohm of res_high_po, with a PMOS mirror of about 50 nA a unit at tt.
-A replica of the level shifter's pull-down (thick cascode over a thin device, both gated
-from VDD) sinks a mirrored load on SENSE, so SENSE rises when VDD can no longer carry
-the load. Two replicas share SENSE: a slow one with one unit of load, always on, and a
-fast one with eight units of a second mirror (M14) that runs only while PD is low.
-GOOD and BAD follow SENSE through two inverters whose returning edges are starved by the
-bias, so BAD is high whenever the bias is absent. BAD switches the hysteresis legs, feeds
-RAIL_OK through a thick inverter on VDD, and enters the 5 V OR with the PD latch.
+The detector runs on VDDH from its own bias. A weak-inversion PTAT pair (M1, and M2
+with eight units) over about 2.6 Mohm of res_high_po sets the unit current, about 31 nA at
+tt, and a cascoded PMOS mirror (M3 with M10, M4 with M19) carries it. A start-up
+injector (M5) pushes NB until C3 has been charged by one unit (M6).
 
-The gm/ID sweep tables were not yet available. The values below were read from an
-operating point of the block at tt, awake, with VDD at 1.8 V. The replica devices sit in
-triode at full VDD, so their gm/ID there says little. Their lengths were set from the
-trips found in slow VDD ramps at tt.
+Two comparators watch VDD through replicas of the level shifter's pull-down, a thick
+nfet_g5v0d10v5 with its gate on VDD over a thin nfet_01v8 with its gate on VDD. Each
+replica sinks a mirrored load, and its node rises when VDD can no longer carry the load.
 
-M11 and M14 sit at gm/ID 4.0 and 3.5, below the range of 5 to 10 wanted for mirrors.
-They must be widened together, and the fast replica retuned, in the next pass.
+- The slow comparator is always on. One unit of load (M7, M26) runs into SENSE over a
+  replica of three 0.42 / 20 segments (M20 to M22) and M30. GOOD follows SENSE through
+  an inverter whose pull-up is starved by one unit (M40) and whose threshold is lifted
+  by the diode M48. A long leg (M8a, M8b) adds a fraction of a unit through M9 while the
+  rail is bad.
+- The fast comparator runs only while PD is low. M15 feeds its load (M11, with the short
+  cascode M27) into FAST over a single 0.42 / 5 replica (M31, M32, enabled by M33).
+  FAST_GOOD follows FAST through an inverter with no threshold lift, so FAST only has to
+  reach about one volt. M12 adds 30% of the load through M13 while the rail is bad. In
+  power-down M15 and M33 are off and M34 holds FAST low, so the path draws nothing.
+
+BAD is the NAND of GOOD and FAST_GOOD. Its pull-ups need no bias and its pull-down runs
+through M45, which the bias starves, so BAD is high whenever the bias is absent. RAIL_OK
+is BAD inverted by a thick inverter on VDD. PD reaches the 5 V side through an unstarved
+latch (M52, M53 over VDD-gated cascodes M54, M56 and thin pull-downs M55, M57), and
+CLAMP is the OR of the latch output PDH and BAD.
+
+Awake, the fast comparator sets both trips at every corner (at ss_cold both comparators
+trip at the same VDD). Its replica runs in moderate inversion, so its falling trip moves
+from 1.17 V at ss_cold to 1.38 V at the hot corners. The slow replica sits in weak
+inversion and stays near 1.15 V, and it alone sets RAIL_OK in power-down.
+
+Figures
+-------
+
+The figures come from ``signoff sim signoff/adars.toml detector_trip --corner C`` and
+``detector_startup``, on the schematic. Currents are the detector's own, through 0 V
+sources in its supply leads, averaged in a transient after settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - falling trip (V)
+     - 1.264
+     - 1.166
+     - 1.377
+     - 1.371
+   * - rising trip (V)
+     - 1.350
+     - 1.252
+     - 1.503
+     - 1.501
+   * - hysteresis (mV)
+     - 86
+     - 86
+     - 126
+     - 130
+   * - PD to CLAMP, rise / fall (ns)
+     - 2.05 / 0.57
+     - 2.16 / 0.68
+     - 2.98 / 0.78
+     - 1.91 / 0.50
+   * - rail loss to CLAMP (ns)
+     - 42.7
+     - 64.2
+     - 46.1
+     - 36.0
+   * - power-down, VDDH / VDD (nA)
+     - 95 / 0.2
+     - 70 / 0.004
+     - 100 / 0.7
+     - 176 / 37
+   * - awake, VDDH (uA)
+     - 1.02
+     - 0.41
+     - 1.07
+     - 1.56
+   * - bias settling (us)
+     - 3.8
+     - 4.7
+     - 3.7
+     - 2.8
+
+At ss_cold with VDDH at 5.5 V the PD latch switches in 1.90 ns (rise) and 0.73 ns
+(fall). Its pull-down sinks 3.5 times what the pull-up sources at VDDH/2 there.
+
+At ss_cold no thick device conducts below about 1.2 V of VDDH, so CLAMP only follows
+VDDH from there (``clamp_min_v`` is 0.25 V in that run). The other corners hold CLAMP at
+VDDH from 1 V on.
+
+Sizing
+------
+
+The values below were read from an operating point of the block at tt, awake, with VDD at
+1.8 V. gm comes from the model and the current from 0 V sources in the branches, because
+the thick PMOS under-reports its own drain current. The mirror units are longer than the
+project's sweep tables (L up to 4 um), so those tables were not used here.
+
+The 0.42 um mirror unit sits at a higher threshold than the wide fingers of M11 and M12.
+M11 is 80 unit widths but carries about 30 units at tt and 15 at ss_cold. The trips above
+include that ratio.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +113,7 @@ They must be widened together, and the fast replica retuned, in the next pass.
    * - Device
      - Type
      - W / L / nf (um)
-     - gm/ID
+     - gm/ID (1/V)
      - Read from
      - Reason
    * - M1
@@ -39,112 +127,124 @@ They must be widened together, and the fast replica retuned, in the next pass.
      - 32 / 2 / 8
      - 18
      - operating point, tt
-     - eight units of M1, sets the PTAT drop across R1 to R10
-   * - R1 to R10
+     - eight units of M1, sets the PTAT drop across R1 to R15
+   * - R1 to R15
      - res_high_po
      - 0.35 / 177 each
      - n/a
-     - 
-     - 1.76 Mohm for about 50 nA a unit at tt
-   * - M3, M4, M6, M7, M40
+     -
+     - about 2.6 Mohm for about 31 nA a unit at tt
+   * - M3, M4, M6, M7, M35, M40
      - pfet_g5v0d10v5
      - 0.42 / 8 / 1
-     - 7.4 to 7.8
+     - 9.5
      - operating point, tt
      - mirror unit, 16 times minimum length
-   * - M14
+   * - M10, M19, M26
      - pfet_g5v0d10v5
      - 0.42 / 8 / 1
-     - 3.5
+     - 9.5
      - operating point, tt
-     - fast load diode, carries four units from M17
+     - cascodes, hold the mirror outputs at the VDS of M3
    * - M5
      - pfet_g5v0d10v5
      - 0.42 / 1 / 1
      - switch
-     - 
+     -
      - start-up injector into NB, off once C3 is charged
    * - C3
      - cap_mim_m3_1
      - 5 / 5
      - n/a
-     - 
+     -
      - keeps START low against the gate coupling of M5 while VDDH ramps
-   * - M8a to M8d
+   * - M8a, M8b
      - pfet_g5v0d10v5
      - 0.42 / 20 / 1 each
      - not read
-     - 
-     - slow hysteresis leg, about a tenth of a unit
-   * - M11
-     - pfet_g5v0d10v5
-     - 3.4 / 8 / 1
-     - 4.0
-     - operating point, tt
-     - fast load, eight units of M14
-   * - M12
-     - pfet_g5v0d10v5
-     - 0.42 / 13 / 1
-     - not read
-     - 
-     - fast hysteresis leg, about 8% of M11
-   * - M17
-     - nfet_g5v0d10v5
-     - 16 / 2 / 4
-     - 18
-     - operating point, tt
-     - four units of M1 into the fast load diode
-   * - M20 to M25
+     -
+     - slow hysteresis leg, a fraction of a unit
+   * - M20 to M22
      - nfet_g5v0d10v5
      - 0.42 / 20 / 1 each
-     - 1.0 to 1.3
+     - 1.0
      - operating point, tt
-     - slow replica cascode, 120 um in all, sets the falling trip with one unit
+     - slow replica, in triode at full VDD. Three segments put its trip near 1.15 V
    * - M30, M32
      - nfet_01v8
      - 0.42 / 0.15 / 1
      - triode
-     - 
+     -
      - replica thin device, gate on VDD as in the level shifter
+   * - M11
+     - pfet_g5v0d10v5
+     - 33.6 / 8 / 4
+     - 11.2
+     - operating point, tt
+     - fast load, 0.93 uA at tt
+   * - M27
+     - pfet_g5v0d10v5
+     - 2.1 / 0.5 / 1
+     - 11.6
+     - operating point, tt
+     - cascode at the W/L of M10 scaled by 80, short so that FAST stays light
+   * - M12
+     - pfet_g5v0d10v5
+     - 10.08 / 8 / 3
+     - off
+     -
+     - fast hysteresis leg, 30% of M11
    * - M31
      - nfet_g5v0d10v5
      - 0.42 / 5 / 1
      - 1.1
      - operating point, tt
-     - fast replica cascode, trip matched to the slow replica at tt
-   * - M33, M16
-     - nfet_g5v0d10v5
-     - 1 / 0.5 / 1
+     - fast replica, in triode at full VDD. Its length sets the fast trip
+   * - M15, M33
+     - pfet_g5v0d10v5, nfet_g5v0d10v5
+     - 2 / 0.5, 1 / 0.5
      - switch
-     - 
-     - fast path enables, both on PDHB so load and replica switch together
-   * - M42
+     -
+     - fast path enables, on PDH and PDHB
+   * - M34
      - nfet_g5v0d10v5
      - 0.42 / 0.5 / 1
+     - switch
+     -
+     - holds FAST low in power-down, so FAST_GOOD reads good
+   * - M37, M42
+     - nfet_g5v0d10v5
+     - 0.42 / 1 / 1
      - high
-     - 
-     - unstarved input of the first inverter, fast toward a bad rail
+     -
+     - comparator inputs, unstarved toward a bad rail
+   * - M48
+     - nfet_g5v0d10v5
+     - 0.42 / 1 / 1
+     - high
+     -
+     - lifts the SENSE threshold above the VDS at which the slow replica saturates
    * - M45
      - nfet_g5v0d10v5
      - 4 / 2 / 1
      - not read
-     - 
+     -
      - starved pull-down of BAD, so BAD stays high with no bias
    * - M52, M53
      - pfet_g5v0d10v5
-     - 0.42 / 1 / 1
+     - 0.42 / 2.5 / 1
      - switch
-     - 
-     - unstarved PD latch pull-ups
+     -
+     - unstarved latch pull-ups, long for the 3:1 ratio
    * - M54 to M57
      - nfet_g5v0d10v5, nfet_01v8
      - 2 / 0.5, 2 / 0.15
      - switch
-     - 
-     - PD latch pull-downs behind VDD-gated cascodes, 3:1 target at ss, -40 C, 1.62 V, 5.5 V
+     -
+     - latch pull-downs behind VDD-gated cascodes
    * - M64, M65
      - pfet_g5v0d10v5, nfet_g5v0d10v5
      - 2 / 0.5, 1 / 0.5
      - switch
-     - 
+     -
      - CLAMP driver into the level shifter's clamp gate

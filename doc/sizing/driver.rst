@@ -14,31 +14,31 @@ The driver is a chain of thick inverters that taper by about four a stage into t
      - Reason
    * - MP4
      - pfet_g5v0d10v5
-     - 100 / 0.5 / 10
+     - 72 / 0.5 / 8
      - 0.9
      - pfet_g5v0d10v5 L=0.5 at VGS = 2.5 V
-     - output PMOS, about 120 ohm over the edge at ss_hot against the 300 ohm budget
+     - output PMOS, about 100 ohm over the edge at ss_hot (2.65 ns rise into the row) against the 300 ohm budget; cut from 100 um to bring the energy per cycle under 70 pJ
    * - MN4
      - nfet_g5v0d10v5
-     - 50 / 0.5 / 10
+     - 36 / 0.5 / 6
      - 0.7
      - nfet_g5v0d10v5 L=0.5 at VGS = 2.5 V
      - output NMOS, matched to MP4's pull-up
    * - MP3P, MN3P
      - pfet_g5v0d10v5, nfet_g5v0d10v5
-     - 24, 6 / 0.5 / 4, 1
+     - 18, 4 / 0.5 / 3, 1
      - 0.9, 0.7
      - L=0.5 at VGS = 2.5 V
      - PMOS predrive, fast rise and slow fall, so MP4 turns off before MN4 turns on
    * - MP3N, MN3N
      - pfet_g5v0d10v5, nfet_g5v0d10v5
-     - 6, 10 / 0.5 / 1, 2
+     - 4, 8 / 0.5 / 1, 2
      - 0.9, 0.7
      - L=0.5 at VGS = 2.5 V
      - NMOS predrive, fast fall and slow rise, so MN4 turns off before MP4 turns on
    * - MP2, MN2
      - pfet_g5v0d10v5, nfet_g5v0d10v5
-     - 8, 3 / 0.5 / 2, 1
+     - 6, 3 / 0.5 / 1, 1
      - 0.9, 0.7
      - L=0.5 at VGS = 2.5 V
      - second stage, about a quarter of the predrive load
