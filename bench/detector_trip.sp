@@ -129,6 +129,8 @@ if (loss_cross > 0) & (loss_clamp > 0)
 end
 echo "pd_vddh_na = $&pd_vddh_na"
 echo "pd_vdd_na = $&pd_vdd_na"
+let pd_total_na = pd_vddh_na + pd_vdd_na
+echo "pd_total_na = $&pd_total_na"
 echo "awake_vddh_ua = $&awake_vddh_ua"
 echo "awake_vdd_ua = $&awake_vdd_ua"
 .endc
