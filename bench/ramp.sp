@@ -2,7 +2,9 @@ ADARS while the core rail ramps up in power-down
 * VDDH comes up first, then VDD ramps from 0 to 1.98 V in core_ramp_s with PD
 * tied to the rail and IN asking for a high row. After the ramp the rail
 * settles to the corner's VDD. CLK runs in the short ramp and is stopped in
-* the long one, where PD holds the sequencer in reset anyway.
+* the long one, where PD holds the sequencer in reset anyway. The row is
+* judged from the start of the core ramp; its peak while VDDH came up is
+* printed apart.
 
 .param vdd=1.8 vddh=5.0
 .param core_ramp_s=1u
@@ -35,11 +37,14 @@ crow far 0 2p
 
 .control
 set num_threads=1
-save v(far) v(vdd) v(xdut.clamp) v(xdut.hold)
+save v(far) v(vdd)
 run
-meas tran row_max max v(far)
-
+meas tran core_start when v(vdd)=0.01 rise=1
+meas tran row_max max v(far) from=$&core_start
+meas tran row_vddh_max max v(far) to=$&core_start
 let row_max_v = row_max
+let vddh_ramp_row_max_v = row_vddh_max
 echo "row_max_v = $&row_max_v"
+echo "vddh_ramp_row_max_v = $&vddh_ramp_row_max_v"
 .endc
 .end

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The pull-down margin was set only at ss_cold. The beta-multiplier current rises 1.4 to 1.9 times from -40 C to 85 C while the cascoded pull-down barely moves, so a ratio of 3 at ss_cold falls to 0.6 to 1.9 at ss_hot and the latch flips late or never.
      - serious
      - Ratio of at least 3 at every corner, reference on res_high_po, latch delay budgeted at the lowest ratio.
-     - Row pulldown_ratio (bench ratio, every corner). The crossing ss, 85 C, 1.62 V with low-resistance passives is a run outside CI, not yet made.
+     - Row pulldown_ratio (bench ratio, every corner). The crossing ss, 85 C, 1.62 V with low-resistance passives was run once outside CI (bench ratio's deck with the low passives): ratio 8.4, limit 62 uA, control lost at 0.99 V.
    * - R2
      - The detector's falling trip could sit below the VDD where the level shifter loses control, so a sagging rail at ss_hot leaves the row high with CLAMP low.
      - serious

@@ -53,7 +53,13 @@ We write s(x, w) = (1 + tanh(x / w)) / 2 for a smooth step of width w.
 * Output stage. I(VDDH to ROW) = P (VDDH - V_ROW) / r_pullup and
   I(ROW to VSS) = (1 - P) V_ROW / r_pulldown.
 
-On a step of IN the 50% delay to the far row node is therefore
+Behind the output stage, a load of R_load in series with C_load crosses a part f
+of its swing at
+
+    t_f = tau_chain ln 2 + (R + R_load) C_load ln(1 / (1 - f))
+
+after OUT passes the driver threshold, where R is r_pullup or r_pulldown. On a
+step of IN the 50% delay to the far node of the real row is therefore
 
     tau_shift ln 2 + d VDDH / S + tau_chain ln 2 + ln 2 (R + 500) 2 pF
 
@@ -71,17 +77,38 @@ Fitting bench
     command = "python3 model/fit.py"
     cell = ["bias", "level_shifter", "driver"]
 
-At the corner it is given, it runs one transistor transient through
-``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``: IN through sky130_fd_sc_hd__buf_2
-on VDD, bias, level_shifter loaded by the driver, and the driver into the row.
-PD is released through a second buffer at 10 ns, HOLD and CLAMP are tied low,
-and the second pair of IN edges (500 ns and 550 ns) is measured so that the
-reference current has settled. The bench reads the block figures at the ports
-(IN, OUT, the driver's first stage S1, ROW and the far node), fits the model
-from them, then simulates the model with the same buffered input into the same
-row and compares the two delays. The level shifter's only realistic 5 V load is
-the driver, and the driver's only realistic input edge is the level shifter's,
-so the blocks are measured together rather than in two benches.
+At the corner it is given, it simulates the blocks through ``$SIGNOFF_HEADER``
+and ``$SIGNOFF_NETLIST`` in three transistor runs. The model is fitted from the
+first two, which never see the real row, and is then compared with the third.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Use
+   * - A, level shifter
+     - bias and level_shifter, OUT loaded by the driver, ROW into 1 pF
+     - latch, OUT and driver threshold parameters
+   * - B, driver
+     - two drivers, IN from a PWL ramp with OUT's fitted slews, into 250 ohm
+       and 4 pF and into 1 kohm and 1 pF
+     - chain lag and output resistance
+   * - comparison
+     - bias, level_shifter and driver into 500 ohm and 2 pF (the real row)
+     - transistor delays, against the model in the same place
+
+In runs A and the comparison IN and HOLD come through sky130_fd_sc_hd__buf_2 on
+VDD, HOLD stays low, and CLAMP is tied low by sky130_fd_sc_hd__conb_1. PD is
+released through a third buffer at 10 ns, and the second pair of IN edges
+(500 ns and 550 ns) is measured so that the reference current has settled. The
+model run uses the same buffered IN and HOLD and the same row.
+
+Run B measures, for each load and edge, the time from IN at the driver threshold
+to the far node at 30, 40, 50, 60 and 70% of its swing. These ten times are
+linear in tau_chain ln 2 and R by the equation above, and a least-squares fit
+gives both. The bench prints the largest time residual of that fit
+(``driver_fit_residual_ps``).
 
 .. list-table::
    :header-rows: 1
@@ -92,28 +119,28 @@ so the blocks are measured together rather than in two benches.
      - tt
    * - driver_threshold
      - OUT level, over VDDH, at which the chain switches
-     - OUT when S1 crosses VDDH/2 on the rising edge, where OUT is slow
+     - run A, OUT when S1 crosses VDDH/2 on the rising edge, where OUT is slow
      - 0.490
    * - out_slew_rise
      - latch current limit over OUT capacitance
-     - OUT from 10% to driver_threshold on the rise
+     - run A, OUT from 10% to driver_threshold on the rise
      - 4.90 V/ns
    * - out_slew_fall
      - pull-down current over OUT capacitance
-     - OUT from 90% to driver_threshold on the fall
+     - run A, OUT from 90% to driver_threshold on the fall
      - 23.5 V/ns
    * - tau_shift_rise, tau_shift_fall
      - gating and latch decision lag
-     - IN at VDD/2 to OUT at 10% of its swing, less the slew time, over ln 2
-     - 0.396 ns, 0.290 ns
-   * - r_pullup, r_pulldown
-     - output stage resistance
-     - (VDDH - V_ROW) or V_ROW over the row current when the far node crosses VDDH/2
-     - 58.3 ohm, 39.3 ohm
+     - run A, IN at VDD/2 to OUT at 10% of its swing, less the slew time, over ln 2
+     - 0.395 ns, 0.290 ns
    * - tau_chain_rise, tau_chain_fall
      - inverter chain lag
-     - OUT at driver_threshold to the far node at VDDH/2, less ln 2 (R + 500) 2 pF, over ln 2
-     - 0.462 ns, 0.924 ns
+     - run B, least squares over both loads
+     - 0.454 ns, 0.902 ns
+   * - r_pullup, r_pulldown
+     - output stage resistance
+     - run B, least squares over both loads
+     - 68.8 ohm, 51.5 ohm
    * - tau_out, switch_width, switch_voltage, c_state
      - OUT settling, step widths, state scale
      - fixed at 20 ps, 0.005, 50 mV, 1 pF
@@ -122,25 +149,21 @@ so the blocks are measured together rather than in two benches.
 The bench prints ``delay_error_pct``, the larger of the two edges'
 \|model - transistor\| over the transistor delay in percent, with both delays
 and every fitted parameter. It exits non-zero when a simulation reports an
-error, when a crossing is not found, or when a fitted time constant, slew or
-resistance is not positive.
-
-Because the parameters come from the same transistor run as the reference, the
-comparison mainly shows that the model's stages add up to the measured delay.
-What remains is the smoothing of the steps and the driver's own capacitance on
-ROW, which the model leaves out and which the chain lag absorbs. The fitted rise
-follows the latch current limit. With the 12:1 mirror of the level shifter
-reduced to 4:1 (XMLIM and XMLIMB at W = 8 um instead of 24 um) at tt,
-out_slew_rise falls from 4.90 to 0.98 V/ns, the transistor tplh rises from 1.87
-to 3.54 ns, and the model still follows within 1.1%.
+error, when an output file is missing or garbled, when a crossing is not found,
+when the least-squares points cannot separate lag from resistance, or when a
+fitted time constant, slew or resistance is not positive.
 
 Results
 -------
 
-The figures below come from the model and from the schematic netlists of bias,
-level_shifter and driver (no layout exists yet), one corner at a time with
-``signoff sim signoff/adars.toml model --corner NAME``. Each corner takes about
-11 s of CPU time.
+The figures below compare the model with the schematic netlists of bias,
+level_shifter and driver (no layout exists yet). Each corner was run on its own
+with::
+
+    signoff sim signoff/adars.toml model --corner NAME
+
+for NAME in tt, ss_cold, ss_hot and ff_hot. A corner takes 23 to 28 s of CPU
+time.
 
 .. list-table::
    :header-rows: 1
@@ -153,28 +176,28 @@ level_shifter and driver (no layout exists yet), one corner at a time with
      - delay_error_pct
    * - tt
      - 1.867
-     - 1.859
+     - 1.871
      - 1.698
-     - 1.686
-     - 0.72
+     - 1.687
+     - 0.65
    * - ss_cold
      - 2.086
-     - 2.073
+     - 2.087
      - 1.819
-     - 1.810
-     - 0.63
+     - 1.814
+     - 0.25
    * - ss_hot
      - 2.209
-     - 2.187
+     - 2.202
      - 2.035
-     - 2.028
-     - 1.01
+     - 2.031
+     - 0.31
    * - ff_hot
      - 1.693
-     - 1.684
+     - 1.687
      - 1.643
-     - 1.646
-     - 0.53
+     - 1.649
+     - 0.38
 
 .. list-table:: Fitted parameters per corner
    :header-rows: 1
@@ -185,38 +208,58 @@ level_shifter and driver (no layout exists yet), one corner at a time with
      - driver_threshold
      - tau_chain rise / fall (ns)
      - r_pullup / r_pulldown (ohm)
+     - driver fit residual (ps)
    * - tt
-     - 0.396 / 0.290
+     - 0.395 / 0.290
      - 4.90 / 23.5
      - 0.490
-     - 0.462 / 0.924
-     - 58.3 / 39.3
+     - 0.454 / 0.902
+     - 68.8 / 51.5
+     - 22.8
    * - ss_cold
      - 0.604 / 0.421
      - 3.84 / 16.6
      - 0.485
-     - 0.479 / 0.932
-     - 53.3 / 34.7
+     - 0.479 / 0.916
+     - 63.1 / 45.8
+     - 21.1
    * - ss_hot
      - 0.627 / 0.400
      - 4.03 / 13.3
      - 0.514
-     - 0.585 / 1.198
-     - 74.1 / 50.3
+     - 0.573 / 1.165
+     - 89.1 / 68.7
+     - 33.8
    * - ff_hot
      - 0.264 / 0.232
      - 6.42 / 29.4
      - 0.501
-     - 0.437 / 0.919
-     - 60.9 / 42.8
+     - 0.429 / 0.895
+     - 71.7 / 55.8
+     - 23.8
+
+The fitted rise follows the latch current limit. We applied
+``tests/faults/mirror_ratio.patch`` (XMLIM and XMLIMB at W = 8 um instead of
+24 um, a 4:1 mirror in place of 12:1), rebuilt the level shifter's netlist and
+ran the bench at tt. out_slew_rise fell from 4.90 to 0.98 V/ns and
+tau_shift_rise rose from 0.395 to 0.627 ns. The transistor tplh rose from 1.867
+to 3.542 ns, the model gave 3.552 ns, and delay_error_pct was 1.05.
 
 Limits
 ------
 
 * The model has no power-down, bias start-up, wake sequencer, rail-loss
   detector or CLAMP, so it covers the awake signal path only.
-* The transistor run leaves out the sequencer and the detector, so its delays
+* The comparison run leaves out the sequencer and the detector, so its delays
   differ slightly from those of ``bench/top.sp`` (1.88 and 1.73 ns at tt).
-* A single driver_threshold serves both edges. On the fast fall of OUT the
-  first stage lags the threshold crossing, and tau_chain_fall takes up the
+* A single driver_threshold serves both edges. It is read while S1 switches, so
+  it includes the first stage's lag at OUT's rise slew and moves with that slew
+  (0.377 under the mirror fault). Run B measures its lag from the same level on
+  a ramp of the same slew, so the two stay consistent. On the fast fall of OUT
+  the first stage lags the threshold crossing, and tau_chain_fall takes up the
   difference.
+* The driver's own capacitance on ROW is not modelled. r_pullup and r_pulldown
+  are effective values over the two loads, and the residuals above show what
+  the single-pole form leaves out.
+* OUT's slews in run A are taken with the driver as the only load, as in the
+  circuit. A different load on OUT would need run A again.

@@ -24,17 +24,16 @@ def sample(points, times):
     return values
 
 
-# Known edges. Rise: IN at 500.05 ns, OUT leaves 0 at 500.35 ns at 5 V/ns, S1 crosses mid-rail
-# with OUT at 50%, the far node crosses mid-rail at 502.0 ns with the near node at 4.7727 V
-# (a 50 ohm pull-up). Fall: IN at 550.05 ns, OUT leaves 5 V at 550.25 ns at 20 V/ns, the far node
-# crosses at 552.2 ns with the near node at 0.18519 V (a 40 ohm pull-down).
+# Known edges of block run A. Rise: IN at 500.05 ns, OUT leaves 0 at 500.35 ns at 5 V/ns, S1
+# crosses mid-rail with OUT at 50%. Fall: IN at 550.05 ns, OUT leaves 5 V at 550.25 ns at 20 V/ns.
 SIGNALS = {
     "v(in)": [(0, 0), (500.0, 0), (500.1, VDD), (550.0, VDD), (550.1, 0), (600, 0)],
     "v(out)": [(0, 0), (500.35, 0), (501.35, 5), (550.25, 5), (550.5, 0), (600, 0)],
     "v(xdriver.s1)": [(0, 5), (500.8, 5), (500.9, 0), (550.4, 0), (550.5, 5), (600, 5)],
-    "v(row)": [(0, 0), (500.9, 0), (501.0, 5.25 / 1.1), (550.4, 5.25 / 1.1), (550.5, 100 / 540), (600, 100 / 540)],
-    "v(far)": [(0, 0), (501.0, 0), (503.0, 5), (550.5, 5), (553.9, 0), (600, 0)],
 }
+
+# The comparison runs' far node. Rise at 502.0 ns, fall at 552.2 ns.
+FAR = [(0, 0), (501.0, 0), (503.0, 5), (550.5, 5), (553.9, 0), (600, 0)]
 
 
 def waves(signals=SIGNALS):
@@ -69,7 +68,7 @@ def test_crossing_that_never_happens_fails():
 
 # DELAYS AND ERROR
 def test_propagation_of_known_edges():
-    delays = fit.propagation(waves(), VDD, VDDH)
+    delays = fit.propagation(waves({"v(in)": SIGNALS["v(in)"], "v(far)": FAR}), VDD, VDDH)
     assert delays["tplh"] == pytest.approx(1.95 * NS, abs=1e-14)
     assert delays["tphl"] == pytest.approx(2.15 * NS, abs=1e-14)
 
@@ -86,37 +85,125 @@ def test_delay_error_refuses_a_zero_reference():
         fit.delay_error({"tplh": 1 * NS, "tphl": 1 * NS}, {"tplh": 1 * NS, "tphl": 0.0})
 
 
-# FIT
-def test_fit_of_known_edges():
-    parameters = fit.fit(waves(), VDD, VDDH)
+# LEVEL SHIFTER FIT
+def test_shifter_fit_of_known_edges():
+    parameters = fit.fit_shifter(waves(), VDD, VDDH)
     ln2 = math.log(2)
     assert parameters["driver_threshold"] == pytest.approx(0.5)
     assert parameters["out_slew_rise"] == pytest.approx(5e9)
     assert parameters["out_slew_fall"] == pytest.approx(20e9)
     assert parameters["tau_shift_rise"] == pytest.approx(0.3 * NS / ln2)
     assert parameters["tau_shift_fall"] == pytest.approx(0.2 * NS / ln2)
-    assert parameters["r_pullup"] == pytest.approx(50.0)
-    assert parameters["r_pulldown"] == pytest.approx(40.0)
-    assert parameters["tau_chain_rise"] == pytest.approx((1.15 * NS - ln2 * 550 * 2e-12) / ln2)
-    assert parameters["tau_chain_fall"] == pytest.approx((1.825 * NS - ln2 * 540 * 2e-12) / ln2)
 
 
-def test_fit_refuses_a_driver_faster_than_its_row():
-    signals = dict(SIGNALS, **{"v(far)": [(0, 0), (501.0, 0), (501.4, 5), (550.5, 5), (553.9, 0), (600, 0)]})
-    with pytest.raises(fit.FitError):
-        fit.fit(waves(signals), VDD, VDDH)
-
-
-def test_fit_refuses_a_threshold_off_the_swing():
+def test_shifter_fit_refuses_a_threshold_off_the_swing():
     signals = dict(SIGNALS, **{"v(xdriver.s1)": [(0, 5), (500.4, 5), (500.5, 0), (550.4, 0), (550.5, 5), (600, 5)]})
     with pytest.raises(fit.FitError):
-        fit.fit(waves(signals), VDD, VDDH)
+        fit.fit_shifter(waves(signals), VDD, VDDH)
 
 
-def test_fit_fails_without_a_vector():
+def test_shifter_fit_refuses_a_negative_latch_lag():
+    signals = dict(SIGNALS, **{"v(in)": [(0, 0), (500.35, 0), (500.45, VDD), (550.0, VDD), (550.1, 0), (600, 0)]})
+    with pytest.raises(fit.FitError):
+        fit.fit_shifter(waves(signals), VDD, VDDH)
+
+
+def test_shifter_fit_fails_without_a_vector():
     signals = {name: points for name, points in SIGNALS.items() if name != "v(xdriver.s1)"}
     with pytest.raises(fit.FitError):
-        fit.fit(waves(signals), VDD, VDDH)
+        fit.fit_shifter(waves(signals), VDD, VDDH)
+
+
+# DRIVER FIT
+def test_driver_ramp_follows_the_fitted_slews():
+    ramp, stop = fit.driver_ramp(VDDH, 5e9, 20e9)
+    values = ramp.removeprefix("pwl(").removesuffix(")").split()
+    times = [float(value) for value in values[0::2]]
+    assert values[1::2] == ["0", "0", "{vddh}", "{vddh}", "0"]
+    assert times[2] - times[1] == pytest.approx(1.0 * NS)
+    assert times[4] - times[3] == pytest.approx(0.25 * NS)
+    assert stop > times[4]
+
+
+def test_least_squares_of_a_known_line():
+    rows = [(1.0, float(step)) for step in range(5)]
+    x, y, residual = fit.least_squares(rows, [3.0 - 2.0 * step for step in range(5)])
+    assert (x, y) == (pytest.approx(3.0), pytest.approx(-2.0))
+    assert residual == pytest.approx(0.0, abs=1e-12)
+
+
+def test_least_squares_of_scattered_points():
+    # The best line through (0, 0), (1, 1), (2, 1) is y = 1/6 + x/2, missing each point by 1/6 or 1/3.
+    x, y, residual = fit.least_squares([(1.0, 0.0), (1.0, 1.0), (1.0, 2.0)], [0.0, 1.0, 1.0])
+    assert (x, y) == (pytest.approx(1 / 6), pytest.approx(0.5))
+    assert residual == pytest.approx(1 / 3)
+
+
+@pytest.mark.parametrize("rows, targets", [
+    ([(1.0, 2.0)], [1.0]),
+    ([(1.0, 2.0), (2.0, 4.0), (0.5, 1.0)], [1.0, 2.0, 3.0]),
+    ([(1.0, 2.0), (2.0, 4.0)], [1.0]),
+])
+def test_least_squares_refuses_points_that_cannot_decide(rows, targets):
+    with pytest.raises(fit.FitError):
+        fit.least_squares(rows, targets)
+
+
+LOADS = ((250.0, 4e-12), (1000.0, 1e-12))
+
+
+def driver_waves(lag_rise=0.3 * NS, lag_fall=0.6 * NS, pullup=60.0, pulldown=40.0):
+    """Block run B of a driver that is an exact lag and resistor, IN passing mid-rail at 5.5 and 26.125 ns."""
+    times = [step * 2e-12 for step in range(25001)]
+    columns = {"time": times, "v(in)": sample([(0, 0), (5, 0), (6, VDDH), (26, VDDH), (26.25, 0), (50, 0)], times)}
+    for index, (ohms, farads) in enumerate(LOADS, 1):
+        rise_start, fall_start = 5.5 * NS + lag_rise, 26.125 * NS + lag_fall
+        far = []
+        for time in times:
+            if time < rise_start:
+                far.append(0.0)
+            elif time < fall_start:
+                far.append(VDDH * (1 - math.exp(-(time - rise_start) / ((pullup + ohms) * farads))))
+            else:
+                far.append(VDDH * math.exp(-(time - fall_start) / ((pulldown + ohms) * farads)))
+        columns[f"v(far{index})"] = far
+    return columns
+
+
+def test_driver_fit_of_a_known_driver():
+    parameters, residual = fit.fit_driver(driver_waves(), 0.5, VDDH, LOADS)
+    ln2 = math.log(2)
+    assert parameters["tau_chain_rise"] == pytest.approx(0.3 * NS / ln2, rel=1e-3)
+    assert parameters["tau_chain_fall"] == pytest.approx(0.6 * NS / ln2, rel=1e-3)
+    assert parameters["r_pullup"] == pytest.approx(60.0, rel=1e-3)
+    assert parameters["r_pulldown"] == pytest.approx(40.0, rel=1e-3)
+    assert residual < 1e-12
+
+
+def test_driver_fit_refuses_a_driver_faster_than_its_load():
+    with pytest.raises(fit.FitError):
+        fit.fit_driver(driver_waves(pulldown=-100.0), 0.5, VDDH, LOADS)
+
+
+def test_driver_fit_fails_when_the_far_node_never_switches():
+    columns = driver_waves()
+    columns["v(far2)"] = [0.0] * len(columns["time"])
+    with pytest.raises(fit.FitError):
+        fit.fit_driver(columns, 0.5, VDDH, LOADS)
+
+
+def test_driver_fit_fails_without_a_load():
+    columns = driver_waves()
+    del columns["v(far2)"]
+    with pytest.raises(fit.FitError):
+        fit.fit_driver(columns, 0.5, VDDH, LOADS)
+
+
+def test_driver_stages_name_each_load():
+    lines = fit.driver_stages(LOADS).split("\n")
+    assert "xdriver1 vddh 0 in row1 driver" in lines
+    assert "rload2 row2 far2 1000" in lines
+    assert "cload2 far2 0 1e-12" in lines
 
 
 # FILES AND LOGS
@@ -163,3 +250,17 @@ def test_read_supplies(tmp_path):
     header.write_text(".temp -40\n.param vdd=1.62\n")
     with pytest.raises(fit.FitError):
         fit.read_supplies(header)
+
+
+def test_kit_cells(tmp_path, monkeypatch):
+    library = tmp_path / "pdk" / fit.KIT_CELLS
+    library.parent.mkdir(parents=True)
+    buffer = ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 X A VGND VNB n\n.ends"
+    tie = ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\nXR0 VGND LO r\n.ends"
+    library.write_text(f"{buffer}\n\n{tie}\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    fit.kit_cells(tmp_path)
+    assert (tmp_path / "kit.spice").read_text() == f"{buffer}\n{tie}\n"
+    library.write_text(f"{buffer}\n")
+    with pytest.raises(fit.FitError):
+        fit.kit_cells(tmp_path)
