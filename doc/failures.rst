@@ -19,16 +19,28 @@ Level shifter and driver
 Detector
 --------
 
-- **Trip rose with temperature.** With a PTAT load the replica ran above its zero-temperature-coefficient point, and the falling trip reached 1.70 V at ss_hot and 1.87 V at ff_hot. CLAMP then never released at those corners, so the whole circuit could not wake (bench top failed at ff_hot). DIBL in weak inversion also let the PMOS mirror outputs carry twice their reference at ff_hot. Cascoding the bias mirrors brought the trips to 1.18 to 1.35 V over the corners.
+- **Trip rose with temperature.** With a PTAT load the replica ran above its zero-temperature-coefficient point, and the falling trip reached 1.70 V at ss_hot and 1.87 V at ff_hot. CLAMP then never released at those corners, so the whole circuit could not wake (bench top failed at ff_hot). DIBL in weak inversion also let the PMOS mirror outputs carry twice their reference at ff_hot. Cascoding the bias mirrors brought the trips to 1.17 to 1.38 V over the corners.
+- **Rail loss clamped in 290 ns.** The fast and slow replicas shared one sense node, which carried the long slow replica. When VDD fell quickly its gate capacitance pulled the node down and the node lagged far behind its DC curve. The fast comparator now has its own sense node and a short replica, and the rail-loss clamp takes 36 to 64 ns.
+- **Fast trip drifted more than the slow one.** The fast replica runs in moderate inversion, so a long one sat 80 mV below the slow trip at ss_cold and 100 mV above it when hot. A 5 um fast replica and a shorter slow one keep the fast trip at or above the slow one.
+- **PD latch too weak at the 5.5 V crossing.** At ss, -40 C, 1.62 V and 5.5 V the pull-down ratio was 1.49. Longer latch pull-ups give 3.46.
 - **Charge sharing into SENSE.** Switching the fast load in series dumped the charge of its mirror's internal node into SENSE at PD release, and CLAMP took 1.9 us to fall. The fast load is now switched at its gate.
 - **SENSE glitch at PD assertion.** The fast replica's thin device was gated from PDB and turned off before its load. Its gate went back on VDD, with a thick enable that switches the replica together with its load.
-- **Model limits.** nfet_g5v0d10v5 is binned only up to L = 20 um, and 0.42 um fingers with nf above 1 fail a BSIM4 check. Long devices are series chains, and narrow devices have nf = 1.
+- **PD delays of 0.03 ns.** The bench's 2 ns time step put the whole CLAMP edge inside one step. The detector_trip bench now forces fine steps around each PD edge and checks the settled state before it measures.
+- **Model limits.** nfet_g5v0d10v5 is binned only up to L = 20 um, and 0.42 um fingers with nf above 1 fail a BSIM4 check. Long devices are series chains, and narrow devices have nf = 1. The ss corner's bin of the long pfet_01v8 in the bias has a negative Pclm, which ngspice's model check would stop on; our own scripts set ``ng_nomodcheck`` as signoff does.
+- **CLAMP not high below 1.22 V of VDDH at -40 C.** No thick device of the detector conducts there, so CLAMP sits at 0.25 V. The row stays below 0.03 V because nothing else conducts either, but the fail-safe row is missed at ss_cold and stays open.
 
 Wake sequencer
 --------------
 
 - **HOLD reported undriven after mapping.** The kit cells were unknown black boxes, so Yosys had no pin directions. The synthesis script reads the Liberty file first.
 - **Liberty leakage is pessimistic.** The Liberty averages at ff_100C_1v95 sum to about 0.30 uA, over the 0.20 uA budget, while ngspice at the same conditions gives 14 nA. The power-down figure comes from ngspice.
+
+Model
+-----
+
+- **Operating point of NaN.** The model's tanh widths were scaled by V(VDD), which is 0 at the first Newton guess. The widths are now a fixed 50 mV.
+- **Negative chain lag under a slow OUT.** Splitting the level shifter and the driver at OUT = 50% gave a negative chain time constant when OUT rose slowly. The fit now reads the driver's threshold on OUT.
+- **Agreement built in.** The first fit took its parameters from the same transient it was compared with. The parameters now come from two block runs on loads other than the row, and the whole chain on the real row is the comparison.
 
 Benches
 -------

@@ -65,7 +65,7 @@ C {lab_pin.sym} -380 -630 0 1 {name=l33 lab=VDDH}
 C {lab_pin.sym} -420 -600 0 0 {name=l34 lab=IBN}
 C {lab_pin.sym} -380 -570 0 1 {name=l35 lab=IBN}
 C {lab_pin.sym} -380 -600 0 1 {name=l36 lab=VDDH}
-T {current limits, 12x the reference (about 48 uA), same L as MREF} -200 -660 0 0 0.2 0.2 {}
+T {current limits, 12x the reference, same L as MREF} -200 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -600 0 0 {name=MLIMB W=24 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -180 -630 0 1 {name=l37 lab=VDDH}
 C {lab_pin.sym} -220 -600 0 0 {name=l38 lab=IBN}

@@ -1,7 +1,7 @@
 level_shifter
 =============
 
-The latch's pull-up current is set by the 12:1 mirror of IBN (about 48 uA at tt), so every switching device below is read at that current, the point where the latch flips. The gating gates are read at mid-swing (VGS = VDD/2), where they switch. Values come from the tt, 27 C sweep tables (``make gmid``) with ``bench/gmid/lookup.py``.
+The latch's pull-up current is set by the 12:1 mirror of IBN (42 uA at tt in bench ratio), so every switching device below is read at that current, the point where the latch flips. The gating gates are read at mid-swing (VGS = VDD/2), where they switch. Values come from the tt, 27 C sweep tables (``make gmid``) with ``bench/gmid/lookup.py``.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The latch's pull-up current is set by the 12:1 mirror of IBN (about 48 uA at tt)
      - 24 / 1 / 4
      - 6.7
      - pfet_g5v0d10v5 L=1 at 2 uA/um
-     - current limit, 12 times MREF so that OUT rises in about 0.8 ns into the driver's first stage
+     - current limit, 12 times MREF (42 uA at tt with OUTB at VDDH/2) so that OUT rises in about 0.8 ns into the driver's first stage
    * - MLAT, MLATB
      - pfet_g5v0d10v5
      - 4 / 0.5 / 1

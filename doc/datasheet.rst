@@ -1,0 +1,151 @@
+ADARS datasheet
+===============
+
+ADARS drives one transfer-gate row of a CMOS image sensor. A 1.8 V command on IN becomes a 0 to 5 V edge on the row, a lumped 2 pF behind 500 ohm, measured at the far node. The driver sleeps between rows, wakes at a known clock edge, and holds the row low while the core rail is down or power-down is asserted.
+
+Operation
+---------
+
+Awake, IN passes through the gating to the level shifter. Its thin pull-downs sit behind thick cascodes gated from VDD and overpower a PMOS latch whose pull-up current is a 12:1 mirror of the reference (42 uA at tt in bench ratio). The latch's output drives a four-stage tapered inverter chain on VDDH, whose final stage has a split, non-overlapping predrive.
+
+When PD is asserted the reference stops, so the latch loses its pull-up, the sequencer sets HOLD, which pulls OUT low from the core side, and the detector raises CLAMP, which pulls OUT low from the 5 V side. Each of these alone holds the row low.
+
+When PD falls the reference restarts and settles within about 70 ns. The sequencer drops HOLD exactly N + 2 rising CLK edges after the first edge that samples the released reset, so the first edge reaches the row about 692 ns after PD falls at the default count of 32 and 50 MHz.
+
+With VDDH present and VDD absent the detector keeps CLAMP high. When the core rail sags while awake, the detector's fast comparator clamps the row before the level shifter loses control, and RAIL_OK resets the sequencer, so the row comes back N + 2 cycles after the rail does.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Domain
+     - Direction
+     - Function
+   * - VDD
+     - core
+     - supply
+     - 1.62 to 1.98 V
+   * - VDDH
+     - 5 V
+     - supply
+     - 4.5 to 5.5 V
+   * - VSS
+     - both
+     - ground
+     - common substrate
+   * - IN
+     - core
+     - input
+     - row command, high drives ROW to VDDH
+   * - PD
+     - core
+     - input
+     - power-down, active high, asynchronous
+   * - CLK
+     - core
+     - input
+     - 50 MHz wake clock, may stop in power-down
+   * - WAKE_COUNT[5:0]
+     - core
+     - input
+     - wake count in clock cycles; 0 selects 32, and 1 to 25 are read as 26
+   * - ROW
+     - 5 V
+     - output
+     - transfer-gate row
+
+Wake time against WAKE_COUNT
+----------------------------
+
+HOLD falls N + 2 edges after the first edge that samples the released reset, and that edge comes within one period of PD falling. At 50 MHz the first row edge therefore comes between (N + 2) x 20 ns and (N + 3) x 20 ns after PD falls, plus the propagation delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - WAKE_COUNT
+     - N
+     - Wake time at 50 MHz (ns)
+   * - 0
+     - 32
+     - 680 to 700
+   * - 1 to 25
+     - 26
+     - 560 to 580
+   * - 26 to 46
+     - WAKE_COUNT
+     - 560 to 980
+   * - 47 to 63
+     - WAKE_COUNT
+     - 980 to 1320, over the 1 us wake limit
+
+Only the default count was simulated on transistors (692 ns at every corner). The other rows of this table follow from the count, which the Icarus bench checks edge by edge.
+
+Electrical characteristics
+--------------------------
+
+The results table of the README holds every figure at the four corners. All figures come from the schematic netlists with estimated wire loads, from ``signoff run signoff/adars.toml``. No layout has been drawn or extracted yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical (tt)
+     - Worst over corners
+     - Limit
+   * - Propagation delay, IN to 50% at the far node
+     - 1.94 ns
+     - 2.29 ns (ss_hot)
+     - 5.0 ns
+   * - Row rise and fall, 10 to 90%
+     - 2.55 / 2.42 ns
+     - 2.63 ns (ss_hot)
+     - 5.0 ns
+   * - Wake at the default count
+     - 692 ns
+     - 693 ns
+     - 1000 ns
+   * - Pulse-width distortion, worst of 20 samples
+     - 0.29 ns
+     - 0.44 ns (ss_cold)
+     - 1.5 ns
+   * - Power-down current, both rails
+     - 
+     - 0.23 uA (ff_hot)
+     - 1.0 uA
+   * - Active static current, both rails
+     - 12.8 uA
+     - 
+     - 40 uA
+   * - Energy per row cycle at 100 ns, CLK running
+     - 69.2 pJ
+     - 
+     - 70 pJ (stretch)
+   * - Detector falling / rising trip
+     - 1.26 / 1.35 V
+     - 1.17 to 1.50 V
+     - 1.10 V or more / 1.55 V
+   * - Rail loss to CLAMP, VDD falling in 1 us
+     - 43 ns
+     - 64 ns (ss_cold)
+     - 100 ns
+
+Curves
+------
+
+.. figure:: plots/row_edges.png
+
+   Row edges at the far node at tt. Bench top, schematic, made by ``make plots``.
+
+.. figure:: plots/wake.png
+
+   Wake at the default count with IN held high at tt: CLAMP releases within a nanosecond of PD, and the row rises 692 ns after PD falls. Bench top, schematic, made by ``make plots``.
+
+Limits of this release
+----------------------
+
+- No layout is drawn, so delay and pulse-width distortion are schematic figures with estimated wire loads, not extracted ones.
+- At -40 C with VDDH below 1.22 V, CLAMP is not high, because no thick device of the detector conducts there. The row stays below 0.03 V in that case, but the fail-safe row is open.
+- The Verilog-A model covers the signal path (IN to ROW with HOLD). Power-down, the clamp and the wake count are not modelled. Its equations and fit are in the model notes.

@@ -20,7 +20,46 @@ The driver's pull-up current is starved by an on-chip reference. A small thick N
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet), from the run `signoff run signoff/adars.toml` that `make check` makes, on 2026-12-25. Corners: tt (1.8 V, 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C), ss_hot (1.62 V, 4.5 V, 85 C), ff_hot (1.98 V, 5.5 V, 85 C), with the passives moved with the process.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Propagation delay, IN to 50% at the far row node (ns) | 5.0 (stretch 3.5) | 1.94 | 2.14 | 2.29 | 1.76 | top |
+| Row rise time, 10 to 90% (ns) | 5.0 | 2.55 | 2.50 | 2.63 | 2.57 | top |
+| Row fall time, 90 to 10% (ns) | 5.0 | 2.42 | 2.39 | 2.51 | 2.45 | top |
+| Wake, PD release to first row edge, default count (ns) | 1000 | 692 | 693 | 693 | 692 | top |
+| Wrong row levels, short pattern | 0 | 0 | 0 | 0 | 0 | top |
+| Wrong row levels, long pattern with two wakes | 0 at tt | 0 | | | | top_long |
+| Highest row voltage, core rail absent (V) | 0.3 | 0.018 | 0.023 | 0.018 | 0.015 | railloss |
+| Highest row voltage, core rail ramp in 1 us and 100 us, PD asserted (V) | 0.3 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | ramp |
+| Power-down current, both rails (uA) | 1.0 at ff_hot | | | | 0.23 | powerdown |
+| Active static current, both rails (uA) | 40 at tt | 12.8 | | | | idle |
+| Pulse-width distortion, worst of 20 mismatch samples (ns) | 1.5 | 0.29 | 0.44 | 0.35 | 0.19 | pwd |
+| Reference settling after PD release or a 100 us ramp (ns) | 500 | 48 | 71 | 65 | 36 | startup |
+| Detector bias settling, VDDH ramp with VDD absent (us) | 20 | 3.8 | 4.7 | 3.7 | 2.8 | detector_startup |
+| Reference loop gain, peak magnitude | 0.8 | 0.57 | 0.57 | 0.55 | 0.58 | bias_loop |
+| Model against transistors, propagation delay (%) | 15 | 0.11 | 0.16 | 0.35 | 0.43 | model |
+| Energy per row cycle at 100 ns (pJ) | 70 at tt, stretch | 69.2 | | | | energy |
+
+The sequencer's Icarus bench finds 0 failures and 0 unknown outputs (bench logic), and its OpenROAD run on sky130_fd_sc_hd has 13.3 ns of setup slack, 0.10 ns of hold slack and no violations at the slow and fast library corners with a 5% derate (bench flow).
+
+Our own rows, from the same run:
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Pull-down over current limit in the level shifter | 3 or more | 20.4 | 23.3 | 13.1 | 17.4 | ratio |
+| PD to CLAMP, release / assert (ns) | 20 | 0.61 / 2.06 | 0.78 / 2.21 | 0.85 / 2.98 | 0.54 / 1.82 | top |
+| Detector falling trip (V) | 1.10 or more | 1.26 | 1.17 | 1.38 | 1.37 | detector_trip |
+| Detector rising trip (V) | 1.55 | 1.35 | 1.25 | 1.50 | 1.50 | detector_trip |
+| Detector hysteresis (mV) | 30 or more | 86 | 86 | 126 | 130 | detector_trip |
+| Rail loss to CLAMP, VDD falling in 1 us (ns) | 100 | 43 | 64 | 46 | 36 | detector_trip |
+| Detector power-down current (nA) | 400 at ff_hot | | | | 213 | detector_trip |
+| Row high while IN is low, 100 us and 1 us sags | 0 | 0 | 0 | 0 | 0 | sag |
+| Row down after a 1 us rail collapse (ns) | 400 | 339 | 343 | 193 | 342 | sag |
+| Highest row voltage, core rail absent, 1 ms VDDH ramp (V) | 0.3 | 0.012 | 0.020 | 0.010 | 0.008 | railloss |
+| CLAMP over VDDH at zero bias, VDDH above 1 V | 0.5 or more | 1.00 | **0.24, open** | 1.00 | 1.00 | detector_startup |
+
+At ss, -40 C and 1.62 V with VDDH at 5.5 V (the PD latch's worst crossing) PD reaches CLAMP in 1.90 ns and 0.73 ns, and the whole circuit wakes in 692 ns. The one open row and the parts not built yet are listed in `signoff/pending`.
 
 ## Set-up and use
 
