@@ -1,10 +1,7 @@
 ADARS while the core rail ramps up in power-down
-* VDDH comes up first, then VDD ramps from 0 to 1.98 V in core_ramp_s with PD
-* tied to the rail and IN asking for a high row. After the ramp the rail
-* settles to the corner's VDD. CLK runs in the short ramp and is stopped in
-* the long one, where PD holds the sequencer in reset anyway. The row is
-* judged from the start of the core ramp; its peak while VDDH came up is
-* printed apart.
+* The rail ramps to 1.98 V, its maximum, and then settles to the corner's VDD.
+* The row is judged from the start of the core ramp; its peak while VDDH came
+* up first is printed apart.
 
 .param vdd=1.8 vddh=5.0
 .param core_ramp_s=1u

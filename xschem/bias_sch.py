@@ -1,5 +1,3 @@
-"""Types out xschem/bias.sch."""
-
 import sys
 P = {'rl': 70}
 MOS_EXTRA = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '

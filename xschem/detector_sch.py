@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Types out xschem/detector.sch from the device table below."""
 import sys
 
 P = dict(

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""ID/W, fT and gm*ro of a device at a chosen gm/ID, read from the sweep tables."""
-
 import argparse
 import csv
 from pathlib import Path

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Plots of the gm/ID sweeps, one figure a device type."""
-
 import csv
 import sys
 from pathlib import Path

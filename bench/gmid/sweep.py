@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""gm/ID sweeps of the four device types that ADARS uses, at tt and 27 C."""
-
 import csv
 import math
 import os

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the top bench's waveforms at one corner."""
-
 import subprocess
 import sys
 from pathlib import Path
