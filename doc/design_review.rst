@@ -71,9 +71,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The nA-biased detector is too slow to clamp the row when VDD collapses in 1 us with IN high, and the sag row had no fall rate.
      - serious
      - A fast rail-loss path in the detector, biased with microamps only while PD is low.
-     - Rows sag_fast and sag_fast_clamp (VDD to 0 in 1 us with IN high); rail_clamp_ns in bench detector_trip.
+     - Rows sag_fast and sag_fast_clamp (VDD to 0 in 1 us with IN high, row down within 400 ns) and detector_rail_clamp (trip to CLAMP within 100 ns, bench detector_trip).
    * - S2
      - The unstarved PD latch is never checked at VDD 1.62 V with VDDH 5.5 V, where its PMOS is strongest, so PD may fail to release CLAMP at ss, -40 C.
      - moderate
      - PD latch sized for a 3:1 pull-down ratio at ss, -40 C, 1.62 V, 5.5 V.
-     - Bench detector_trip at ss_cold with vddh = 5.5 (PD-to-CLAMP both edges).
+     - Rows detector_pd_clamp_rise_5v5 and detector_pd_clamp_fall_5v5 (bench detector_trip), wake_5v5 and pd_clamp_release_5v5 (bench top), all at ss_cold with VDDH at 5.5 V. The ratio there is 3.46.

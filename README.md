@@ -59,7 +59,7 @@ Our own rows, from the same run:
 | Highest row voltage, core rail absent, 1 ms VDDH ramp (V) | 0.3 | 0.012 | 0.020 | 0.010 | 0.008 | railloss |
 | CLAMP over VDDH at zero bias, VDDH above 1 V | 0.5 or more | 1.00 | **0.24, open** | 1.00 | 1.00 | detector_startup |
 
-At ss, -40 C and 1.62 V with VDDH at 5.5 V (the PD latch's worst crossing) PD reaches CLAMP in 1.90 ns and 0.73 ns, and the whole circuit wakes in 692 ns. The one open row and the parts not built yet are listed in `signoff/pending`.
+At ss, -40 C and 1.62 V with VDDH at 5.5 V (the PD latch's worst crossing) PD reaches CLAMP in 1.90 ns and 0.73 ns in the detector bench, 0.83 ns in the whole circuit, which wakes in 692 ns. The one open row and the parts not built yet are listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -72,7 +72,7 @@ Two commands do all the set-up on a fresh machine:
 | `make tt` | builds the netlists and the sequencer, then simulates the whole circuit at the typical corner (`signoff sim signoff/adars.toml top --corner tt`) and prints its figures |
 | `make check` | the test command that `.ci/run` calls: builds everything from source, runs our own tests, prints `signoff/pending`, and runs `signoff run signoff/adars.toml` on every corner |
 
-CI_TIME
+On 8 cores `.ci/run` took 12 minutes of wall time (69 CPU-minutes) on a clean clone with an empty HOME, against the 30 minutes we aim at. It ends `SIGNOFF OPEN`: one row of our own and the parts listed in `signoff/pending` are still open.
 
 ## Layout of the project
 
