@@ -80,3 +80,12 @@ def test_logic_figures_are_read_in_either_order():
 def test_logic_figures_refuse_a_missing_or_garbled_log(text):
     with pytest.raises(ValueError):
         run_logic.read_figures(text)
+
+
+def test_reverse_lookup_finds_gm_id_from_current_density(tmp_path):
+    write_table(tmp_path, [line(0.2 + 0.1 * step) for step in range(11)][::-1])
+    point = lookup.gm_id_at(tmp_path, "nfet_01v8", 0.5, 1.7e-6)
+    assert point["gm_id"] == pytest.approx(12.0)
+    assert point["vgs"] == pytest.approx(0.85)
+    with pytest.raises(SystemExit):
+        lookup.gm_id_at(tmp_path, "nfet_01v8", 0.5, 1e-3)

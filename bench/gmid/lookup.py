@@ -4,10 +4,14 @@ import csv
 from pathlib import Path
 
 
-def lookup(tables, device, length, gm_id, vsb=0.0):
+def read_table(tables, device, length, vsb):
     name = f"{device}_L{length:g}" + (f"_vsb{vsb:g}" if vsb else "")
     with open(Path(tables) / f"{name}.csv") as stream:
-        rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(stream)]
+        return name, [{key: float(value) for key, value in row.items()} for row in csv.DictReader(stream)]
+
+
+def lookup(tables, device, length, gm_id, vsb=0.0):
+    name, rows = read_table(tables, device, length, vsb)
     # gm/ID falls as VGS rises, so walk down to the first point below the target.
     rows.sort(key=lambda row: row["vgs"])
     for low, high in zip(rows, rows[1:]):
@@ -18,10 +22,7 @@ def lookup(tables, device, length, gm_id, vsb=0.0):
 
 
 def gm_id_at(tables, device, length, id_w, vsb=0.0):
-    """The gm/ID at which the device carries this current density, for sizing rows read backwards."""
-    name = f"{device}_L{length:g}" + (f"_vsb{vsb:g}" if vsb else "")
-    with open(Path(tables) / f"{name}.csv") as stream:
-        rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(stream)]
+    name, rows = read_table(tables, device, length, vsb)
     rows.sort(key=lambda row: row["id_w"])
     for low, high in zip(rows, rows[1:]):
         if low["id_w"] <= id_w <= high["id_w"] and low["id_w"] != high["id_w"]:
