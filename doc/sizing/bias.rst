@@ -9,9 +9,10 @@ about 1.25 V of gate drive. The loop current is about 4 uA at tt and rises with
 temperature, since it goes roughly as 1/(mu R^2).
 
 The gm/ID values below were read from an operating point of the cell at tt
-(1.8 V, 27 C) with its level-shifter load, because the project's sweep tables
-under ``build/gmid/`` did not exist yet. They must be checked against those
-tables once they are made.
+(1.8 V, 27 C) with its level-shifter load. Read at the same current densities,
+the sweep tables (``make gmid``) give 9.5 for M1, 14.4 for M2, 7.8 for M3 to M5
+and 10.0 for M6 (thick NMOS with its source raised by 0.5 V), within 0.6 of the
+operating point.
 
 .. list-table::
    :header-rows: 1
