@@ -1,5 +1,7 @@
 ADARS whole circuit, one wake and a short pattern
 .param vdd=1.8 vddh=5.0
+.param wake_count=0
+.param wake_cycles={wake_count == 0 ? 32 : (wake_count < 26 ? 26 : wake_count)}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -14,13 +16,29 @@ vin_src in_src 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0 1050n 0 1050.1n {vdd}
 + 1150n {vdd} 1150.1n 0 1250n 0 1250.1n {vdd} 1270n {vdd} 1270.1n 0
 + 1350n 0 1350.1n {vdd} 1450n {vdd} 1450.1n 0 1480n 0 1480.1n {vdd})
 xbin in_src 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
-vcount_src count_src 0 0
-xbcount count_src 0 0 vdd vdd count sky130_fd_sc_hd__buf_2
+vcount0_src count0_src 0 {vdd * (floor(wake_count) - 2 * floor(wake_count / 2))}
+vcount1_src count1_src 0 {vdd * (floor(wake_count / 2) - 2 * floor(wake_count / 4))}
+vcount2_src count2_src 0 {vdd * (floor(wake_count / 4) - 2 * floor(wake_count / 8))}
+vcount3_src count3_src 0 {vdd * (floor(wake_count / 8) - 2 * floor(wake_count / 16))}
+vcount4_src count4_src 0 {vdd * (floor(wake_count / 16) - 2 * floor(wake_count / 32))}
+vcount5_src count5_src 0 {vdd * (floor(wake_count / 32) - 2 * floor(wake_count / 64))}
+xbcount0 count0_src 0 0 vdd vdd count0 sky130_fd_sc_hd__buf_2
+xbcount1 count1_src 0 0 vdd vdd count1 sky130_fd_sc_hd__buf_2
+xbcount2 count2_src 0 0 vdd vdd count2 sky130_fd_sc_hd__buf_2
+xbcount3 count3_src 0 0 vdd vdd count3 sky130_fd_sc_hd__buf_2
+xbcount4 count4_src 0 0 vdd vdd count4 sky130_fd_sc_hd__buf_2
+xbcount5 count5_src 0 0 vdd vdd count5 sky130_fd_sc_hd__buf_2
+
+* EXPECTED WAKE
+* HOLD drops on the edge N + 2 periods after the first edge past PD's release
+* at 100 ns, so the row must stay low until 10 ns before it. This source only
+* carries that time into the checks.
+vhold_edge hold_edge 0 {110n + (wake_cycles + 2) * 20n - 10n}
 
 * CIRCUIT AND ROW
 .include ../spice/adars.spice
 .include ../build/rtl/wake_sequencer.spice
-xdut vdd vddh 0 in pd clk count count count count count count row adars
+xdut vdd vddh 0 in pd clk count0 count1 count2 count3 count4 count5 row adars
 rrow row far 500
 crow far 0 2p
 
@@ -28,7 +46,7 @@ crow far 0 2p
 
 .control
 set num_threads=1
-save v(far) v(in) v(pd) v(xdut.clamp) v(vdd) v(vddh)
+save v(far) v(in) v(pd) v(xdut.clamp) v(vdd) v(vddh) v(hold_edge)
 run
 wrdata top_waves.txt v(in) v(pd) v(far) v(xdut.clamp)
 let half = v(vdd)[0] / 2
@@ -38,7 +56,8 @@ let high90 = 0.9 * v(vddh)[0]
 
 * WAKE
 meas tran wake trig v(pd) val=$&half fall=1 targ v(far) val=$&halfh rise=1
-meas tran early max v(far) from=0 to=700n
+let hold_edge = v(hold_edge)[0]
+meas tran early max v(far) from=0 to=$&hold_edge
 
 * DELAY AND EDGES
 meas tran tplh trig v(in) val=$&half rise=1 td=1000n targ v(far) val=$&halfh rise=1 td=1000n

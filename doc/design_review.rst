@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - With no power-on reset, a brown-out with PD low leaves the flops unknown, so the row comes back at a random moment.
      - moderate
      - RAIL_OK resets the sequencer together with PD.
-     - The Icarus bench's brown-out case with unknown flops (row logic_bench). A transistor-level brown-out bench is not yet built.
+     - The Icarus bench's brown-out case with unknown flops (row logic_bench); rows brownout_hold and brownout_wake (bench brownout, whole circuit, every corner: both rails up from 0 and a 1 us loss of VDD with PD low, the row held until RAIL_OK and up N + 2 periods after it).
    * - R6
      - Releasing CLAMP through the detector's nA branch took about 0.8 us at ss_cold, so the clamp still fought OUT when HOLD dropped.
      - moderate
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - WAKE_COUNT below about 23 drops HOLD before the reference has settled, and 47 and above (or 0 read as 64) exceed 1 us.
      - moderate
      - 0 selects 32, 1 to 25 are read as 26.
-     - The Icarus bench at 0, 1, 25, 26, 32, 63 and more. The top bench at ss_cold with WAKE_COUNT = 1 is not yet built.
+     - The Icarus bench at 0, 1, 25, 26, 32, 63 and more; row wake_count_1 (bench top at ss_cold with WAKE_COUNT = 1, read as 26).
    * - R8
      - HOLD dropped N + 2 to N + 3 cycles after PD, and a windowed check would pass an off-by-one.
      - moderate
