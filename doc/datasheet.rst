@@ -81,7 +81,12 @@ HOLD falls N + 2 edges after the first edge that samples the released reset, and
      - WAKE_COUNT
      - 980 to 1320, over the 1 us wake limit
 
-Only the default count was simulated on transistors (692 ns at every corner). The other rows of this table follow from the count, which the Icarus bench checks edge by edge.
+The default count was simulated on transistors at every corner (692 to 693 ns), and WAKE_COUNT = 1, read as 26, at ss_cold (573 ns, bench top). The other rows of this table follow from the count, which the Icarus bench checks edge by edge.
+
+Power-up and brown-out
+----------------------
+
+RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, schematic), the row stays low until RAIL_OK has risen for the last time and its first edge comes 680.6 to 695.7 ns later, both after power-up and after the brown-out. RAIL_OK rises 7.1 us (tt), 8.0 us (ss_cold) and 5.8 us (ff_hot) after the rails come up, and 1.7, 2.1 and 1.1 us after VDD returns. At ss_hot it is later than 12 us after power-up (16.9 us in a run of the detector alone outside CI), and that row is open. Until the fix lands, a first wake after power-up can be late by that time; a wake after PD release from the settled state takes 692 to 693 ns at every corner (bench top).
 
 Electrical characteristics
 --------------------------
@@ -148,4 +153,5 @@ Limits of this release
 
 - No layout is drawn, so delay and pulse-width distortion are schematic figures with estimated wire loads, not extracted ones.
 - At -40 C with VDDH below 1.22 V, CLAMP is not high, because no thick device of the detector conducts there. The row stays below 0.03 V in that case, but the fail-safe row is open.
+- After both rails come up, the detector's bias takes up to about 17 us at ss_hot to let RAIL_OK rise, and its comparators' switching disturbs the bias for tens of microseconds (Design failures, section Detector). The brown-out rows are open at ss_hot.
 - The Verilog-A model covers the signal path (IN to ROW with HOLD). Power-down, the clamp and the wake count are not modelled. Its equations and fit are in the model notes.

@@ -58,8 +58,11 @@ Our own rows, from the same run:
 | Row down after a 1 us rail collapse (ns) | 400 | 339 | 343 | 193 | 342 | sag |
 | Highest row voltage, core rail absent, 1 ms VDDH ramp (V) | 0.3 | 0.012 | 0.020 | 0.010 | 0.008 | railloss |
 | CLAMP over VDDH at zero bias, VDDH above 1 V | 0.5 or more | 1.00 | **0.24, open** | 1.00 | 1.00 | detector_startup |
+| Brown-out with PD low: row lifted before RAIL_OK or while VDD is down, or not up once awake | 0 | 0 | 0 | **no row edge in 19 us, open** | 0 | brownout |
+| Brown-out with PD low: RAIL_OK to the first row edge, after power-up / after the brown-out (ns) | 670 to 720 | 688.8 / 681.1 | 695.7 / 687.7 | **open** | 680.6 / 685.8 | brownout |
+| Wrong row levels with WAKE_COUNT = 1 (read as 26; wake 573 ns) | 0 | | 0 | | | top |
 
-At ss, -40 C and 1.62 V with VDDH at 5.5 V (the PD latch's worst crossing) PD reaches CLAMP in 1.90 ns and 0.73 ns in the detector bench, 0.83 ns in the whole circuit, which wakes in 692 ns. The one open row and the parts not built yet are listed in `signoff/pending`.
+At ss, -40 C and 1.62 V with VDDH at 5.5 V (the PD latch's worst crossing) PD reaches CLAMP in 1.90 ns and 0.73 ns in the detector bench, 0.83 ns in the whole circuit, which wakes in 692 ns. In bench brownout RAIL_OK rises 7.1, 8.0 and 5.8 us after both rails come up together (tt, ss_cold, ff_hot) and 1.7, 2.1 and 1.1 us after VDD returns from a brown-out. At ss_hot it takes longer than the bench allows before its brown-out at 13 us: the detector's bias is disturbed after power-up (Design failures, section Detector). The three open rows and the parts not built yet are listed in `signoff/pending`.
 
 ## Set-up and use
 
