@@ -4,7 +4,7 @@ import sys
 P = dict(
     bias_unit_l=8, res_seg_l=177, res_segs=15,
     hyst_l=20, hyst_segs=2, rep_l=20, rep_segs=3, cmp_l=1,
-    fast_w=33.6, fast_nf=4, fast_cas_w=2.1, hyst_fast_w=10.08, hyst_fast_nf=3, rep_fast_l=5,
+    fast_w=33.6, fast_nf=4, fast_l=2, fast_cas_w=2.1, hyst_fast_w=10.08, hyst_fast_nf=3, rep_fast_l=5,
 )
 
 
@@ -117,11 +117,14 @@ def groups():
 
     # FAST PATH
     g.append(('FAST PATH', [
+        nh('M70', 4, 2, 'PBF', 'NB', 'VSS', 'one unit from NB, a copy of M1, so the fast mirrors stay off PB'),
+        ph('M71', 0.42, P['fast_l'], 'PBF', 'PBF', 'VDDH', 'fast path diode, short so that PBF is light and settles fast'),
         ph('M15', 2, 0.5, 'NW', 'PDH', 'VDDH', 'fast path supply, off in power-down'),
-        ph('M11', P['fast_w'], u, 'NK', 'PB', 'NW',
-           '80 unit widths, about 30 units at tt since the 0.42 um unit sits at a higher threshold', nf=P['fast_nf']),
+        ph('M11', P['fast_w'], P['fast_l'], 'NK', 'PBF', 'NW',
+           '80 widths of M71, about 16 times its current at tt since its wide fingers sit at a lower threshold',
+           nf=P['fast_nf']),
         ph('M27', P['fast_cas_w'], 0.5, 'FAST', 'PC', 'NK', 'cascode, W/L of M10 scaled, short to keep FAST light'),
-        ph('M12', P['hyst_fast_w'], u, 'NH2', 'PB', 'NW', 'hysteresis leg, 30% of M11', nf=P['hyst_fast_nf']),
+        ph('M12', P['hyst_fast_w'], P['fast_l'], 'NH2', 'PBF', 'NW', 'hysteresis leg, 30% of M11', nf=P['hyst_fast_nf']),
         ph('M13', 0.42, 0.5, 'FAST', 'FAST_GOOD', 'NH2', 'switch, on while the rail is bad'),
         nh('M31', 0.42, P['rep_fast_l'], 'FAST', 'VDD', 'NT2', 'fast replica cascode, length sets the trip'),
         nt('M32', 0.42, 0.15, 'NT2', 'VDD', 'NT3', 'fast replica thin device'),
@@ -130,7 +133,7 @@ def groups():
         ph('M35', 0.42, u, 'NF', 'PB', 'VDDH', 'starves the pull-up, as M40'),
         ph('M36', 0.42, 0.5, 'FAST_GOOD', 'FAST', 'NF'),
         nh('M37', 0.42, P['cmp_l'], 'FAST_GOOD', 'FAST', 'VSS', 'no threshold lift, so FAST swings less than SENSE'),
-        wire('C11', 'FAST'), wire('C12', 'FAST_GOOD'),
+        wire('C11', 'FAST'), wire('C12', 'FAST_GOOD'), wire('C13', 'PBF'),
     ]))
 
     # DECISION
