@@ -86,7 +86,7 @@ The default count was simulated on transistors at every corner (692 to 693 ns), 
 Power-up and brown-out
 ----------------------
 
-RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, schematic), the row stays low until RAIL_OK has risen for the last time and its first edge comes 680.6 to 695.7 ns later, both after power-up and after the brown-out. RAIL_OK rises 7.1 us (tt), 8.0 us (ss_cold) and 5.8 us (ff_hot) after the rails come up, and 1.7, 2.1 and 1.1 us after VDD returns. At ss_hot it is later than 12 us after power-up (16.9 us in a run of the detector alone outside CI), and that row is open. Until the fix lands, a first wake after power-up can be late by that time; a wake after PD release from the settled state takes 692 to 693 ns at every corner (bench top).
+RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, schematic, every corner), the row stays low until RAIL_OK has risen for the last time, and its first edge comes 682 to 698 ns later, both after power-up and after the brown-out. RAIL_OK rises 2.4 us (ff_hot) to 5.1 us (ss_hot) after the rails come up (bench detector_powerup) and 1.2 to 2.4 us after VDD returns from the brown-out (bench brownout). A first wake after power-up can be late by that time; a wake after PD release from the settled state takes 692 to 693 ns at every corner (bench top).
 
 Electrical characteristics
 --------------------------
@@ -118,23 +118,23 @@ The results table of the README holds every figure at the four corners. All figu
      - 1.5 ns
    * - Power-down current, both rails
      - 
-     - 0.23 uA (ff_hot)
+     - 0.29 uA (ff_hot)
      - 1.0 uA
    * - Active static current, both rails
-     - 12.8 uA
+     - 13.3 uA
      - 
      - 40 uA
    * - Energy per row cycle at 100 ns, CLK running
-     - 69.2 pJ
+     - 69.5 pJ
      - 
      - 70 pJ (stretch)
    * - Detector falling / rising trip
-     - 1.26 / 1.35 V
-     - 1.17 to 1.50 V
+     - 1.19 / 1.28 V
+     - 1.19 to 1.45 V
      - 1.10 V or more / 1.55 V
    * - Rail loss to CLAMP, VDD falling in 1 us
-     - 43 ns
-     - 64 ns (ss_cold)
+     - 49 ns
+     - 60 ns (ss_cold)
      - 100 ns
 
 Curves
@@ -153,5 +153,5 @@ Limits of this release
 
 - No layout is drawn, so delay and pulse-width distortion are schematic figures with estimated wire loads, not extracted ones.
 - At -40 C with VDDH below 1.22 V, CLAMP is not high, because no thick device of the detector conducts there. The row stays below 0.03 V in that case, but the fail-safe row is open.
-- After both rails come up, the detector's bias takes up to about 17 us at ss_hot to let RAIL_OK rise, and its comparators' switching disturbs the bias for tens of microseconds (Design failures, section Detector). The brown-out rows are open at ss_hot.
+- The detector's fast comparator has had no mismatch run; its trips are corner figures of the schematic only.
 - The Verilog-A model covers the signal path (IN to ROW with HOLD). Power-down, the clamp and the wake count are not modelled. Its equations and fit are in the model notes.

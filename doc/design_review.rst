@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - With no power-on reset, a brown-out with PD low leaves the flops unknown, so the row comes back at a random moment.
      - moderate
      - RAIL_OK resets the sequencer together with PD.
-     - The Icarus bench's brown-out case with unknown flops (row logic_bench); rows brownout_hold and brownout_wake (bench brownout, whole circuit, every corner: both rails up from 0 and a 1 us loss of VDD with PD low, the row held until RAIL_OK and up N + 2 periods after it). Both rows are met at tt, ss_cold and ff_hot and open at ss_hot, where the detector takes longer than the bench allows to call the rail good after power-up.
+     - The Icarus bench's brown-out case with unknown flops (row logic_bench); rows brownout_hold and brownout_wake (bench brownout, whole circuit, every corner: both rails up from 0 and a 1 us loss of VDD with PD low, the row held until RAIL_OK and up N + 2 periods after it). Rows detector_powerup and detector_powerup_rail_ok hold the detector's own start-up with the core rail present.
    * - R6
      - Releasing CLAMP through the detector's nA branch took about 0.8 us at ss_cold, so the clamp still fought OUT when HOLD dropped.
      - moderate

@@ -27,7 +27,7 @@ Detector
 - **SENSE glitch at PD assertion.** The fast replica's thin device was gated from PDB and turned off before its load. Its gate went back on VDD, with a thick enable that switches the replica together with its load.
 - **PD delays of 0.03 ns.** The bench's 2 ns time step put the whole CLAMP edge inside one step. The detector_trip bench now forces fine steps around each PD edge and checks the settled state before it measures.
 - **Model limits.** nfet_g5v0d10v5 is binned only up to L = 20 um, and 0.42 um fingers with nf above 1 fail a BSIM4 check. Long devices are series chains, and narrow devices have nf = 1. The ss corner's bin of the long pfet_01v8 in the bias has a negative Pclm, which ngspice's model check would stop on; our own scripts set ``ng_nomodcheck`` as signoff does.
-- **Slow to call the rail good after power-up, and a bias knocked down by its own comparators.** The brown-out bench (both rails up from 0 together, PD low) found no row edge in 19 us at ss_hot. Runs of the detector alone outside CI (ngspice with signoff's corner headers, an ammeter in the source of the bias diode M1) showed two causes. First, the start-up injector M5 drives about 47 uA into the bias for 2 to 3 us, and the fast path's pull-up mirrors M11 and M12 (350 um2 of gate at L = 8 um) hang on the bias node PB, so PB and the fast pull-up come back over many microseconds, FAST reads bad, and RAIL_OK rises 16.9 us after VDD at ss_hot (7.7 us at tt, 8.6 us at ss_cold, 6.5 us at ff_hot). Second, when the comparators switch, their swing couples into the light nodes PC and NB: the current of M1 went below zero (-135 nA at tt, -15 nA at ss_hot) and took about 40 us to recover. Tried outside CI, not adopted: 100 fF from PC and PB to VDDH and 200 fF from NB to VSS kept the bias current positive, but RAIL_OK came later (20.7 us at ss_hot); a separate PMOS diode fed with one unit from NB, driving the fast mirrors at L = 2 um, brought RAIL_OK to 3.3 to 5.7 us at every corner, but moved the fast path's current by -29% to +24% against the present design, so the trips have to be set again with it. Rows brownout_hold and brownout_wake stay open at ss_hot.
+- **Slow to call the rail good after power-up, and a bias knocked down by its own fast path.** The brown-out bench (both rails up from 0 together, PD low) found no row edge in 19 us at ss_hot. Runs of the detector alone outside CI (ngspice with the kit's settings and signoff's corner headers, a 0 V source in the source of the bias diode M1) showed the cause: the fast path's pull-up mirrors M11 and M12 hung on the bias node PB with 350 um2 of gate at L = 8 um. After the start-up injector's kick, PB and the fast pull-up took many microseconds to come back, so FAST read bad and RAIL_OK rose 18 us after VDD at ss_hot (8.1 us at tt, 9.0 us at ss_cold, 6.8 us at ff_hot); and when FAST switched, the current of M1 went below zero (-150 nA at tt) and the detector's current had not settled within 10% after 90 us at any corner. 100 fF from PC and PB to VDDH and 200 fF from NB to VSS kept the bias current positive but made RAIL_OK later (22 us at ss_hot), and were not adopted. The fix: M11 and M12 hang on their own diode M71 at L = 2 um, fed with one unit from NB by M70, so PB carries no large gate. RAIL_OK now rises 2.4 to 5.1 us after the rails come up and the detector's current settles in 2.5 to 5.8 us (bench detector_powerup, every corner), and the brown-out rows are met. The shorter mirror moved the fast path's current by -30% to +24% across the corners, and with it the trips (falling 1.19 to 1.30 V, rising 1.28 to 1.45 V). A version with M11 20% wider and the hysteresis leg at 20% of it, tried to raise the falling trip at tt, gave a rising trip of 1.58 V at tt, because FAST crosses the middle of its range slowly, and was dropped.
 - **CLAMP not high below 1.22 V of VDDH at -40 C.** No thick device of the detector conducts there, so CLAMP sits at 0.25 V. The row stays below 0.03 V because nothing else conducts either, but the fail-safe row is missed at ss_cold and stays open.
 
 Wake sequencer

@@ -17,6 +17,8 @@ replica sinks a mirrored load, and its node rises when VDD can no longer carry t
   rail is bad.
 - The fast comparator runs only while PD is low. M15 feeds its load (M11, with the short
   cascode M27) into FAST over a single 0.42 / 5 replica (M31, M32, enabled by M33).
+  M11 and M12 mirror their own diode M71 (node PBF), which M70 feeds with one unit from
+  NB, so that their gates hang neither on PB nor on its settling.
   FAST_GOOD follows FAST through an inverter with no threshold lift, so FAST only has to
   reach about one volt. M12 adds 30% of the load through M13 while the rail is bad. In
   power-down M15 and M33 are off and M34 holds FAST low, so the path draws nothing.
@@ -27,16 +29,16 @@ is BAD inverted by a thick inverter on VDD. PD reaches the 5 V side through an u
 latch (M52, M53 over VDD-gated cascodes M54, M56 and thin pull-downs M55, M57), and
 CLAMP is the OR of the latch output PDH and BAD.
 
-Awake, the fast comparator sets both trips at every corner (at ss_cold both comparators
-trip at the same VDD). Its replica runs in moderate inversion, so its falling trip moves
-from 1.17 V at ss_cold to 1.38 V at the hot corners. The slow replica sits in weak
-inversion and stays near 1.15 V, and it alone sets RAIL_OK in power-down.
+The fast replica runs in moderate inversion, so the awake falling trip moves from 1.19 V
+at tt to 1.30 V at ff_hot. The slow replica sits in weak inversion, and it alone sets
+RAIL_OK in power-down. Which comparator sets each awake trip was read for the design
+before M70 and M71 (the fast one, at every corner) and has not been read again.
 
 Figures
 -------
 
-The figures come from ``signoff sim signoff/adars.toml detector_trip --corner C`` and
-``detector_startup``, on the schematic. Currents are the detector's own, through 0 V
+The figures come from benches detector_trip, detector_startup and detector_powerup in the
+run ``signoff run signoff/adars.toml`` of ``make check``, on the schematic. Currents are the detector's own, through 0 V
 sources in its supply leads, averaged in a transient after settling.
 
 .. list-table::
@@ -48,45 +50,55 @@ sources in its supply leads, averaged in a transient after settling.
      - ss_hot
      - ff_hot
    * - falling trip (V)
-     - 1.264
-     - 1.166
-     - 1.377
-     - 1.371
+     - 1.188
+     - 1.199
+     - 1.270
+     - 1.304
    * - rising trip (V)
-     - 1.350
-     - 1.252
-     - 1.503
-     - 1.501
+     - 1.275
+     - 1.287
+     - 1.400
+     - 1.446
    * - hysteresis (mV)
-     - 86
-     - 86
-     - 126
+     - 87
+     - 88
      - 130
+     - 143
    * - PD to CLAMP, rise / fall (ns)
      - 2.05 / 0.57
      - 2.16 / 0.68
-     - 2.98 / 0.78
+     - 2.98 / 0.79
      - 1.91 / 0.50
    * - rail loss to CLAMP (ns)
-     - 42.7
-     - 64.2
-     - 46.1
-     - 36.0
+     - 49.1
+     - 60.1
+     - 53.0
+     - 39.0
    * - power-down, VDDH / VDD (nA)
-     - 95 / 0.2
-     - 70 / 0.004
-     - 100 / 0.7
-     - 176 / 37
+     - 127 / 0.2
+     - 94 / 0.002
+     - 133 / 0.7
+     - 242 / 37
    * - awake, VDDH (uA)
-     - 1.02
-     - 0.41
-     - 1.07
-     - 1.56
-   * - bias settling (us)
-     - 3.8
+     - 0.80
+     - 0.52
+     - 0.84
+     - 1.39
+   * - bias settling, VDD absent (us)
+     - 2.0
+     - 2.0
+     - 1.6
+     - 1.4
+   * - current settling, VDD present (us)
+     - 3.5
+     - 5.8
+     - 5.2
+     - 2.5
+   * - RAIL_OK after power-up (us)
+     - 3.4
      - 4.7
-     - 3.7
-     - 2.8
+     - 5.1
+     - 2.4
 
 At ss_cold with VDDH at 5.5 V the PD latch switches in 1.90 ns (rise) and 0.73 ns
 (fall). Its pull-down sinks 3.5 times what the pull-up sources at VDDH/2 there.
@@ -103,9 +115,16 @@ The values below were read from an operating point of the block at tt, awake, wi
 the thick PMOS under-reports its own drain current. The mirror units are longer than the
 project's sweep tables (L up to 4 um), so those tables were not used here.
 
-The 0.42 um mirror unit sits at a higher threshold than the wide fingers of M11 and M12.
-M11 is 80 unit widths but carries about 30 units at tt and 15 at ss_cold. The trips above
-include that ratio.
+M71 is a 0.42 um diode and sits at a higher threshold than the wide fingers of M11 and M12.
+M11 is 80 widths of M71 but carries about 16 times its current at tt and ss_cold and 19
+times at the hot corners (runs of the detector alone, outside CI). The trips above include
+that ratio.
+
+M70, M71 and M11 were read from a separate operating point of the block at tt, at the end
+of a 40 us power-up with VDD present (a run outside CI). M71 and M11 sit at gm/ID 14.6 and
+18.8, higher than the project's rule for mirrors: at L = 8 um, M11 and M12 hung 350 um2 of
+gate on the bias and knocked it down (Design failures, section Detector), and at L = 2 um
+they need width for their current. The fast trips have not had a mismatch run.
 
 .. list-table::
    :header-rows: 1
@@ -176,12 +195,24 @@ include that ratio.
      - triode
      -
      - replica thin device, gate on VDD as in the level shifter
+   * - M70
+     - nfet_g5v0d10v5
+     - 4 / 2 / 1
+     - 17.9
+     - operating point, tt, powered up
+     - a copy of M1, one unit (33 nA at tt) into the fast path's diode
+   * - M71
+     - pfet_g5v0d10v5
+     - 0.42 / 2 / 1
+     - 14.6
+     - operating point, tt, powered up
+     - fast path diode, short so that PBF carries little gate and settles in microseconds
    * - M11
      - pfet_g5v0d10v5
-     - 33.6 / 8 / 4
-     - 11.2
-     - operating point, tt
-     - fast load, 0.93 uA at tt
+     - 33.6 / 2 / 4
+     - 18.8
+     - operating point, tt, powered up
+     - fast load, 0.50 uA at tt
    * - M27
      - pfet_g5v0d10v5
      - 2.1 / 0.5 / 1
@@ -190,7 +221,7 @@ include that ratio.
      - cascode at the W/L of M10 scaled by 80, short so that FAST stays light
    * - M12
      - pfet_g5v0d10v5
-     - 10.08 / 8 / 3
+     - 10.08 / 2 / 3
      - off
      -
      - fast hysteresis leg, 30% of M11

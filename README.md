@@ -32,14 +32,14 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), f
 | Wrong row levels, long pattern with two wakes | 0 at tt | 0 | | | | top_long |
 | Highest row voltage, core rail absent (V) | 0.3 | 0.018 | 0.023 | 0.018 | 0.015 | railloss |
 | Highest row voltage, core rail ramp in 1 us and 100 us, PD asserted (V) | 0.3 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | ramp |
-| Power-down current, both rails (uA) | 1.0 at ff_hot | | | | 0.23 | powerdown |
-| Active static current, both rails (uA) | 40 at tt | 12.8 | | | | idle |
+| Power-down current, both rails (uA) | 1.0 at ff_hot | | | | 0.29 | powerdown |
+| Active static current, both rails (uA) | 40 at tt | 13.3 | | | | idle |
 | Pulse-width distortion, worst of 20 mismatch samples (ns) | 1.5 | 0.29 | 0.44 | 0.35 | 0.19 | pwd |
 | Reference settling after PD release or a 100 us ramp (ns) | 500 | 48 | 71 | 65 | 36 | startup |
-| Detector bias settling, VDDH ramp with VDD absent (us) | 20 | 3.8 | 4.7 | 3.7 | 2.8 | detector_startup |
+| Detector bias settling, VDDH ramp with VDD absent (us) | 20 | 2.0 | 2.0 | 1.6 | 1.4 | detector_startup |
 | Reference loop gain, peak magnitude | 0.8 | 0.57 | 0.57 | 0.55 | 0.58 | bias_loop |
 | Model against transistors, propagation delay (%) | 15 | 0.11 | 0.16 | 0.35 | 0.43 | model |
-| Energy per row cycle at 100 ns (pJ) | 70 at tt, stretch | 69.2 | | | | energy |
+| Energy per row cycle at 100 ns (pJ) | 70 at tt, stretch | 69.5 | | | | energy |
 
 The sequencer's Icarus bench finds 0 failures and 0 unknown outputs (bench logic), and its OpenROAD run on sky130_fd_sc_hd has 13.3 ns of setup slack, 0.10 ns of hold slack and no violations at the slow and fast library corners with a 5% derate (bench flow).
 
@@ -49,20 +49,22 @@ Our own rows, from the same run:
 |---|---|---|---|---|---|---|
 | Pull-down over current limit in the level shifter | 3 or more | 20.4 | 23.3 | 13.1 | 17.4 | ratio |
 | PD to CLAMP, release / assert (ns) | 20 | 0.61 / 2.06 | 0.78 / 2.21 | 0.85 / 2.98 | 0.54 / 1.82 | top |
-| Detector falling trip (V) | 1.10 or more | 1.26 | 1.17 | 1.38 | 1.37 | detector_trip |
-| Detector rising trip (V) | 1.55 | 1.35 | 1.25 | 1.50 | 1.50 | detector_trip |
-| Detector hysteresis (mV) | 30 or more | 86 | 86 | 126 | 130 | detector_trip |
-| Rail loss to CLAMP, VDD falling in 1 us (ns) | 100 | 43 | 64 | 46 | 36 | detector_trip |
-| Detector power-down current (nA) | 400 at ff_hot | | | | 213 | detector_trip |
+| Detector falling trip (V) | 1.10 or more | 1.19 | 1.20 | 1.27 | 1.30 | detector_trip |
+| Detector rising trip (V) | 1.55 | 1.28 | 1.29 | 1.40 | 1.45 | detector_trip |
+| Detector hysteresis (mV) | 30 or more | 87 | 88 | 130 | 143 | detector_trip |
+| Rail loss to CLAMP, VDD falling in 1 us (ns) | 100 | 49 | 60 | 53 | 39 | detector_trip |
+| Detector power-down current (nA) | 400 at ff_hot | | | | 279 | detector_trip |
 | Row high while IN is low, 100 us and 1 us sags | 0 | 0 | 0 | 0 | 0 | sag |
-| Row down after a 1 us rail collapse (ns) | 400 | 339 | 343 | 193 | 342 | sag |
+| Row down after a 1 us rail collapse (ns) | 400 | 387 | 321 | 269 | 374 | sag |
 | Highest row voltage, core rail absent, 1 ms VDDH ramp (V) | 0.3 | 0.012 | 0.020 | 0.010 | 0.008 | railloss |
 | CLAMP over VDDH at zero bias, VDDH above 1 V | 0.5 or more | 1.00 | **0.24, open** | 1.00 | 1.00 | detector_startup |
-| Brown-out with PD low: row lifted before RAIL_OK or while VDD is down, or not up once awake | 0 | 0 | 0 | **no row edge in 19 us, open** | 0 | brownout |
-| Brown-out with PD low: RAIL_OK to the first row edge, after power-up / after the brown-out (ns) | 670 to 720 | 688.8 / 681.1 | 695.7 / 687.7 | **open** | 680.6 / 685.8 | brownout |
+| Brown-out with PD low: row lifted before RAIL_OK or while VDD is down, or not up once awake | 0 | 0 | 0 | 0 | 0 | brownout |
+| Brown-out with PD low: RAIL_OK to the first row edge, after power-up / after the brown-out (ns) | 670 to 720 | 684.4 / 684.4 | 682.1 / 697.7 | 692.1 / 690.0 | 693.4 / 685.8 | brownout |
+| Detector current settling, both rails up together in 1 us (us) | 20 | 3.5 | 5.8 | 5.2 | 2.5 | detector_powerup |
+| RAIL_OK after both rails come up together (us) | 10 | 3.4 | 4.7 | 5.1 | 2.4 | detector_powerup |
 | Wrong row levels with WAKE_COUNT = 1 (read as 26; wake 573 ns) | 0 | | 0 | | | top |
 
-At ss, -40 C and 1.62 V with VDDH at 5.5 V (the PD latch's worst crossing) PD reaches CLAMP in 1.90 ns and 0.73 ns in the detector bench, 0.83 ns in the whole circuit, which wakes in 692 ns. In bench brownout RAIL_OK rises 7.1, 8.0 and 5.8 us after both rails come up together (tt, ss_cold, ff_hot) and 1.7, 2.1 and 1.1 us after VDD returns from a brown-out. At ss_hot it takes longer than the bench allows before its brown-out at 13 us: the detector's bias is disturbed after power-up (Design failures, section Detector). The three open rows and the parts not built yet are listed in `signoff/pending`.
+At ss, -40 C and 1.62 V with VDDH at 5.5 V (the PD latch's worst crossing) PD reaches CLAMP in 1.90 ns and 0.73 ns in the detector bench, 0.83 ns in the whole circuit, which wakes in 692 ns. In bench brownout RAIL_OK rises 2.4 to 5.1 us after both rails come up together and 1.2 to 2.4 us after VDD returns from a brown-out, over the four corners. The row-down time after a 1 us rail collapse is within 13 ns of its limit at tt (387 ns against 400 ns), since the falling trip at tt is 1.19 V. The one open row and the parts not built yet are listed in `signoff/pending`.
 
 ## Set-up and use
 
