@@ -77,7 +77,7 @@ Two commands do all the set-up on a fresh machine:
 | `make tt` | builds the netlists and the sequencer, then simulates the whole circuit at the typical corner (`signoff sim signoff/adars.toml top --corner tt`) and prints its figures |
 | `make check` | the test command that `.ci/run` calls: builds everything from source, runs our own tests, prints `signoff/pending`, and runs `signoff run signoff/adars.toml` on every corner |
 
-On 8 cores `.ci/run` took 12 minutes of wall time (69 CPU-minutes) on a clean clone with an empty HOME, against the 30 minutes we aim at. It ends `SIGNOFF OPEN`: one row of our own and the parts listed in `signoff/pending` are still open.
+On 8 cores `.ci/run` took 12.4 minutes of wall time (78 CPU-minutes) on a clean clone with an empty HOME, against the 30 minutes we aim at. It ends `SIGNOFF OPEN`: one row of our own and the parts listed in `signoff/pending` are still open.
 
 ## Layout of the project
 
