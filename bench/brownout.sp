@@ -64,6 +64,7 @@ end
 if during_loss > 0.3
   let errors = errors + 1
 end
+* up means above 90% of VDDH
 if row_up < 1.8 * halfh
   let errors = errors + 1
 end

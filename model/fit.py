@@ -48,6 +48,12 @@ wrdata {result} {vectors}
 .end
 """
 
+# The signal path as the top level wires it, shared by block run A and the transistor run.
+SIGNAL_PATH = """xbias vdd 0 pd ibn bias
+xshifter vdd vddh 0 in hold ibn clamp out level_shifter
+xdriver vddh 0 out row driver
+"""
+
 SHIFTER_DECK = """* ADARS block run A, level shifter loaded by the driver
 .include {header}
 .include {netlist}
@@ -56,10 +62,7 @@ SHIFTER_DECK = """* ADARS block run A, level shifter loaded by the driver
 {inputs}
 * BLOCKS
 * The driver only loads OUT here, so its row is a bare 1 pF rather than the real one.
-xbias vdd 0 pd ibn bias
-xshifter vdd vddh 0 in hold ibn clamp out level_shifter
-xdriver vddh 0 out row driver
-crow row 0 {row_farads}
+""" + SIGNAL_PATH + """crow row 0 {row_farads}
 
 .tran 20p 600n
 
@@ -87,10 +90,7 @@ TRANSISTOR_DECK = """* ADARS signal path on transistors
 
 {inputs}
 * BLOCKS AND ROW
-xbias vdd 0 pd ibn bias
-xshifter vdd vddh 0 in hold ibn clamp out level_shifter
-xdriver vddh 0 out row driver
-rrow row far {row_ohms}
+""" + SIGNAL_PATH + """rrow row far {row_ohms}
 crow far 0 {row_farads}
 
 .tran 20p 600n

@@ -75,7 +75,7 @@ def groups():
         bot = 'VSS' if i == segs - 1 else f'NR{i + 1}'
         bias.append(dict(type='res_high_po', name=f'R{i + 1}', W=0.35, L=P['res_seg_l'],
                          pins=dict(P=top, M=bot, B='VSS'),
-                         why='PTAT resistor segment' if i == 0 else ''))
+                         why='PTAT resistor segment' if i == 0 else 'segment, as R1'))
     bias += [wire('C1', 'NB'), wire('C2', 'PB')]
     g.append(('BIAS', bias))
 
@@ -97,7 +97,7 @@ def groups():
         top = 'VDDH' if i == 0 else f'NH0{i}'
         bot = 'NH1' if i == n - 1 else f'NH0{i + 1}'
         load.append(ph(f'M8{"abcdefgh"[i]}', 0.42, P['hyst_l'], bot, 'PB', top,
-                       'hysteresis leg segment, long for a fraction of a unit' if i == 0 else ''))
+                       'hysteresis leg segment, long for a fraction of a unit' if i == 0 else 'segment, as M8a'))
     load += [
         ph('M9', 0.42, 0.5, 'SENSE', 'GOOD', 'NH1', 'switch, on while the rail is bad'),
         wire('C4', 'SENSE'),
@@ -111,7 +111,7 @@ def groups():
         top = 'SENSE' if i == 0 else f'NS{i}'
         bot = 'NT1' if i == n - 1 else f'NS{i + 1}'
         rep.append(nh(f'M{20 + i}', 0.42, P['rep_l'], top, 'VDD', bot,
-                      'slow replica cascode, one of three segments' if i == 0 else ''))
+                      'slow replica cascode, one of three segments' if i == 0 else 'segment, as M20'))
     rep.append(nt('M30', 0.42, 0.15, 'NT1', 'VDD', 'VSS', 'slow replica thin device'))
     g.append(('REPLICA', rep))
 
@@ -131,7 +131,7 @@ def groups():
         nh('M33', 1, 0.5, 'NT3', 'PDHB', 'VSS', 'fast replica enable'),
         nh('M34', 0.42, 0.5, 'FAST', 'PDH', 'VSS', 'holds FAST low in power-down'),
         ph('M35', 0.42, u, 'NF', 'PB', 'VDDH', 'starves the pull-up, as M40'),
-        ph('M36', 0.42, 0.5, 'FAST_GOOD', 'FAST', 'NF'),
+        ph('M36', 0.42, 0.5, 'FAST_GOOD', 'FAST', 'NF', 'inverter pull-up, minimum size, its current set by M35'),
         nh('M37', 0.42, P['cmp_l'], 'FAST_GOOD', 'FAST', 'VSS', 'no threshold lift, so FAST swings less than SENSE'),
         wire('C11', 'FAST'), wire('C12', 'FAST_GOOD'), wire('C13', 'PBF'),
     ]))
@@ -139,12 +139,12 @@ def groups():
     # DECISION
     g.append(('DECISION', [
         ph('M40', 0.42, u, 'NG', 'PB', 'VDDH', 'starves the pull-up, so GOOD needs the bias'),
-        ph('M41', 0.42, 0.5, 'GOOD', 'SENSE', 'NG', ''),
+        ph('M41', 0.42, 0.5, 'GOOD', 'SENSE', 'NG', 'inverter pull-up, minimum size, its current set by M40'),
         nh('M42', 0.42, P['cmp_l'], 'GOOD', 'SENSE', 'NC', 'unstarved, fast toward bad'),
         ph('M43', 0.42, 0.5, 'BAD', 'GOOD', 'VDDH', 'unstarved pull-up, holds BAD without bias'),
         ph('M49', 0.42, 0.5, 'BAD', 'FAST_GOOD', 'VDDH', 'fast path into the OR'),
-        nh('M44', 0.42, 0.5, 'BAD', 'GOOD', 'NN', ''),
-        nh('M39', 0.42, 0.5, 'NN', 'FAST_GOOD', 'ND', ''),
+        nh('M44', 0.42, 0.5, 'BAD', 'GOOD', 'NN', 'NAND input, minimum size, the current is set by M45'),
+        nh('M39', 0.42, 0.5, 'NN', 'FAST_GOOD', 'ND', 'NAND input, as M44'),
         nh('M45', 4, 2, 'ND', 'NB', 'VSS', 'starved pull-down, needs the bias'),
         wire('C5', 'GOOD'), wire('C6', 'BAD'),
         nh('M48', 0.42, 1, 'NC', 'NC', 'VSS', 'diode, lifts the SENSE threshold above the VDS at which the replica saturates'),
@@ -153,13 +153,13 @@ def groups():
     # RAIL_OK
     g.append(('RAIL_OK', [
         ph('M46', 1, 0.5, 'RAIL_OK', 'BAD', 'VDD', 'thick input, output on VDD', b='VDD'),
-        nh('M47', 0.42, 0.5, 'RAIL_OK', 'BAD', 'VSS'),
+        nh('M47', 0.42, 0.5, 'RAIL_OK', 'BAD', 'VSS', 'minimum size, drives one core gate'),
     ]))
 
     # PD LATCH
     g.append(('PD LATCH', [
         pt('M50', 0.84, 0.15, 'PDB', 'PD', 'VDD', 'PD inverter'),
-        nt('M51', 0.42, 0.15, 'PDB', 'PD', 'VSS'),
+        nt('M51', 0.42, 0.15, 'PDB', 'PD', 'VSS', 'minimum size, M50 at twice its width for the PMOS mobility'),
         ph('M52', 0.42, 2.5, 'PDHB', 'PDH', 'VDDH', 'unstarved latch pull-up, long for 3:1'),
         ph('M53', 0.42, 2.5, 'PDH', 'PDHB', 'VDDH', 'as M52'),
         nh('M54', 2, 0.5, 'PDHB', 'VDD', 'NL1', 'cascode gated from VDD'),
@@ -171,12 +171,12 @@ def groups():
 
     # CLAMP OR
     g.append(('CLAMP OR', [
-        ph('M60', 1, 0.5, 'NO', 'PDH', 'VDDH'),
-        ph('M61', 1, 0.5, 'CLAMPB', 'BAD', 'NO'),
-        nh('M62', 0.42, 0.5, 'CLAMPB', 'PDH', 'VSS'),
-        nh('M63', 0.42, 0.5, 'CLAMPB', 'BAD', 'VSS'),
+        ph('M60', 1, 0.5, 'NO', 'PDH', 'VDDH', 'NOR series pull-ups, wider than M62, M63 since they stack'),
+        ph('M61', 1, 0.5, 'CLAMPB', 'BAD', 'NO', 'as M60'),
+        nh('M62', 0.42, 0.5, 'CLAMPB', 'PDH', 'VSS', 'NOR pull-down, minimum size, either input alone pulls CLAMPB low'),
+        nh('M63', 0.42, 0.5, 'CLAMPB', 'BAD', 'VSS', 'as M62'),
         ph('M64', 2, 0.5, 'CLAMP', 'CLAMPB', 'VDDH', 'drives the clamp gate'),
-        nh('M65', 1, 0.5, 'CLAMP', 'CLAMPB', 'VSS'),
+        nh('M65', 1, 0.5, 'CLAMP', 'CLAMPB', 'VSS', 'CLAMP release, half of M64 since releasing is not timed'),
         wire('C9', 'CLAMPB'), wire('C10', 'CLAMP'),
     ]))
     return g

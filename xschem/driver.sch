@@ -20,7 +20,7 @@ C {lab_pin.sym} -780 -210 0 1 {name=l5 lab=S1}
 C {lab_pin.sym} -820 -180 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} -780 -150 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -780 -180 0 1 {name=l8 lab=VSS}
-T {stage 2} -600 -360 0 0 0.2 0.2 {}
+T {stage 2, about three times stage 1, PMOS twice the NMOS for its mobility} -600 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -300 0 0 {name=MP2 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -580 -330 0 1 {name=l9 lab=VDDH}
 C {lab_pin.sym} -620 -300 0 0 {name=l10 lab=S1}
