@@ -150,10 +150,34 @@ def groups():
         nh('M48', 0.42, 1, 'NC', 'NC', 'VSS', 'diode, lifts the SENSE threshold above the VDS at which the replica saturates'),
     ]))
 
+    # VDDH SENSE
+    g.append(('VDDH SENSE', [
+        ph('M80', 0.42, 0.5, 'NV0', 'PDH', 'VDDH', 'switch, off in power-down so the stack draws nothing'),
+        nh('M81', 0.42, 2, 'NV0', 'NV0', 'NV1', 'stack diode, two with the reader set the VDDH trip'),
+        nh('M82', 0.42, 2, 'NV1', 'NV1', 'HS', 'as M81'),
+        nh('M84', 12, 2, 'HS', 'NB', 'VSS', 'sink, three units', nf=3),
+        nh('M85', 8, 2, 'NH4', 'NB', 'VSS', 'hysteresis leg, two units', nf=2),
+        nh('M86', 0.42, 0.5, 'HS', 'HSB', 'NH4', 'switch, on while VDDH is low'),
+        nh('M87', 0.42, 1, 'HSB', 'HS', 'VSS', 'reader, its threshold adds to the stack'),
+        ph('M88', 6.72, u, 'HSB', 'PB', 'VDDH', 'reader load, sixteen units so HSB rises within a microsecond of a VDDH dip'),
+        wire('C14', 'HS'), wire('C15', 'HSB'),
+    ]))
+
     # RAIL_OK
     g.append(('RAIL_OK', [
-        ph('M46', 1, 0.5, 'RAIL_OK', 'BAD', 'VDD', 'thick input, output on VDD', b='VDD'),
-        nh('M47', 0.42, 0.5, 'RAIL_OK', 'BAD', 'VSS', 'minimum size, drives one core gate'),
+        ph('M90', 0.84, 0.5, 'NG1', 'CLAMP', 'VDDH', 'NOR of CLAMP and HSB, series pull-ups'),
+        ph('M91', 0.84, 0.5, 'GOODH', 'HSB', 'NG1', 'as M90'),
+        nh('M92', 0.42, 0.5, 'GOODH', 'CLAMP', 'VSS', 'NOR pull-down'),
+        nh('M93', 0.42, 0.5, 'GOODH', 'HSB', 'VSS', 'as M92'),
+        ph('M94', 0.42, 0.5, 'GOODHB', 'GOODH', 'VDDH', 'inverter for the active pull-down'),
+        nh('M95', 0.42, 0.5, 'GOODHB', 'GOODH', 'VSS', 'as M94'),
+        nh('M46', 1, 0.5, 'VDD', 'GOODH', 'RAIL_OK', 'follower, RAIL_OK rises only on GOODH'),
+        nh('M47', 0.42, 0.5, 'RAIL_OK', 'GOODHB', 'VSS', 'active pull-down while VDDH is up'),
+        nt('M96a', 0.42, 8, 'RAIL_OK', 'VDD', 'ND1', 'default pull-down from a thin threshold, on as VDD ramps; four in series for about 2 uA'),
+        nt('M96b', 0.42, 8, 'ND1', 'VDD', 'ND2', 'as M96a'),
+        nt('M96c', 0.42, 8, 'ND2', 'VDD', 'ND3', 'as M96a'),
+        nt('M96d', 0.42, 8, 'ND3', 'VDD', 'VSS', 'as M96a'),
+        wire('C16', 'GOODH'),
     ]))
 
     # PD LATCH
