@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {TAPERED CHAIN (VDDH), taper about 4 a stage} -800 -420 0 0 0.35 0.35 {}
+T {TAPERED CHAIN (VDDH), taper about 3.3 a stage} -800 -420 0 0 0.35 0.35 {}
 C {ipin.sym} -1000 -500 0 0 {name=p1 lab=VDDH}
 C {ipin.sym} -1000 -480 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1000 -460 0 0 {name=p3 lab=IN}

@@ -48,7 +48,7 @@ C {lab_pin.sym} -980 -270 0 1 {name=l21 lab=INP}
 C {lab_pin.sym} -1020 -240 0 0 {name=l22 lab=HOLD}
 C {lab_pin.sym} -980 -210 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} -980 -240 0 1 {name=l24 lab=VSS}
-T {INN inverter, drives the 10 um OUT pull-down} -800 -660 0 0 0.2 0.2 {}
+T {INN inverter, drives the 4 um OUT pull-down} -800 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -600 0 0 {name=MINNP W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -630 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -820 -600 0 0 {name=l26 lab=INP}
@@ -59,7 +59,7 @@ C {lab_pin.sym} -780 -510 0 1 {name=l29 lab=INN}
 C {lab_pin.sym} -820 -480 0 0 {name=l30 lab=INP}
 C {lab_pin.sym} -780 -450 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} -780 -480 0 1 {name=l32 lab=VSS}
-T {mirror reference, gm/ID 8 at 4 uA, 2x Lmin} -400 -660 0 0 0.2 0.2 {}
+T {mirror reference, gm/ID 6.7 at 4 uA, 2x Lmin} -400 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -600 0 0 {name=MREF W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -380 -630 0 1 {name=l33 lab=VDDH}
 C {lab_pin.sym} -420 -600 0 0 {name=l34 lab=IBN}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 220 -630 0 1 {name=l41 lab=VDDH}
 C {lab_pin.sym} 180 -600 0 0 {name=l42 lab=IBN}
 C {lab_pin.sym} 220 -570 0 1 {name=l43 lab=TOP}
 C {lab_pin.sym} 220 -600 0 1 {name=l44 lab=VDDH}
-T {latch pair, switching, gm/ID high} -200 -420 0 0 0.2 0.2 {}
+T {latch pair, gm/ID 4 at the 42 uA limit} -200 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -360 0 0 {name=MLATB W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -180 -390 0 1 {name=l45 lab=TOP_B}
 C {lab_pin.sym} -220 -360 0 0 {name=l46 lab=OUT}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 220 -390 0 1 {name=l49 lab=TOP}
 C {lab_pin.sym} 180 -360 0 0 {name=l50 lab=OUTB}
 C {lab_pin.sym} 220 -330 0 1 {name=l51 lab=OUT}
 C {lab_pin.sym} 220 -360 0 1 {name=l52 lab=VDDH}
-T {cascodes gated from VDD, sized for 3x the limit at ss_hot} -200 -60 0 0 0.2 0.2 {}
+T {cascodes gated from VDD, pull-down 13x the limit at ss_hot} -200 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 0 0 0 {name=MCASB W=12 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l53 lab=OUTB}
 C {lab_pin.sym} -220 0 0 0 {name=l54 lab=VDD}

@@ -1,7 +1,7 @@
 driver
 ======
 
-The driver is a chain of thick inverters that taper by about four a stage into the final pair. Its devices switch with the full 5 V on their gates, so they work deep in strong inversion, where gm/ID is lowest and the current per width highest. Each is read at the current it carries at the middle of its own edge, from the tt, 27 C sweep tables.
+The driver is a chain of thick inverters that taper by about 3.3 a stage (3.0, 3.8 and 3.2 in total gate width) into the final pair. Its devices switch with the full 5 V on their gates, so they work deep in strong inversion, where gm/ID is lowest and the current per width highest. Each is read at the current it carries at the middle of its own edge, from the tt, 27 C sweep tables.
 
 .. list-table::
    :header-rows: 1

@@ -35,7 +35,7 @@ The latch's pull-up current is set by the 12:1 mirror of IBN (42 uA at tt in ben
      - 12 / 0.5 / 2
      - 12.9
      - nfet_g5v0d10v5 L=0.5, VSB 0.5 V, at 3.5 uA/um
-     - cascode gated from VDD; width sets the pull-down ratio (13 at ss_hot, 20 at tt from bench ratio) and the control-loss VDD (below 0.95 V)
+     - cascode gated from VDD; width sets the pull-down ratio (13 at ss_hot, 20 at tt from bench ratio) and the control-loss VDD (0.92 V at tt, 0.87 to 0.99 V over the corners)
    * - MIN, MINB
      - nfet_01v8
      - 4 / 0.15 / 1
