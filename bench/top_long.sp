@@ -61,8 +61,14 @@ while index < length(sample_at)
   end
   let index = index + 1
 end
-meas tran early max v(far) from=0 to=700n
-meas tran early_again max v(far) from=2520n to=3300n
+
+* EARLY EDGES
+* HOLD drops on the edge N + 2 periods after the first edge past each PD
+* release (110 ns and 2810 ns), so the row must stay low until 10 ns before it.
+let wake_edge = 110n + (32 + 2) * 20n - 10n
+let wake_edge_again = 2810n + (32 + 2) * 20n - 10n
+meas tran early max v(far) from=0 to=$&wake_edge
+meas tran early_again max v(far) from=2520n to=$&wake_edge_again
 if early > 0.3
   let errors = errors + 1
 end

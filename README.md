@@ -54,7 +54,7 @@ Our own rows, from the same run:
 | Detector hysteresis (mV) | 30 or more | 87 | 88 | 130 | 143 | detector_trip |
 | Rail loss to CLAMP, VDD falling in 1 us (ns) | 100 | 49 | 60 | 53 | 39 | detector_trip |
 | Detector power-down current (nA) | 400 at ff_hot | | | | 279 | detector_trip |
-| Row high while IN is low, 100 us and 1 us sags | 0 | 0 | 0 | 0 | 0 | sag |
+| Wrong row levels in the 100 us and 1 us sags (row not following IN before CLAMP rises, or not low after it) | 0 | 0 | 0 | 0 | 0 | sag |
 | Row down after a 1 us rail collapse (ns) | 400 | 387 | 321 | 269 | 374 | sag |
 | Highest row voltage, core rail absent, 1 ms VDDH ramp (V) | 0.3 | 0.012 | 0.020 | 0.010 | 0.008 | railloss |
 | CLAMP over VDDH at zero bias, VDDH above 1 V | 0.5 or more | 1.00 | **0.24, open** | 1.00 | 1.00 | detector_startup |
