@@ -1,4 +1,4 @@
-ADARS whole circuit, one wake and a short pattern
+ADARS whole circuit, two wakes and a short pattern
 .param vdd=1.8 vddh=5.0
 .param wake_count=0
 .param wake_cycles={wake_count == 0 ? 32 : (wake_count < 26 ? 26 : wake_count)}
@@ -10,7 +10,10 @@ vvddh vddh 0 {vddh}
 * CORE INPUTS THROUGH BUFFERS
 vclk_src clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-vpd_src pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1500n 0 1500.1n {vdd})
+* PD is released twice, at 100 ns on a falling CLK edge and at 1711 ns, 1 ns
+* after a rising one. The second is the phase clear of the edge with the longest
+* wait for the first edge that samples the release, so it gives the slower wake.
+vpd_src pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1500n 0 1500.1n {vdd} 1711n {vdd} 1711.1n 0)
 xbpd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 vin_src in_src 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0 1050n 0 1050.1n {vdd}
 + 1150n {vdd} 1150.1n 0 1250n 0 1250.1n {vdd} 1270n {vdd} 1270.1n 0
@@ -29,11 +32,13 @@ xbcount3 count3_src 0 0 vdd vdd count3 sky130_fd_sc_hd__buf_2
 xbcount4 count4_src 0 0 vdd vdd count4 sky130_fd_sc_hd__buf_2
 xbcount5 count5_src 0 0 vdd vdd count5 sky130_fd_sc_hd__buf_2
 
-* EXPECTED WAKE
-* HOLD drops on the edge N + 2 periods after the first edge past PD's release
-* at 100 ns, so the row must stay low until 10 ns before it. This source only
-* carries that time into the checks.
-vhold_edge hold_edge 0 {110n + (wake_cycles + 2) * 20n - 10n}
+* EXPECTED WAKES
+* HOLD drops on the edge N + 2 periods after the first edge past each PD
+* release (110 ns and 1730 ns). The row must stay low until 10 ns before that
+* edge and be up 15 ns after it, 5 ns before a drop one period late would come.
+* These sources only carry the two times into the checks.
+vhold_edge hold_edge 0 {110n + (wake_cycles + 2) * 20n}
+vhold_edge_again hold_edge_again 0 {1730n + (wake_cycles + 2) * 20n}
 
 * CIRCUIT AND ROW
 .include ../spice/adars.spice
@@ -42,11 +47,11 @@ xdut vdd vddh 0 in pd clk count0 count1 count2 count3 count4 count5 row adars
 rrow row far 500
 crow far 0 2p
 
-.tran 0.5n 1600n
+.tran 0.5n 2440n
 
 .control
 set num_threads=1
-save v(far) v(in) v(pd) v(xdut.clamp) v(vdd) v(vddh) v(hold_edge)
+save v(far) v(in) v(pd) v(xdut.clamp) v(vdd) v(vddh) v(hold_edge) v(hold_edge_again)
 run
 wrdata top_waves.txt v(in) v(pd) v(far) v(xdut.clamp)
 let half = v(vdd)[0] / 2
@@ -54,10 +59,19 @@ let halfh = v(vddh)[0] / 2
 let low10 = 0.1 * v(vddh)[0]
 let high90 = 0.9 * v(vddh)[0]
 
-* WAKE
-meas tran wake trig v(pd) val=$&half fall=1 targ v(far) val=$&halfh rise=1
+* WAKES
+meas tran wake_first trig v(pd) val=$&half fall=1 targ v(far) val=$&halfh rise=1
+meas tran wake_again trig v(pd) val=$&half fall=2 targ v(far) val=$&halfh rise=1 td=1700n
 let hold_edge = v(hold_edge)[0]
-meas tran early max v(far) from=0 to=$&hold_edge
+let hold_edge_again = v(hold_edge_again)[0]
+let early_end = hold_edge - 10n
+let early_again_end = hold_edge_again - 10n
+let up_at = hold_edge + 15n
+let up_again_at = hold_edge_again + 15n
+meas tran early max v(far) from=0 to=$&early_end
+meas tran early_again max v(far) from=1600n to=$&early_again_end
+meas tran up find v(far) at=$&up_at
+meas tran up_again find v(far) at=$&up_again_at
 
 * DELAY AND EDGES
 meas tran tplh trig v(in) val=$&half rise=1 td=1000n targ v(far) val=$&halfh rise=1 td=1000n
@@ -66,12 +80,14 @@ meas tran rise trig v(far) val=$&low10 rise=1 td=1000n targ v(far) val=$&high90 
 meas tran fall trig v(far) val=$&high90 fall=1 td=1100n targ v(far) val=$&low10 fall=1 td=1100n
 
 * PD TO CLAMP
-meas tran clamp_off trig v(pd) val=$&half fall=1 targ v(xdut.clamp) val=$&halfh fall=1
+meas tran clamp_off_first trig v(pd) val=$&half fall=1 targ v(xdut.clamp) val=$&halfh fall=1
+meas tran clamp_off_again trig v(pd) val=$&half fall=2 targ v(xdut.clamp) val=$&halfh fall=2
 meas tran clamp_on trig v(pd) val=$&half rise=1 td=1400n targ v(xdut.clamp) val=$&halfh rise=1 td=1400n
 
 * ROW LEVELS
 compose sample_at values 90n 500n 950n 1040n 1140n 1240n 1265n 1340n 1440n 1475n 1495n 1590n
-compose expect values 0 0 1 0 1 0 1 0 1 0 1 0
++ 1700n 2100n 2435n
+compose expect values 0 0 1 0 1 0 1 0 1 0 1 0 0 0 1
 let errors = 0
 let index = 0
 while index < length(sample_at)
@@ -91,7 +107,18 @@ end
 if early > 0.3
   let errors = errors + 1
 end
+if early_again > 0.3
+  let errors = errors + 1
+end
+if up < high90
+  let errors = errors + 1
+end
+if up_again < high90
+  let errors = errors + 1
+end
 
+let wake = max(wake_first, wake_again)
+let clamp_off = max(clamp_off_first, clamp_off_again)
 let wake_ns = wake * 1e9
 let tpd_ns = max(tplh, tphl) * 1e9
 let tplh_ns = tplh * 1e9
