@@ -20,11 +20,11 @@ xbuf pdin 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 
 * DEVICE AND LOAD
 xdut vdd_cell 0 pd ibn bias
-vsense lsref ibn 0
-xload lsref lsref vddh vddh sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* The level shifter itself is the load, so IBN carries the gates of MLIM and
+* MLIMB beside MREF's diode. HOLD is high and IN and CLAMP are low, as while
+* the sequencer counts after a wake.
+vsense ibn_shifter ibn 0
+xshifter vdd vddh 0 0 vdd ibn_shifter 0 shifter_out level_shifter
 
 .control
 set num_threads=1
