@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand against the kit's model and Liberty files, and reported only faults they could show. A second reading of the plan added two cases (S1, S2). The table keeps each case, the fix, and the bench or run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it. They computed cases R1 to R11 from the plan and from the kit's model and Liberty files, with no simulation, and reported only faults they could show. A second reading of the plan added two cases (S1, S2). The table keeps each case and its fix, and the last column says how the project covers it now: simulated, and in which bench, or read from a netlist.
 
 .. list-table::
    :header-rows: 1
@@ -16,64 +16,64 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The pull-down margin was set only at ss_cold. The beta-multiplier current rises 1.4 to 1.9 times from -40 C to 85 C while the cascoded pull-down barely moves, so a ratio of 3 at ss_cold falls to 0.6 to 1.9 at ss_hot and the latch flips late or never.
      - serious
      - Ratio of at least 3 at every corner, reference on res_high_po, latch delay budgeted at the lowest ratio.
-     - Row pulldown_ratio (bench ratio, every corner). The crossing ss, 85 C, 1.62 V with low-resistance passives was run once outside CI (bench ratio's deck with the low passives): ratio 8.4, limit 62 uA, control lost at 0.99 V.
+     - Simulated in bench ratio at every corner (row pulldown_ratio). The crossing ss, 85 C, 1.62 V with low-resistance passives was simulated once outside CI with bench ratio's deck and the low passives: ratio 8.4, limit 62 uA, control lost at 0.99 V.
    * - R2
      - The detector's falling trip could sit below the VDD where the level shifter loses control, so a sagging rail at ss_hot leaves the row high with CLAMP low.
      - serious
      - Falling trip above the control-loss VDD at every corner, rising trip 1.55 V or less, comparator input a replica of the pull-down path.
-     - Rows sag_slow, sag_fast and sag_fast_clamp (bench sag); the detector's trips in bench detector_trip; the control-loss VDD in bench ratio (loss_vdd_v).
+     - Simulated at every corner in bench sag (rows sag_slow, sag_fast and sag_fast_clamp), in bench detector_trip (the detector's trips) and in bench ratio (the control-loss VDD, loss_vdd_v).
    * - R3
      - With VDD absent the hold rested on a self-biased nA source with a stable zero state, so during a VDDH ramp OUT could settle near 2.2 V and lift the row.
      - serious
      - Detector bias with its own start-up, CLAMP high at zero bias, rail-loss benches from both rails at zero.
-     - Rows hold_core_absent and hold_core_absent_slow_vddh (bench railloss, 10 us and 1 ms VDDH ramps, every corner); row detector_startup.
+     - Simulated at every corner in bench railloss (rows hold_core_absent and hold_core_absent_slow_vddh, 10 us and 1 ms VDDH ramps) and in bench detector_startup (row detector_startup).
    * - R4
      - The power-down budget gave the detector less than its own current and the logic too little, which summed to 1.23 uA.
      - serious
      - Detector 0.40 uA and logic 0.20 uA at ff_hot.
-     - Bench powerdown prints each rail's current and the detector's share.
+     - Simulated in bench powerdown at ff_hot, as a transient, which prints each rail's current and the detector's share.
    * - R5
      - With no power-on reset, a brown-out with PD low leaves the flops unknown, so the row comes back at a random moment.
      - moderate
      - RAIL_OK resets the sequencer together with PD.
-     - The Icarus bench's brown-out case with unknown flops (row logic_bench); rows brownout_hold and brownout_wake (bench brownout, whole circuit, every corner: both rails up from 0 and a 1 us loss of VDD with PD low, the row held until RAIL_OK and up N + 2 periods after it). Rows detector_powerup and detector_powerup_rail_ok hold the detector's own start-up with the core rail present.
+     - Read from the netlists: the sequencer's reset is PD or not RAIL_OK in its RTL and gate netlist, and the top level takes RAIL_OK from the detector. Simulated in the Icarus bench's brown-out case with unknown flops (row logic_bench), and in bench brownout at every corner (rows brownout_hold and brownout_wake, whole circuit, both rails up from 0 and a 1 us loss of VDD with PD low, the row held until RAIL_OK and up N + 2 periods after it). Bench detector_powerup (rows detector_powerup and detector_powerup_rail_ok) simulates the detector's own start-up with the core rail present.
    * - R6
      - Releasing CLAMP through the detector's nA branch took about 0.8 us at ss_cold, so the clamp still fought OUT when HOLD dropped.
      - moderate
      - PD reaches CLAMP through a small unstarved latch and a 5 V OR, 20 ns or less on both edges.
-     - Rows pd_clamp_release and pd_clamp_assert (bench top, every corner).
+     - Simulated in bench top at every corner (rows pd_clamp_release and pd_clamp_assert).
    * - R7
      - WAKE_COUNT below about 23 drops HOLD before the reference has settled, and 47 and above (or 0 read as 64) exceed 1 us.
      - moderate
      - 0 selects 32, 1 to 25 are read as 26.
-     - The Icarus bench at 0, 1, 25, 26, 32, 63 and more; row wake_count_1 (bench top at ss_cold with WAKE_COUNT = 1, read as 26).
+     - Simulated in the Icarus bench at 0, 1, 25, 26, 32, 63 and more, and in bench top at ss_cold with WAKE_COUNT = 1, read as 26 (row wake_count_1).
    * - R8
      - HOLD dropped N + 2 to N + 3 cycles after PD, and a windowed check would pass an off-by-one.
      - moderate
      - HOLD drops exactly N + 2 rising edges after the first edge that samples the released reset.
-     - The Icarus bench checks the exact edge from seven PD phases; the planted fault sequencer_off_by_one must fail it.
+     - Simulated in the Icarus bench, which checks the exact edge from seven PD phases; the planted fault sequencer_off_by_one must fail it. Bench top also holds the row's first edge to the expected CLK edge, within less than one period, for PD released 10 ns before and 1 ns after a rising CLK edge, at every corner.
    * - R9
      - A driver sized for 350 ohm small-signal is about 470 ohm over the edge, which makes the fall 5.1 ns at ss_hot.
      - moderate
      - Driver budget as effective resistance over the edge, 300 ohm or less at ss_hot; the row is a fixed 500 ohm and 2 pF.
-     - Rows rise and fall (bench top, every corner).
+     - Simulated in bench top at every corner (rows rise and fall).
    * - R10
      - The energy split left out static and clock power, so the figure depended on the bench's period.
      - moderate
      - Energy at a 100 ns row period with CLK running and all charge counted.
-     - Bench energy prints static and dynamic parts.
+     - Simulated in bench energy at tt, which prints static and dynamic parts.
    * - R11
      - A 100 us ramp with CLK running is about 250 CPU-minutes a corner.
      - moderate
      - CLK stopped in the 100 us ramp, railloss and powerdown benches.
-     - Bench ramp stops the clock in the long ramp (about a minute a corner); CI's wall time is in the README.
+     - Timed: bench ramp stops the clock in the long ramp and takes about a minute a corner, and CI's wall time is in the README.
    * - S1
      - The nA-biased detector is too slow to clamp the row when VDD collapses in 1 us with IN high, and the sag row had no fall rate.
      - serious
      - A fast rail-loss path in the detector, biased with microamps only while PD is low.
-     - Rows sag_fast and sag_fast_clamp (VDD to 0 in 1 us with IN high, row down within 400 ns) and detector_rail_clamp (trip to CLAMP within 100 ns, bench detector_trip).
+     - Simulated at every corner in bench sag (rows sag_fast and sag_fast_clamp, VDD to 0 in 1 us with IN high, row down within 400 ns) and in bench detector_trip (row detector_rail_clamp, trip to CLAMP within 100 ns).
    * - S2
      - The unstarved PD latch is never checked at VDD 1.62 V with VDDH 5.5 V, where its PMOS is strongest, so PD may fail to release CLAMP at ss, -40 C.
      - moderate
      - PD latch sized for a 3:1 pull-down ratio at ss, -40 C, 1.62 V, 5.5 V.
-     - Rows detector_pd_clamp_rise_5v5 and detector_pd_clamp_fall_5v5 (bench detector_trip), wake_5v5 and pd_clamp_release_5v5 (bench top), all at ss_cold with VDDH at 5.5 V. The ratio there is 3.46.
+     - Simulated at ss_cold with VDDH at 5.5 V in bench detector_trip (rows detector_pd_clamp_rise_5v5 and detector_pd_clamp_fall_5v5) and in bench top (rows wake_5v5 and pd_clamp_release_5v5). The ratio there is 3.46.
