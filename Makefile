@@ -8,17 +8,22 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
 TOOLS := ngspice xschem yosys iverilog vvp openroad signoff python3
 PYTHON_PACKAGES := pytest
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
 
 all: netlists rtl
 
 # SET-UP
-# The EDA tools come with the machine; only the Python test packages are installed here.
+# The EDA tools come with the machine. The Python test packages go into a
+# virtual environment under build/, because a distribution's own Python
+# refuses pip installs (PEP 668); it sees the system's packages as well.
 setup: build/.setup
 
 build/.setup:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
-	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
-	@mkdir -p $(@D) && touch $@
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	@touch $@
 
 # MAIN JOB AND TESTS
 tt: setup netlists rtl
@@ -26,8 +31,8 @@ tt: setup netlists rtl
 
 check: setup netlists rtl tests signoff
 
-tests:
-	python3 -m pytest -q tests
+tests: setup
+	$(VENV_PYTHON) -m pytest -q tests
 
 signoff:
 	@echo "signoff/pending:"
