@@ -77,6 +77,8 @@ Two commands do all the set-up on a fresh machine:
 | `make tt` | builds the netlists and the sequencer, then simulates the whole circuit at the typical corner (`signoff sim signoff/adars.toml top --corner tt`) and prints its figures |
 | `make check` | the test command that `.ci/run` calls: builds everything from source, runs our own tests, prints `signoff/pending`, and runs `signoff run signoff/adars.toml` on every corner |
 
+Our own tests run in a virtual environment, `build/venv`, which `make setup` makes with pytest in it and with the system's packages visible. On a Debian machine without `python3-venv`, `.ci/run` installs that package first.
+
 On 8 cores `.ci/run` took 12.4 minutes of wall time (78 CPU-minutes) on a clean clone with an empty HOME, against the 30 minutes we aim at. It ends `SIGNOFF OPEN`: one row of our own and the parts listed in `signoff/pending` are still open.
 
 ## Layout of the project
