@@ -54,7 +54,7 @@ Our own rows, from the same run:
 | Detector hysteresis (mV) | 30 or more | 87 | 88 | 130 | 143 | detector_trip |
 | Rail loss to CLAMP, VDD falling in 1 us (ns) | 100 | 49 | 60 | 53 | 39 | detector_trip |
 | Detector power-down current (nA) | 400 at ff_hot | | | | 279 | detector_trip |
-| Row high while IN is low, 100 us and 1 us sags | 0 | 0 | 0 | 0 | 0 | sag |
+| Wrong row levels in the 100 us and 1 us sags (row not following IN before CLAMP rises, or not low after it) | 0 | 0 | 0 | 0 | 0 | sag |
 | Row down after a 1 us rail collapse (ns) | 400 | 387 | 321 | 269 | 374 | sag |
 | Highest row voltage, core rail absent, 1 ms VDDH ramp (V) | 0.3 | 0.012 | 0.020 | 0.010 | 0.008 | railloss |
 | CLAMP over VDDH at zero bias, VDDH above 1 V | 0.5 or more | 1.00 | **0.24, open** | 1.00 | 1.00 | detector_startup |
@@ -77,13 +77,15 @@ Two commands do all the set-up on a fresh machine:
 | `make tt` | builds the netlists and the sequencer, then simulates the whole circuit at the typical corner (`signoff sim signoff/adars.toml top --corner tt`) and prints its figures |
 | `make check` | the test command that `.ci/run` calls: builds everything from source, runs our own tests, prints `signoff/pending`, and runs `signoff run signoff/adars.toml` on every corner |
 
+Our own tests run in a virtual environment, `build/venv`, which `make setup` makes with pytest in it and with the system's packages visible. On a Debian machine without `python3-venv`, `.ci/run` installs that package first.
+
 On 8 cores `.ci/run` took 12.4 minutes of wall time (78 CPU-minutes) on a clean clone with an empty HOME, against the 30 minutes we aim at. It ends `SIGNOFF OPEN`: one row of our own and the parts listed in `signoff/pending` are still open.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | the four leaf schematics and symbols (bias and detector are typed out by the script beside them) |
+| `xschem/` | the four leaf schematics and symbols (the detector is typed out by the script beside it) |
 | `spice/` | `adars.spice`, the hand-written top level |
 | `rtl/` | `wake_sequencer.sv` |
 | `bench/` | ngspice testbenches, the gm/ID sweeps, the logic bench and the plot scripts |
