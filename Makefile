@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := bias level_shifter detector driver
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists tt check tests signoff clean
+.PHONY: all setup netlists layout tt check tests signoff clean
 
 TOOLS := ngspice xschem yosys iverilog vvp openroad signoff python3
 PYTHON_PACKAGES := pytest
@@ -21,10 +21,10 @@ build/.setup:
 	@mkdir -p $(@D) && touch $@
 
 # MAIN JOB AND TESTS
-tt: setup netlists rtl
+tt: setup netlists layout rtl
 	signoff sim signoff/adars.toml top --corner tt
 
-check: setup netlists rtl tests signoff
+check: setup netlists layout rtl tests signoff
 
 tests:
 	python3 -m pytest -q tests
@@ -41,6 +41,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*' $@
+
+# DRAWN CORE
+# One script draws every cell of the core.
+LAYOUTS := build/layout/level_shifter.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.py
+	python3 layout/core.py build/layout
 
 clean:
 	rm -rf build

@@ -116,27 +116,3 @@ C {lab_pin.sym} 580 0 0 0 {name=l70 lab=CLAMP}
 C {lab_pin.sym} 620 30 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l72 lab=VSS}
 T {WIRE ESTIMATES} 800 -720 0 0 0.35 0.35 {}
-C {capa.sym} 800 -600 0 0 {name=CW1 m=1 value=3f}
-C {lab_pin.sym} 800 -630 0 1 {name=l73 lab=OUT}
-C {lab_pin.sym} 800 -570 0 1 {name=l74 lab=VSS}
-C {capa.sym} 900 -600 0 0 {name=CW2 m=1 value=3f}
-C {lab_pin.sym} 900 -630 0 1 {name=l75 lab=OUTB}
-C {lab_pin.sym} 900 -570 0 1 {name=l76 lab=VSS}
-C {capa.sym} 1000 -600 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 1000 -630 0 1 {name=l77 lab=INP}
-C {lab_pin.sym} 1000 -570 0 1 {name=l78 lab=VSS}
-C {capa.sym} 1100 -600 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 1100 -630 0 1 {name=l79 lab=INN}
-C {lab_pin.sym} 1100 -570 0 1 {name=l80 lab=VSS}
-C {capa.sym} 800 -460 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 800 -490 0 1 {name=l81 lab=IBN}
-C {lab_pin.sym} 800 -430 0 1 {name=l82 lab=VSS}
-C {capa.sym} 900 -460 0 0 {name=CW6 m=1 value=1f}
-C {lab_pin.sym} 900 -490 0 1 {name=l83 lab=FOOT}
-C {lab_pin.sym} 900 -430 0 1 {name=l84 lab=VSS}
-C {capa.sym} 1000 -460 0 0 {name=CW7 m=1 value=1f}
-C {lab_pin.sym} 1000 -490 0 1 {name=l85 lab=FOOT_B}
-C {lab_pin.sym} 1000 -430 0 1 {name=l86 lab=VSS}
-C {capa.sym} 1100 -460 0 0 {name=CW8 m=1 value=1f}
-C {lab_pin.sym} 1100 -490 0 1 {name=l87 lab=IN_B}
-C {lab_pin.sym} 1100 -430 0 1 {name=l88 lab=VSS}
