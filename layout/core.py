@@ -196,7 +196,7 @@ def level_shifter(layout):
     # D A B B A D, each latch device in two halves; sources up, drains and gates down.
     y_top, y_top_b = y_array - 0.95, y_array - 1.45
     y_latch = y_top_b - 2.5
-    y_out, y_out_b = y_latch - 0.95, y_latch - 1.45
+    y_out, y_out_b = y_latch - 0.95, y_latch - 1.95
     for x, y in ((array[2], y_top), (array[8], y_top), (array[4], y_top_b), (array[6], y_top_b)):
         wire(sheet, "met1", x, y_array + 0.2, x, y)
         via(sheet, x, y)
