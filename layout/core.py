@@ -171,10 +171,11 @@ def level_shifter(layout):
 
     # CURRENT LIMITS AND REFERENCE
     # Drains A B B A give MLIM (A) and MLIMB (B) one centroid; the end gates are dummies.
-    y_array = 0.0
-    top_array = y_array + 6
-    array, gates = mos(sheet, -6.595, y_array, 6, 1, 10)
-    ref, (ref_gate,) = mos(sheet, -8.775, y_array + 4, 2, 1, 1)
+    finger = 6  # MLIM and MLIMB
+    top_array = 0.0
+    y_array = top_array - finger
+    array, gates = mos(sheet, -6.595, y_array, finger, 1, 10)
+    ref, (ref_gate,) = mos(sheet, -8.775, top_array - 2, 2, 1, 1)
     y_bar = top_array + 0.505
     sheet.box("poly", ref_gate - 0.5, y_bar - 0.165, gates[8] + 0.5, y_bar + 0.165)
     for x in [ref_gate] + gates[1:9]:

@@ -5,18 +5,19 @@ from pathlib import Path
 import klayout.lay as lay
 
 LAYERS = [  # layer, datatype, colour, stipple
-    (64, 20, 0x8fbc8f, 1), (75, 20, 0xdddddd, 1), (65, 20, 0x22aa22, 0), (65, 44, 0x66cc66, 0),
-    (66, 20, 0xdd3333, 0), (67, 20, 0x9966cc, 5), (68, 20, 0x3366ff, 3), (69, 20, 0xff9900, 2),
-    (66, 44, 0x000000, 0), (67, 44, 0x333333, 0), (68, 44, 0x663300, 0),
+    (75, 20, 0xe8e8e8, 0), (64, 20, 0xc8e6c8, 0), (65, 20, 0x2e9e2e, 0), (65, 44, 0x7fcc7f, 0),
+    (66, 20, 0xe03030, 0), (67, 20, 0x9060c0, 9), (68, 20, 0x3060ff, 5), (69, 20, 0xff9900, 6),
+    (66, 44, 0x202020, 0), (67, 44, 0x202020, 0), (68, 44, 0x202020, 0),
 ]
 
 
-def render(gds, png, size=900):
+def render(gds, png, size=600):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "0.4")
+    view.set_config("default-text-size", "0.6")
+    view.set_config("text-color", "#000000")
     view.load_layout(str(gds), True)
     view.clear_layers()
     for layer, datatype, colour, stipple in LAYERS:
@@ -24,18 +25,17 @@ def render(gds, png, size=900):
         props.source = f"{layer}/{datatype}"
         props.fill_color = props.frame_color = 0xff000000 | colour
         props.dither_pattern = stipple
-        props.transparent = True
+        props.transparent = False
         view.insert_layer(view.end_layers(), props)
-    labels = lay.LayerPropertiesNode()
-    labels.source = "*/5"
-    labels.frame_color = 0x000000
-    view.insert_layer(view.end_layers(), labels)
+    for layer in (68, 69):
+        labels = lay.LayerPropertiesNode()
+        labels.source = f"{layer}/5"
+        labels.frame_color = labels.fill_color = 0xff000000
+        view.insert_layer(view.end_layers(), labels)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    width = size
+    box = view.cellview(0).cell.dbbox().enlarged(0.5, 0.5)
     height = int(size * box.height() / box.width())
-    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
+    view.save_image_with_options(str(png), size, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
