@@ -75,7 +75,7 @@ The configuration's own row holds the level shifter's delay from IN to OUT, driv
      - 0.26
      - 0.23
 
-The extracted rising delay at ss_hot is 0.04 ns over the 0.95 ns budget. The whole-circuit figures with the extracted level shifter stay far inside their limits:
+The extracted rising delay at ss_hot is 0.04 ns over the 0.95 ns budget. In the whole circuit the drawn level shifter adds 0.06 to 0.18 ns to the propagation delay, which stays far inside its limit:
 
 .. list-table:: Whole circuit with the extracted level shifter (ns)
    :header-rows: 1
@@ -86,13 +86,19 @@ The extracted rising delay at ss_hot is 0.04 ns over the 0.95 ns budget. The who
      - ss_hot
      - ff_hot
      - Bench
-   * - Propagation delay
+   * - Propagation delay, extracted
      - 1.93
      - 2.13
      - 2.29
      - 1.88
      - top
-   * - Pulse-width distortion, worst of 20 samples
+   * - Propagation delay, schematic
+     - 1.87
+     - 2.04
+     - 2.19
+     - 1.70
+     - top
+   * - Pulse-width distortion, worst of 20 samples, extracted
      - 0.29
      - 0.36
      - 0.31
