@@ -29,10 +29,13 @@ check: setup netlists layout rtl tests signoff
 tests:
 	python3 -m pytest -q tests
 
+# Every configuration runs, and the target fails if any of them did.
+CONFIGS := signoff/level_shifter.toml signoff/adars.toml
+
 signoff:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	signoff run signoff/adars.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 netlists: $(NETLISTS)
 

@@ -1,7 +1,7 @@
 Layout of the drawn core
 ========================
 
-The level shifter is drawn by ``layout/core.py``, a short KLayout script that places each device with its contacts, its taps and guard rings, and wires them with straight metal on the kit's GDS layers. ``make layout`` writes ``build/layout/level_shifter.gds``, and ``make check`` and ``make tt`` build it first. The GDS is never committed. The detector is not drawn yet and is still simulated from its schematic.
+The level shifter is drawn by ``layout/core.py``, a short KLayout script that places each device with its contacts, its taps and guard rings, and wires them with straight metal on the kit's GDS layers. ``make layout`` writes ``build/layout/level_shifter.gds``, and ``make check`` and ``make tt`` build it first. ``make check`` runs ``signoff run`` on ``signoff/level_shifter.toml`` as well as on the whole circuit's configuration. The GDS is never committed. The detector is not drawn yet and is still simulated from its schematic.
 
 .. image:: plots/layout_level_shifter.png
 
@@ -16,7 +16,7 @@ The cell is 17.6 um wide and 36.8 um tall (649 um2). From the top down:
 - The 5 V NMOS (MCASB, MCAS and MCLAMP) sit in their own p-tap guard ring on VSS. The thick-oxide marker covers both rings.
 - The thin devices sit below, outside the marker. MINB, MIN and the gating's NMOS hang under a VSS tap strip, and the gating's PMOS stand in a VDD n-well over a VDD tap strip. The gating's N and P devices share their gate poly across the gap between them, where the INP and INN tracks run to MINB and MIN.
 
-Every source and drain is contacted over its full width and strapped in met1. Horizontal connections run on met2 tracks (TOP and TOP_B between the array and the latch, OUT and OUTB under the latch, INP and INN in the gating gap). The guard rings carry met1 only where no vertical wire crosses them, so OUT, OUTB, FOOT, FOOT_B and the cascodes' VDD cross them on met1.
+Every source and drain is contacted over its full width and strapped in met1. Horizontal connections run on met2 tracks (TOP and TOP_B between the array and the latch, OUT and OUTB under the latch, INP and INN in the gating gap). The guard rings are contacted all round in li, and carry met1 only on stretches that no vertical wire crosses, so OUT, OUTB, FOOT, FOOT_B and the cascodes' VDD cross them on met1.
 
 Matching
 --------
