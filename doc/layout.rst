@@ -42,7 +42,7 @@ The dummies are dropped by LVS and stay in the extracted netlist, where every te
 Results
 -------
 
-``signoff run signoff/level_shifter.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match. Density and antenna rules are not run. The extracted OUT and OUTB carry 5.9 fF and 5.2 fF of wiring capacitance, of which 1.5 fF couples them to each other, against the 3 fF that the schematic used to estimate for each.
+``signoff run signoff/level_shifter.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match. Density and antenna rules are not run. The extracted OUT and OUTB carry 5.9 fF and 5.2 fF of wiring capacitance, of which 1.5 fF couples them to each other, against the 3 fF wire estimate that the schematic carried for each before the layout.
 
 The configuration's own row holds the level shifter's delay from IN to OUT, driver and row as load, in bench ``level_shifter``. Its bound of 1.2 ns is the level shifter's 0.95 ns budget (gating 0.15 ns, latch 0.8 ns) with a quarter added for drawn wiring.
 
@@ -77,7 +77,7 @@ The configuration's own row holds the level shifter's delay from IN to OUT, driv
 
 The extracted rising delay at ss_hot is 0.04 ns over the 0.95 ns budget. In the whole circuit the drawn level shifter adds 0.06 to 0.18 ns to the propagation delay, which stays far inside its limit:
 
-.. list-table:: Whole circuit with the extracted level shifter (ns)
+.. list-table:: Whole circuit (ns)
    :header-rows: 1
 
    * - Figure
@@ -110,4 +110,4 @@ Bench ``level_shifter`` was also run once outside CI at two crossings, extracted
 Planted fault
 -------------
 
-``tests/faults/layout_latch_cross.patch`` takes the gate lead of the second MLATB half to the OUTB track instead of OUT. The layout stays DRC-clean and LVS fails, which the configuration's ``[[fault]]`` entry checks.
+``tests/faults/layout_latch_cross.patch`` takes the gate lead of the second MLATB half to the OUTB track instead of OUT. The layout stays DRC-clean and LVS fails, which the configuration's ``[[fault]]`` entry checks. Since every bench simulates the drawn level shifter, the whole circuit's mirror-ratio fault narrows the drawn current-limit array as well as the schematic's MLIM and MLIMB.
