@@ -94,8 +94,9 @@ flow:
 
 # DATASHEET PLOTS
 .PHONY: plots
-plots: netlists rtl
+plots: netlists layout rtl
 	python3 bench/plots/top_waves.py tt
+	python3 bench/plots/layout_png.py
 
 # BEHAVIOURAL MODEL
 MODEL_OSDI := build/model/adars.osdi
