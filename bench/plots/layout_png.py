@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -40,5 +39,4 @@ def render(gds, png, size=600):
 
 if __name__ == "__main__":
     name = sys.argv[1] if len(sys.argv) > 1 else "level_shifter"
-    root = Path(os.environ.get("ROOT", "."))
-    render(root / "build/layout" / f"{name}.gds", root / "doc/plots" / f"layout_{name}.png")
+    render(Path("build/layout") / f"{name}.gds", Path("doc/plots") / f"layout_{name}.png")
