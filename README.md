@@ -85,7 +85,7 @@ On 8 cores `.ci/run` took 12.4 minutes of wall time (78 CPU-minutes) on a clean 
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | the four leaf schematics and symbols (the detector is typed out by the script beside it) |
+| `xschem/` | the four leaf schematics and symbols |
 | `spice/` | `adars.spice`, the hand-written top level |
 | `rtl/` | `wake_sequencer.sv` |
 | `bench/` | ngspice testbenches, the gm/ID sweeps, the logic bench and the plot scripts |
