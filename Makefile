@@ -52,7 +52,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # DRAWN CORE
 # One script draws every cell of the core.
-LAYOUTS := build/layout/level_shifter.gds
+LAYOUTS := build/layout/level_shifter.gds build/layout/detector.gds
 
 layout: $(LAYOUTS)
 

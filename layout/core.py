@@ -7,8 +7,10 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "polyres": (66, 13),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 SD = 0.29          # source/drain stripe with one contact column
 CUT = 0.17         # licon and mcon
@@ -17,6 +19,8 @@ HEAD = 0.32        # gate contact centre beyond the diffusion edge
 STRAP = 0.26       # met1 over a contact column
 TRACK = 0.26       # met2
 TAP = 0.29
+SPINE = 0.4       # met3
+PITCH = 0.5       # met2 tracks in a channel
 
 
 class Sheet:
@@ -34,15 +38,15 @@ class Sheet:
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, x, y))
 
-    def cuts(self, layer, x1, y1, x2, y2, space=0.19):
+    def cuts(self, layer, x1, y1, x2, y2, space=0.19, size=CUT):
         """As many cuts as fit in the box, centred in it."""
-        across = [max(1, int((high - low - CUT) / (CUT + space) + 1e-6) + 1) for low, high in ((x1, x2), (y1, y2))]
-        start_x = snap((x1 + x2 - across[0] * CUT - (across[0] - 1) * space) / 2)
-        start_y = snap((y1 + y2 - across[1] * CUT - (across[1] - 1) * space) / 2)
+        across = [max(1, int((high - low - size) / (size + space) + 1e-6) + 1) for low, high in ((x1, x2), (y1, y2))]
+        start_x = snap((x1 + x2 - across[0] * size - (across[0] - 1) * space) / 2)
+        start_y = snap((y1 + y2 - across[1] * size - (across[1] - 1) * space) / 2)
         for i in range(across[0]):
             for j in range(across[1]):
-                x, y = start_x + i * (CUT + space), start_y + j * (CUT + space)
-                self.box(layer, x, y, x + CUT, y + CUT)
+                x, y = start_x + i * (size + space), start_y + j * (size + space)
+                self.box(layer, x, y, x + size, y + size)
 
 
 def snap(value):
@@ -99,6 +103,18 @@ def via(sheet, x, y):
     sheet.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     sheet.box("met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
     sheet.box("met2", x - 0.17, y - 0.13, x + 0.17, y + 0.13)
+
+
+def via2(sheet, x, y):
+    sheet.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    sheet.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    sheet.box("met3", x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.2)
+
+
+def via3(sheet, x, y):
+    sheet.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    sheet.box("met3", x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.2)
+    sheet.box("met4", x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.2)
 
 
 def wire(sheet, layer, x1, y1, x2, y2, width=STRAP):
@@ -336,11 +352,230 @@ def level_shifter(layout):
     return sheet
 
 
+# PASSIVES
+
+def resistor(sheet, x, y, length):
+    """res_high_po strip 0.35 um wide along x, centred on y; returns the centres of its end contacts."""
+    sheet.box("poly", x - 2.08, y - 0.175, x + length + 2.08, y + 0.175)
+    sheet.box("polyres", x, y - 0.175, x + length, y + 0.175)
+    sheet.box("npc", x - 2.175, y - 0.27, x + length + 2.175, y + 0.27)
+    ends = (x - 1.0, x + length + 1.0)
+    for centre in ends:
+        sheet.box("licon", centre - 1.0, y - 0.095, centre + 1.0, y + 0.095)
+        sheet.box("li", centre - 1.08, y - 0.175, centre + 1.08, y + 0.175)
+        sheet.cuts("mcon", centre - 1.0, y - 0.085, centre + 1.0, y + 0.085)
+        sheet.box("met1", centre - 1.055, y - 0.125, centre + 1.055, y + 0.125)
+    return ends
+
+
+def mim(sheet, x, y, width, length):
+    """cap_mim_m3_1 with capm from (x, y); the bottom plate's via3 strip is on the right."""
+    sheet.box("capm", x, y, x + width, y + length)
+    sheet.box("met3", x - 0.2, y - 0.2, x + width + 1.66, y + length + 0.2)
+    sheet.cuts("via3", x + 0.4, y + 0.4, x + width - 0.4, y + length - 0.4, space=0.2, size=0.2)
+    sheet.box("met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+    sheet.cuts("via3", x + width + 1.3, y, x + width + 1.5, y + length, space=0.2, size=0.2)
+    sheet.box("met4", x + width + 1.16, y - 0.14, x + width + 1.64, y + length + 0.14)
+
+
+# ROWS AND BUSES
+
+ROWS = {  # implant, n-type ring, body net
+    "p5": ("psdm", True, "VDDH"), "n5": ("nsdm", False, "VSS"),
+    "n18": ("nsdm", False, "VSS"), "p18": ("psdm", True, "VDD")}
+
+
+def device_row(sheet, kind, devices, x, y):
+    """Devices side by side in one guard ring, diffusions from y up; gate leads go down, straps up."""
+    implant, ntype, body = ROWS[kind]
+    gates, straps = [], []
+    left = x + 1.5
+    for name, drain, gate, source, w, l, fingers in devices:
+        stripes, poly = mos(sheet, left, y, w / fingers, l, fingers)
+        for i, stripe_x in enumerate(stripes):
+            straps.append((drain if i % 2 else source, stripe_x, y + w / fingers - 0.2))
+        for gate_x in poly:
+            gates.append((gate, gate_x, head(sheet, gate_x, y, l, metal=True)))
+        left = stripes[-1] + SD / 2 + 0.8
+    height = max(w / fingers for _, _, _, _, w, _, fingers in devices)
+    sheet.box(implant, x + 1.375, y - 0.125, left - 0.675, y + height + 0.125)
+    if kind == "n5":
+        sheet.box("hvntm", x + 1.315, y - 0.185, left - 0.615, y + height + 0.185)
+    top = y + height + 0.8
+    outer = ring(sheet, x, y - 1.0, left, top, ntype)
+    rail(sheet, x + 0.15, top, x + 1.15, top + TAP)
+    straps.append((body, x + 0.65, top + TAP / 2))
+    if kind == "p18":
+        sheet.box("nwell", outer.left - 0.33, outer.bottom - 0.33, outer.right + 0.33, outer.top + 0.33)
+    return gates, straps, outer
+
+
+class Bus:
+    """One met2 track for each net in a channel; met3 spines join a net's tracks across channels."""
+
+    def __init__(self, sheet):
+        self.sheet = sheet
+        self.tracks = {}
+        self.leads = {}
+
+    def channel(self, terminals, bottom, nets=None):
+        nets = nets or list(dict.fromkeys(terminal[0] for terminal in terminals))
+        heights = {net: bottom + PITCH / 2 + PITCH * i for i, net in enumerate(nets)}
+        for net, x, y, *layer in terminals:
+            if layer:
+                via(self.sheet, x, y)
+                wire(self.sheet, "met2", x, y, x, heights[net], TRACK)
+            else:
+                wire(self.sheet, "met1", x, y, x, heights[net])
+                via(self.sheet, x, heights[net])
+            self.tracks.setdefault((net, heights[net]), []).append(x)
+        return bottom + PITCH * len(nets)
+
+    def spines(self, x, ports):
+        per_net = {}
+        for net, y in self.tracks:
+            per_net.setdefault(net, []).append(y)
+        spines = {}
+        for net, heights in per_net.items():
+            if len(heights) > 1 or net in self.leads:
+                spines[net] = x + 0.7 * len(spines)
+        for (net, y), xs in self.tracks.items():
+            wire(self.sheet, "met2", min(xs), y, spines.get(net, max(xs)), y, TRACK)
+            if net in spines:
+                via2(self.sheet, spines[net], y)
+        for net, spine_x in spines.items():
+            heights = per_net[net] + self.leads.get(net, [])
+            wire(self.sheet, "met3", spine_x, min(heights), spine_x, max(heights), SPINE)
+        for net in ports:
+            if net in spines:
+                self.sheet.label("met3", net, spines[net], per_net[net][0])
+            else:
+                (y,) = per_net[net]
+                self.sheet.label("met2", net, min(self.tracks[(net, y)]), y)
+        return spines
+
+
+# DETECTOR
+
+def detector(layout):
+    sheet = Sheet(layout, "detector")
+    fast_cascode = (0.42, 5)   # M31, W and L
+    slow_replica = (0.42, 20)  # M20 to M22, each
+
+    # DEVICES
+    # Each entry is name, drain, gate, source, W, L and fingers. Dummies have
+    # every terminal on the body net, so LVS drops them.
+    thin_n = [
+        ("M30", "NT1", "VDD", "VSS", 0.42, 0.15, 1), ("M32", "NT2", "VDD", "NT3", 0.42, 0.15, 1),
+        ("M51", "PDB", "PD", "VSS", 0.42, 0.15, 1), ("M55", "NL1", "PD", "VSS", 2, 0.15, 1),
+        ("M57", "NL2", "PDB", "VSS", 2, 0.15, 1), ("M96a", "RAIL_OK", "VDD", "ND1", 0.42, 8, 1),
+        ("M96b", "ND1", "VDD", "ND2", 0.42, 8, 1), ("M96c", "ND2", "VDD", "ND3", 0.42, 8, 1),
+        ("M96d", "ND3", "VDD", "VSS", 0.42, 8, 1)]
+    thin_p = [("M50", "PDB", "PD", "VDD", 0.84, 0.15, 1)]
+    n_dummy = ("dummy", "VSS", "VSS", "VSS", 4, 2, 1)
+    n_bias = [  # M2 in two halves about M1
+        n_dummy, ("M2", "PC", "NB", "NR0", 16, 2, 4), ("M1", "NB", "NB", "VSS", 4, 2, 1),
+        ("M2", "PC", "NB", "NR0", 16, 2, 4), ("M70", "PBF", "NB", "VSS", 4, 2, 1),
+        ("M45", "ND", "NB", "VSS", 4, 2, 1), ("M84", "HS", "NB", "VSS", 12, 2, 3),
+        ("M85", "NH4", "NB", "VSS", 8, 2, 2), n_dummy]
+    n_logic = [
+        ("M20", "SENSE", "VDD", "NS1", *slow_replica, 1), ("M21", "NS1", "VDD", "NS2", *slow_replica, 1),
+        ("M22", "NS2", "VDD", "NT1", *slow_replica, 1), ("M31", "FAST", "VDD", "NT2", *fast_cascode, 1),
+        ("M33", "NT3", "PDHB", "VSS", 1, 0.5, 1), ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1),
+        ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1), ("M42", "GOOD", "SENSE", "NC", 0.42, 1, 1),
+        ("M48", "NC", "NC", "VSS", 0.42, 1, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
+        ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1), ("M81", "NV0", "NV0", "NV1", 0.42, 2, 1),
+        ("M82", "NV1", "NV1", "HS", 0.42, 2, 1), ("M86", "HS", "HSB", "NH4", 0.42, 0.5, 1),
+        ("M87", "HSB", "HS", "VSS", 0.42, 1, 1), ("M92", "GOODH", "CLAMP", "VSS", 0.42, 0.5, 1),
+        ("M93", "GOODH", "HSB", "VSS", 0.42, 0.5, 1), ("M95", "GOODHB", "GOODH", "VSS", 0.42, 0.5, 1),
+        ("M46", "VDD", "GOODH", "RAIL_OK", 1, 0.5, 1), ("M47", "RAIL_OK", "GOODHB", "VSS", 0.42, 0.5, 1),
+        ("M54", "PDHB", "VDD", "NL1", 2, 0.5, 1), ("M56", "PDH", "VDD", "NL2", 2, 0.5, 1),
+        ("M62", "CLAMPB", "PDH", "VSS", 0.42, 0.5, 1), ("M63", "CLAMPB", "BAD", "VSS", 0.42, 0.5, 1),
+        ("M65", "CLAMP", "CLAMPB", "VSS", 1, 0.5, 1)]
+    p_dummy = ("dummy", "VDDH", "VDDH", "VDDH", 0.42, 8, 1)
+    p_mirror = [
+        p_dummy, ("M3", "PB", "PB", "VDDH", 0.42, 8, 1), ("M4", "NA", "PB", "VDDH", 0.42, 8, 1),
+        ("M6", "START", "PB", "VDDH", 0.42, 8, 1), ("M7", "NL", "PB", "VDDH", 0.42, 8, 1),
+        ("M35", "NF", "PB", "VDDH", 0.42, 8, 1), ("M40", "NG", "PB", "VDDH", 0.42, 8, 1), p_dummy,
+        ("M8a", "NH01", "PB", "VDDH", 0.42, 20, 1), ("M8b", "NH1", "PB", "NH01", 0.42, 20, 1),
+        ("M88", "HSB", "PB", "VDDH", 6.72, 8, 1)]
+    p_logic = [
+        ("M10", "PC", "PC", "PB", 0.42, 8, 1), ("M19", "NB", "PC", "NA", 0.42, 8, 1),
+        ("M26", "SENSE", "PC", "NL", 0.42, 8, 1), ("M27", "FAST", "PC", "NK", 2.1, 0.5, 1),
+        ("M5", "NB", "START", "VDDH", 0.42, 1, 1), ("M9", "SENSE", "GOOD", "NH1", 0.42, 0.5, 1),
+        ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1),
+        ("M11", "NK", "PBF", "NW", 33.6, 2, 4), ("M12", "NH2", "PBF", "NW", 10.08, 2, 3),
+        ("M13", "FAST", "FAST_GOOD", "NH2", 0.42, 0.5, 1), ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1),
+        ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1), ("M43", "BAD", "GOOD", "VDDH", 0.42, 0.5, 1),
+        ("M49", "BAD", "FAST_GOOD", "VDDH", 0.42, 0.5, 1), ("M90", "NG1", "CLAMP", "VDDH", 0.84, 0.5, 1),
+        ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1), ("M94", "GOODHB", "GOODH", "VDDH", 0.42, 0.5, 1),
+        ("M80", "NV0", "PDH", "VDDH", 0.42, 0.5, 1), ("M52", "PDHB", "PDH", "VDDH", 0.42, 2.5, 1),
+        ("M53", "PDH", "PDHB", "VDDH", 0.42, 2.5, 1), ("M60", "NO", "PDH", "VDDH", 1, 0.5, 1),
+        ("M61", "CLAMPB", "BAD", "NO", 1, 0.5, 1), ("M64", "CLAMP", "CLAMPB", "VDDH", 2, 0.5, 1)]
+    bus = Bus(sheet)
+
+    # RESISTOR
+    # R1 (top strip) to R15 run as parallel strips, joined at alternate ends in met1.
+    length, pitch = 177, 0.83
+    strips = [resistor(sheet, 2.1, -pitch * i, length) for i in range(15)]
+    for i in range(14):
+        x = strips[i][1 if i % 2 == 0 else 0]
+        sheet.box("met1", x - 1.055, -pitch * (i + 1) - 0.125, x + 1.055, -pitch * i + 0.125)
+    sheet.box("psdm", 0.02 - 0.11, -pitch * 14 - 0.285, length + 4.18 + 0.11, 0.285)
+    sheet.box("rpm", 0.02 - 0.46, -pitch * 14 - 0.375, length + 4.18 + 0.46, 0.375)
+    y = bus.channel([("NR0", strips[0][0], 0), ("VSS", strips[14][1], -pitch * 14, "met2")], 1.2, ["VSS", "NR0"])
+
+    # DEVICE ROWS
+    # Every row has its gate channel below it and its strap channel above.
+    rings = {}
+    for name, parts in (("thin", (("n18", thin_n), ("p18", thin_p))), ("n_bias", (("n5", n_bias),)),
+                        ("n_logic", (("n5", n_logic),)), ("p_mirror", (("p5", p_mirror),)),
+                        ("p_logic", (("p5", p_logic),))):
+        gate_nets = list(dict.fromkeys(gate for _, devices in parts for _, _, gate, *_ in devices))
+        bottom = y + 0.6
+        y = bottom + PITCH * len(gate_nets) + 0.6 + TAP + 1.0
+        x, gates, straps = 0.0, [], []
+        for kind, devices in parts:
+            row_gates, row_straps, outer = device_row(sheet, kind, devices, x, y)
+            gates += row_gates
+            straps += row_straps
+            x = outer.right + 2.0
+            rings.setdefault(name, []).append(outer)
+        bus.channel(gates, bottom, gate_nets)
+        y = bus.channel(straps, max(outer.top for outer in rings[name]) + 0.6)
+
+    # WELLS
+    thick = [outer for name in ("n_bias", "n_logic", "p_mirror", "p_logic") for outer in rings[name]]
+    left, right = -TAP - 0.33, max(outer.right for outer in thick) + 0.33
+    bottom_p, top = rings["p_mirror"][0].bottom, rings["p_logic"][0].top
+    sheet.box("nwell", left, bottom_p - 0.33, right, top + 0.33)
+    sheet.box("hvi", left, rings["n_bias"][0].bottom - 0.185, right, top + 0.33)
+
+    # MIM CAPACITORS
+    # C17 (VDDH over CLAMP) and C3 (START over VSS) stand right of the spines, and
+    # reach them in met4; the bottom plate's lead rises over its capacitor.
+    caps = [("VDDH", "CLAMP", 7, top - 8), ("START", "VSS", 5, top - 18)]
+    for top_net, bottom_net, size, y_cap in caps:
+        bus.leads.setdefault(top_net, []).append(y_cap + size / 2)
+        bus.leads.setdefault(bottom_net, []).append(y_cap + size + 0.8)
+    spines = bus.spines(length + 6.5, ["VDDH", "VSS", "VDD", "PD", "CLAMP", "RAIL_OK"])
+    x_cap = max(spines.values()) + 2.0
+    for top_net, bottom_net, size, y_cap in caps:
+        mim(sheet, x_cap, y_cap, size, size)
+        wire(sheet, "met4", spines[top_net], y_cap + size / 2, x_cap + 1, y_cap + size / 2, SPINE)
+        via3(sheet, spines[top_net], y_cap + size / 2)
+        strip = x_cap + size + 1.4
+        wire(sheet, "met4", strip, y_cap + size, strip, y_cap + size + 0.8, SPINE)
+        wire(sheet, "met4", spines[bottom_net], y_cap + size + 0.8, strip, y_cap + size + 0.8, SPINE)
+        via3(sheet, spines[bottom_net], y_cap + size + 0.8)
+    return sheet
+
+
 def main(folder):
     layout = db.Layout()
     layout.dbu = 0.001
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (level_shifter,):
+    for draw in (level_shifter, detector):
         sheet = draw(layout)
         corner = sheet.cell.dbbox().p1
         sheet.cell.transform(db.DTrans(-corner.x, -corner.y))

@@ -122,14 +122,6 @@ C {lab_pin.sym} 4000 -30 0 1 {name=l66 lab=NR14}
 C {lab_pin.sym} 4000 30 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 3980 0 0 0 {name=l68 lab=VSS}
 T {segment, as R1} 3970 45 0 0 0.15 0.15 {}
-C {capa.sym} 4200 0 0 0 {name=C1 m=1 value=3f}
-C {lab_pin.sym} 4200 -30 0 1 {name=l69 lab=NB}
-C {lab_pin.sym} 4200 30 0 1 {name=l70 lab=VSS}
-T {wire estimate} 4170 45 0 0 0.15 0.15 {}
-C {capa.sym} 4400 0 0 0 {name=C2 m=1 value=3f}
-C {lab_pin.sym} 4400 -30 0 1 {name=l71 lab=PB}
-C {lab_pin.sym} 4400 30 0 1 {name=l72 lab=VSS}
-T {wire estimate} 4370 45 0 0 0.15 0.15 {}
 T {START-UP} -40 190 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=M5 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l73 lab=NB}
@@ -178,10 +170,6 @@ C {lab_pin.sym} 780 600 0 0 {name=l100 lab=GOOD}
 C {lab_pin.sym} 820 570 0 1 {name=l101 lab=NH1}
 C {lab_pin.sym} 820 600 0 1 {name=l102 lab=VDDH}
 T {switch, on while the rail is bad} 770 645 0 0 0.15 0.15 {}
-C {capa.sym} 1000 600 0 0 {name=C4 m=1 value=3f}
-C {lab_pin.sym} 1000 570 0 1 {name=l103 lab=SENSE}
-C {lab_pin.sym} 1000 630 0 1 {name=l104 lab=VSS}
-T {wire estimate} 970 645 0 0 0.15 0.15 {}
 T {REPLICA} -40 790 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 900 0 0 {name=M20 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l105 lab=SENSE}
@@ -292,18 +280,6 @@ C {lab_pin.sym} 2580 1200 0 0 {name=l174 lab=FAST}
 C {lab_pin.sym} 2620 1230 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 2620 1200 0 1 {name=l176 lab=VSS}
 T {no threshold lift, so FAST swings less than SENSE} 2570 1245 0 0 0.15 0.15 {}
-C {capa.sym} 2800 1200 0 0 {name=C11 m=1 value=3f}
-C {lab_pin.sym} 2800 1170 0 1 {name=l177 lab=FAST}
-C {lab_pin.sym} 2800 1230 0 1 {name=l178 lab=VSS}
-T {wire estimate} 2770 1245 0 0 0.15 0.15 {}
-C {capa.sym} 3000 1200 0 0 {name=C12 m=1 value=3f}
-C {lab_pin.sym} 3000 1170 0 1 {name=l179 lab=FAST_GOOD}
-C {lab_pin.sym} 3000 1230 0 1 {name=l180 lab=VSS}
-T {wire estimate} 2970 1245 0 0 0.15 0.15 {}
-C {capa.sym} 3200 1200 0 0 {name=C13 m=1 value=3f}
-C {lab_pin.sym} 3200 1170 0 1 {name=l181 lab=PBF}
-C {lab_pin.sym} 3200 1230 0 1 {name=l182 lab=VSS}
-T {wire estimate} 3170 1245 0 0 0.15 0.15 {}
 T {DECISION} -40 1390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1500 0 0 {name=M40 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l183 lab=NG}
@@ -353,14 +329,6 @@ C {lab_pin.sym} 1380 1500 0 0 {name=l212 lab=NB}
 C {lab_pin.sym} 1420 1530 0 1 {name=l213 lab=VSS}
 C {lab_pin.sym} 1420 1500 0 1 {name=l214 lab=VSS}
 T {starved pull-down, needs the bias} 1370 1545 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1500 0 0 {name=C5 m=1 value=3f}
-C {lab_pin.sym} 1600 1470 0 1 {name=l215 lab=GOOD}
-C {lab_pin.sym} 1600 1530 0 1 {name=l216 lab=VSS}
-T {wire estimate} 1570 1545 0 0 0.15 0.15 {}
-C {capa.sym} 1800 1500 0 0 {name=C6 m=1 value=3f}
-C {lab_pin.sym} 1800 1470 0 1 {name=l217 lab=BAD}
-C {lab_pin.sym} 1800 1530 0 1 {name=l218 lab=VSS}
-T {wire estimate} 1770 1545 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 1500 0 0 {name=M48 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=l219 lab=NC}
 C {lab_pin.sym} 1980 1500 0 0 {name=l220 lab=NC}
@@ -416,14 +384,6 @@ C {lab_pin.sym} 1380 1800 0 0 {name=l252 lab=PB}
 C {lab_pin.sym} 1420 1770 0 1 {name=l253 lab=VDDH}
 C {lab_pin.sym} 1420 1800 0 1 {name=l254 lab=VDDH}
 T {reader load, sixteen units so HSB rises within a microsecond of a VDDH dip} 1370 1845 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1800 0 0 {name=C14 m=1 value=3f}
-C {lab_pin.sym} 1600 1770 0 1 {name=l255 lab=HS}
-C {lab_pin.sym} 1600 1830 0 1 {name=l256 lab=VSS}
-T {wire estimate} 1570 1845 0 0 0.15 0.15 {}
-C {capa.sym} 1800 1800 0 0 {name=C15 m=1 value=3f}
-C {lab_pin.sym} 1800 1770 0 1 {name=l257 lab=HSB}
-C {lab_pin.sym} 1800 1830 0 1 {name=l258 lab=VSS}
-T {wire estimate} 1770 1845 0 0 0.15 0.15 {}
 T {RAIL_OK} -40 1990 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2100 0 0 {name=M90 W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 1 {name=l259 lab=NG1}
@@ -497,10 +457,6 @@ C {lab_pin.sym} 2180 2100 0 0 {name=l304 lab=VDD}
 C {lab_pin.sym} 2220 2130 0 1 {name=l305 lab=VSS}
 C {lab_pin.sym} 2220 2100 0 1 {name=l306 lab=VSS}
 T {as M96a} 2170 2145 0 0 0.15 0.15 {}
-C {capa.sym} 2400 2100 0 0 {name=C16 m=1 value=3f}
-C {lab_pin.sym} 2400 2070 0 1 {name=l307 lab=GOODH}
-C {lab_pin.sym} 2400 2130 0 1 {name=l308 lab=VSS}
-T {wire estimate} 2370 2145 0 0 0.15 0.15 {}
 T {PD LATCH} -40 2290 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M50 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 1 {name=l309 lab=PDB}
@@ -550,14 +506,6 @@ C {lab_pin.sym} 1380 2400 0 0 {name=l338 lab=PDB}
 C {lab_pin.sym} 1420 2430 0 1 {name=l339 lab=VSS}
 C {lab_pin.sym} 1420 2400 0 1 {name=l340 lab=VSS}
 T {pull-down, as M55} 1370 2445 0 0 0.15 0.15 {}
-C {capa.sym} 1600 2400 0 0 {name=C7 m=1 value=3f}
-C {lab_pin.sym} 1600 2370 0 1 {name=l341 lab=PDH}
-C {lab_pin.sym} 1600 2430 0 1 {name=l342 lab=VSS}
-T {wire estimate} 1570 2445 0 0 0.15 0.15 {}
-C {capa.sym} 1800 2400 0 0 {name=C8 m=1 value=3f}
-C {lab_pin.sym} 1800 2370 0 1 {name=l343 lab=PDHB}
-C {lab_pin.sym} 1800 2430 0 1 {name=l344 lab=VSS}
-T {wire estimate} 1770 2445 0 0 0.15 0.15 {}
 T {CLAMP OR} -40 2590 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2700 0 0 {name=M60 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2730 0 1 {name=l345 lab=NO}
@@ -595,14 +543,6 @@ C {lab_pin.sym} 980 2700 0 0 {name=l366 lab=CLAMPB}
 C {lab_pin.sym} 1020 2730 0 1 {name=l367 lab=VSS}
 C {lab_pin.sym} 1020 2700 0 1 {name=l368 lab=VSS}
 T {CLAMP pull-down, half of M64; it also discharges C17 when PD falls} 970 2745 0 0 0.15 0.15 {}
-C {capa.sym} 1200 2700 0 0 {name=C9 m=1 value=3f}
-C {lab_pin.sym} 1200 2670 0 1 {name=l369 lab=CLAMPB}
-C {lab_pin.sym} 1200 2730 0 1 {name=l370 lab=VSS}
-T {wire estimate} 1170 2745 0 0 0.15 0.15 {}
-C {capa.sym} 1400 2700 0 0 {name=C10 m=1 value=3f}
-C {lab_pin.sym} 1400 2670 0 1 {name=l371 lab=CLAMP}
-C {lab_pin.sym} 1400 2730 0 1 {name=l372 lab=VSS}
-T {wire estimate} 1370 2745 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2700 0 0 {name=C17 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2670 0 1 {name=l373 lab=VDDH}
 C {lab_pin.sym} 1600 2730 0 1 {name=l374 lab=CLAMP}
