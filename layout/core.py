@@ -558,7 +558,9 @@ def detector(layout):
     for top_net, bottom_net, size, y_cap in caps:
         bus.leads.setdefault(top_net, []).append(y_cap + size / 2)
         bus.leads.setdefault(bottom_net, []).append(y_cap + size + 0.8)
-    spines = bus.spines(length + 6.5, ["VDDH", "VSS", "VDD", "PD", "CLAMP", "RAIL_OK"])
+    # Spines run over the resistor, to keep the tracks short.
+    x_spine = max(outer.right for outers in rings.values() for outer in outers) + 1.5
+    spines = bus.spines(x_spine, ["VDDH", "VSS", "VDD", "PD", "CLAMP", "RAIL_OK"])
     x_cap = max(spines.values()) + 2.0
     for top_net, bottom_net, size, y_cap in caps:
         mim(sheet, x_cap, y_cap, size, size)

@@ -7,6 +7,7 @@ LAYERS = [  # layer, datatype, colour, stipple
     (75, 20, 0xe8e8e8, 0), (64, 20, 0xc8e6c8, 0), (65, 20, 0x2e9e2e, 0), (65, 44, 0x7fcc7f, 0),
     (66, 20, 0xe03030, 0), (67, 20, 0x9060c0, 9), (68, 20, 0x3060ff, 5), (69, 20, 0xff9900, 6),
     (66, 44, 0x202020, 0), (67, 44, 0x202020, 0), (68, 44, 0x202020, 0),
+    (70, 20, 0x00a0a0, 7), (89, 44, 0x805020, 0), (71, 20, 0x8a2be2, 8),
 ]
 
 
@@ -26,7 +27,7 @@ def render(gds, png, size=600):
         props.dither_pattern = stipple
         props.transparent = False
         view.insert_layer(view.end_layers(), props)
-    for layer in (68, 69):
+    for layer in (68, 69, 70):
         labels = lay.LayerPropertiesNode()
         labels.source = f"{layer}/5"
         labels.frame_color = labels.fill_color = 0xff000000
@@ -38,5 +39,5 @@ def render(gds, png, size=600):
 
 
 if __name__ == "__main__":
-    name = sys.argv[1] if len(sys.argv) > 1 else "level_shifter"
-    render(Path("build/layout") / f"{name}.gds", Path("doc/plots") / f"layout_{name}.png")
+    for name in sys.argv[1:] or ["level_shifter", "detector"]:
+        render(Path("build/layout") / f"{name}.gds", Path("doc/plots") / f"layout_{name}.png")
