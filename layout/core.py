@@ -20,7 +20,7 @@ STRAP = 0.26       # met1 over a contact column
 TRACK = 0.26       # met2
 TAP = 0.29
 SPINE = 0.4       # met3
-PITCH = 0.5       # met2 tracks in a channel
+PITCH = 0.7       # met2 tracks in a channel, spaced out against coupling
 
 
 class Sheet:
@@ -386,18 +386,23 @@ ROWS = {  # implant, n-type ring, body net
 
 
 def device_row(sheet, kind, devices, x, y):
-    """Devices side by side in one guard ring, diffusions from y up; gate leads go down, straps up."""
+    """Devices side by side in one guard ring, diffusions from y up; gate leads go down, straps up.
+    A number in the list moves the next device right to that x, under its partners in the next row."""
     implant, ntype, body = ROWS[kind]
     gates, straps = [], []
     left = x + 1.5
-    for name, drain, gate, source, w, l, fingers in devices:
+    for device in devices:
+        if not isinstance(device, tuple):
+            left = max(left, device)
+            continue
+        name, drain, gate, source, w, l, fingers = device
         stripes, poly = mos(sheet, left, y, w / fingers, l, fingers)
         for i, stripe_x in enumerate(stripes):
             straps.append((drain if i % 2 else source, stripe_x, y + w / fingers - 0.2))
         for gate_x in poly:
             gates.append((gate, gate_x, head(sheet, gate_x, y, l, metal=True)))
         left = stripes[-1] + SD / 2 + 0.8
-    height = max(w / fingers for _, _, _, _, w, _, fingers in devices)
+    height = max(device[4] / device[6] for device in devices if isinstance(device, tuple))
     sheet.box(implant, x + 1.375, y - 0.125, left - 0.675, y + height + 0.125)
     if kind == "n5":
         sheet.box("hvntm", x + 1.315, y - 0.185, left - 0.615, y + height + 0.185)
@@ -431,27 +436,37 @@ class Bus:
             self.tracks.setdefault((net, heights[net]), []).append(x)
         return bottom + PITCH * len(nets)
 
-    def spines(self, x, ports):
+    def spines(self, ports):
+        """A met3 spine for every net on more than one track, placed as near the middle of
+        the net's terminals as the spines already placed allow; returns the spine x of each."""
         per_net = {}
-        for net, y in self.tracks:
-            per_net.setdefault(net, []).append(y)
-        spines = {}
-        for net, heights in per_net.items():
-            if len(heights) > 1 or net in self.leads:
-                spines[net] = x + 0.7 * len(spines)
         for (net, y), xs in self.tracks.items():
-            wire(self.sheet, "met2", min(xs), y, spines.get(net, max(xs)), y, TRACK)
+            per_net.setdefault(net, []).append((y, xs))
+        spines, taken = {}, []
+        wanted = {net: sorted(x for _, xs in tracks for x in xs) for net, tracks in per_net.items()
+                  if len(tracks) > 1 or net in self.leads}
+        for net, xs in sorted(wanted.items(), key=lambda item: -len(item[1])):
+            heights = [y for y, _ in per_net[net]] + self.leads.get(net, [])
+            low, high = min(heights) - 0.5, max(heights) + 0.5
+            middle = round(xs[len(xs) // 2] / 0.7)
+            for step in range(400):
+                x = snap(0.7 * (middle + (step + 1) // 2 * (1 if step % 2 else -1)))
+                if all(abs(x - other) > 0.65 or high < bottom or low > top for other, bottom, top in taken):
+                    break
+            spines[net] = x
+            taken.append((x, low, high))
+            wire(self.sheet, "met3", x, min(heights), x, max(heights), SPINE)
+        for (net, y), xs in self.tracks.items():
+            ends = xs + [spines[net]] if net in spines else xs
+            wire(self.sheet, "met2", min(ends), y, max(ends), y, TRACK)
             if net in spines:
                 via2(self.sheet, spines[net], y)
-        for net, spine_x in spines.items():
-            heights = per_net[net] + self.leads.get(net, [])
-            wire(self.sheet, "met3", spine_x, min(heights), spine_x, max(heights), SPINE)
         for net in ports:
             if net in spines:
-                self.sheet.label("met3", net, spines[net], per_net[net][0])
+                self.sheet.label("met3", net, spines[net], per_net[net][0][0])
             else:
-                (y,) = per_net[net]
-                self.sheet.label("met2", net, min(self.tracks[(net, y)]), y)
+                ((y, xs),) = per_net[net]
+                self.sheet.label("met2", net, min(xs), y)
         return spines
 
 
@@ -466,52 +481,52 @@ def detector(layout):
     # Each entry is name, drain, gate, source, W, L and fingers. Dummies have
     # every terminal on the body net, so LVS drops them.
     thin_n = [
-        ("M30", "NT1", "VDD", "VSS", 0.42, 0.15, 1), ("M32", "NT2", "VDD", "NT3", 0.42, 0.15, 1),
-        ("M51", "PDB", "PD", "VSS", 0.42, 0.15, 1), ("M55", "NL1", "PD", "VSS", 2, 0.15, 1),
-        ("M57", "NL2", "PDB", "VSS", 2, 0.15, 1), ("M96a", "RAIL_OK", "VDD", "ND1", 0.42, 8, 1),
-        ("M96b", "ND1", "VDD", "ND2", 0.42, 8, 1), ("M96c", "ND2", "VDD", "ND3", 0.42, 8, 1),
-        ("M96d", "ND3", "VDD", "VSS", 0.42, 8, 1)]
+        40, ("M32", "NT2", "VDD", "NT3", 0.42, 0.15, 1), ("M96d", "ND3", "VDD", "VSS", 0.42, 8, 1),
+        ("M96c", "ND2", "VDD", "ND3", 0.42, 8, 1), ("M96b", "ND1", "VDD", "ND2", 0.42, 8, 1),
+        ("M96a", "RAIL_OK", "VDD", "ND1", 0.42, 8, 1), ("M30", "NT1", "VDD", "VSS", 0.42, 0.15, 1),
+        ("M51", "PDB", "PD", "VSS", 0.42, 0.15, 1), ("M57", "NL2", "PDB", "VSS", 2, 0.15, 1),
+        ("M55", "NL1", "PD", "VSS", 2, 0.15, 1)]
     thin_p = [("M50", "PDB", "PD", "VDD", 0.84, 0.15, 1)]
-    n_dummy = ("dummy", "VSS", "VSS", "VSS", 4, 2, 1)
-    n_bias = [  # M2 in two halves about M1
-        n_dummy, ("M2", "PC", "NB", "NR0", 16, 2, 4), ("M1", "NB", "NB", "VSS", 4, 2, 1),
-        ("M2", "PC", "NB", "NR0", 16, 2, 4), ("M70", "PBF", "NB", "VSS", 4, 2, 1),
-        ("M45", "ND", "NB", "VSS", 4, 2, 1), ("M84", "HS", "NB", "VSS", 12, 2, 3),
-        ("M85", "NH4", "NB", "VSS", 8, 2, 2), n_dummy]
     n_logic = [
+        44, ("M31", "FAST", "VDD", "NT2", *fast_cascode, 1), ("M33", "NT3", "PDHB", "VSS", 1, 0.5, 1),
+        ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1), ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1),
+        66, ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
+        ("M42", "GOOD", "SENSE", "NC", 0.42, 1, 1), ("M48", "NC", "NC", "VSS", 0.42, 1, 1),
+        ("M81", "NV0", "NV0", "NV1", 0.42, 2, 1), ("M82", "NV1", "NV1", "HS", 0.42, 2, 1),
+        ("M86", "HS", "HSB", "NH4", 0.42, 0.5, 1), ("M87", "HSB", "HS", "VSS", 0.42, 1, 1),
+        ("M93", "GOODH", "HSB", "VSS", 0.42, 0.5, 1), ("M92", "GOODH", "CLAMP", "VSS", 0.42, 0.5, 1),
+        ("M95", "GOODHB", "GOODH", "VSS", 0.42, 0.5, 1), ("M46", "VDD", "GOODH", "RAIL_OK", 1, 0.5, 1),
+        ("M47", "RAIL_OK", "GOODHB", "VSS", 0.42, 0.5, 1), ("M63", "CLAMPB", "BAD", "VSS", 0.42, 0.5, 1),
+        ("M62", "CLAMPB", "PDH", "VSS", 0.42, 0.5, 1), ("M56", "PDH", "VDD", "NL2", 2, 0.5, 1),
+        ("M54", "PDHB", "VDD", "NL1", 2, 0.5, 1), ("M65", "CLAMP", "CLAMPB", "VSS", 1, 0.5, 1)]
+    n_dummy = ("dummy", "VSS", "VSS", "VSS", 4, 2, 1)
+    n_bias = [  # M2 in two halves about M1; the slow replica after the mirrors
+        n_dummy, ("M2", "PC", "NB", "NR0", 16, 2, 4), ("M1", "NB", "NB", "VSS", 4, 2, 1),
+        ("M2", "PC", "NB", "NR0", 16, 2, 4), n_dummy, ("M70", "PBF", "NB", "VSS", 4, 2, 1),
+        ("M45", "ND", "NB", "VSS", 4, 2, 1), ("M84", "HS", "NB", "VSS", 12, 2, 3),
+        ("M85", "NH4", "NB", "VSS", 8, 2, 2), n_dummy,
         ("M20", "SENSE", "VDD", "NS1", *slow_replica, 1), ("M21", "NS1", "VDD", "NS2", *slow_replica, 1),
-        ("M22", "NS2", "VDD", "NT1", *slow_replica, 1), ("M31", "FAST", "VDD", "NT2", *fast_cascode, 1),
-        ("M33", "NT3", "PDHB", "VSS", 1, 0.5, 1), ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1),
-        ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1), ("M42", "GOOD", "SENSE", "NC", 0.42, 1, 1),
-        ("M48", "NC", "NC", "VSS", 0.42, 1, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
-        ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1), ("M81", "NV0", "NV0", "NV1", 0.42, 2, 1),
-        ("M82", "NV1", "NV1", "HS", 0.42, 2, 1), ("M86", "HS", "HSB", "NH4", 0.42, 0.5, 1),
-        ("M87", "HSB", "HS", "VSS", 0.42, 1, 1), ("M92", "GOODH", "CLAMP", "VSS", 0.42, 0.5, 1),
-        ("M93", "GOODH", "HSB", "VSS", 0.42, 0.5, 1), ("M95", "GOODHB", "GOODH", "VSS", 0.42, 0.5, 1),
-        ("M46", "VDD", "GOODH", "RAIL_OK", 1, 0.5, 1), ("M47", "RAIL_OK", "GOODHB", "VSS", 0.42, 0.5, 1),
-        ("M54", "PDHB", "VDD", "NL1", 2, 0.5, 1), ("M56", "PDH", "VDD", "NL2", 2, 0.5, 1),
-        ("M62", "CLAMPB", "PDH", "VSS", 0.42, 0.5, 1), ("M63", "CLAMPB", "BAD", "VSS", 0.42, 0.5, 1),
-        ("M65", "CLAMP", "CLAMPB", "VSS", 1, 0.5, 1)]
+        ("M22", "NS2", "VDD", "NT1", *slow_replica, 1)]
+    p_logic = [  # cascodes under their mirror units
+        10.9, ("M10", "PC", "PC", "PB", 0.42, 8, 1), ("M19", "NB", "PC", "NA", 0.42, 8, 1),
+        ("M5", "NB", "START", "VDDH", 0.42, 1, 1), ("M26", "SENSE", "PC", "NL", 0.42, 8, 1),
+        ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1), ("M13", "FAST", "FAST_GOOD", "NH2", 0.42, 0.5, 1),
+        ("M27", "FAST", "PC", "NK", 2.1, 0.5, 1), ("M11", "NK", "PBF", "NW", 33.6, 2, 4),
+        ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M12", "NH2", "PBF", "NW", 10.08, 2, 3),
+        ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1), ("M49", "BAD", "FAST_GOOD", "VDDH", 0.42, 0.5, 1),
+        ("M43", "BAD", "GOOD", "VDDH", 0.42, 0.5, 1), ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1),
+        ("M9", "SENSE", "GOOD", "NH1", 0.42, 0.5, 1), ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1),
+        ("M90", "NG1", "CLAMP", "VDDH", 0.84, 0.5, 1), ("M94", "GOODHB", "GOODH", "VDDH", 0.42, 0.5, 1),
+        ("M80", "NV0", "PDH", "VDDH", 0.42, 0.5, 1), ("M61", "CLAMPB", "BAD", "NO", 1, 0.5, 1),
+        ("M60", "NO", "PDH", "VDDH", 1, 0.5, 1), ("M64", "CLAMP", "CLAMPB", "VDDH", 2, 0.5, 1),
+        ("M53", "PDH", "PDHB", "VDDH", 0.42, 2.5, 1), ("M52", "PDHB", "PDH", "VDDH", 0.42, 2.5, 1)]
     p_dummy = ("dummy", "VDDH", "VDDH", "VDDH", 0.42, 8, 1)
     p_mirror = [
         p_dummy, ("M3", "PB", "PB", "VDDH", 0.42, 8, 1), ("M4", "NA", "PB", "VDDH", 0.42, 8, 1),
         ("M6", "START", "PB", "VDDH", 0.42, 8, 1), ("M7", "NL", "PB", "VDDH", 0.42, 8, 1),
-        ("M35", "NF", "PB", "VDDH", 0.42, 8, 1), ("M40", "NG", "PB", "VDDH", 0.42, 8, 1), p_dummy,
-        ("M8a", "NH01", "PB", "VDDH", 0.42, 20, 1), ("M8b", "NH1", "PB", "NH01", 0.42, 20, 1),
-        ("M88", "HSB", "PB", "VDDH", 6.72, 8, 1)]
-    p_logic = [
-        ("M10", "PC", "PC", "PB", 0.42, 8, 1), ("M19", "NB", "PC", "NA", 0.42, 8, 1),
-        ("M26", "SENSE", "PC", "NL", 0.42, 8, 1), ("M27", "FAST", "PC", "NK", 2.1, 0.5, 1),
-        ("M5", "NB", "START", "VDDH", 0.42, 1, 1), ("M9", "SENSE", "GOOD", "NH1", 0.42, 0.5, 1),
-        ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1),
-        ("M11", "NK", "PBF", "NW", 33.6, 2, 4), ("M12", "NH2", "PBF", "NW", 10.08, 2, 3),
-        ("M13", "FAST", "FAST_GOOD", "NH2", 0.42, 0.5, 1), ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1),
-        ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1), ("M43", "BAD", "GOOD", "VDDH", 0.42, 0.5, 1),
-        ("M49", "BAD", "FAST_GOOD", "VDDH", 0.42, 0.5, 1), ("M90", "NG1", "CLAMP", "VDDH", 0.84, 0.5, 1),
-        ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1), ("M94", "GOODHB", "GOODH", "VDDH", 0.42, 0.5, 1),
-        ("M80", "NV0", "PDH", "VDDH", 0.42, 0.5, 1), ("M52", "PDHB", "PDH", "VDDH", 0.42, 2.5, 1),
-        ("M53", "PDH", "PDHB", "VDDH", 0.42, 2.5, 1), ("M60", "NO", "PDH", "VDDH", 1, 0.5, 1),
-        ("M61", "CLAMPB", "BAD", "NO", 1, 0.5, 1), ("M64", "CLAMP", "CLAMPB", "VDDH", 2, 0.5, 1)]
+        ("M35", "NF", "PB", "VDDH", 0.42, 8, 1), ("M40", "NG", "PB", "VDDH", 0.42, 8, 1),
+        ("M88", "HSB", "PB", "VDDH", 6.72, 8, 1), p_dummy,
+        ("M8b", "NH1", "PB", "NH01", 0.42, 20, 1), ("M8a", "NH01", "PB", "VDDH", 0.42, 20, 1)]
     bus = Bus(sheet)
 
     # RESISTOR
@@ -528,10 +543,11 @@ def detector(layout):
     # DEVICE ROWS
     # Every row has its gate channel below it and its strap channel above.
     rings = {}
-    for name, parts in (("thin", (("n18", thin_n), ("p18", thin_p))), ("n_bias", (("n5", n_bias),)),
-                        ("n_logic", (("n5", n_logic),)), ("p_mirror", (("p5", p_mirror),)),
-                        ("p_logic", (("p5", p_logic),))):
-        gate_nets = list(dict.fromkeys(gate for _, devices in parts for _, _, gate, *_ in devices))
+    for name, parts in (("thin", (("n18", thin_n), ("p18", thin_p))), ("n_logic", (("n5", n_logic),)),
+                        ("n_bias", (("n5", n_bias),)), ("p_logic", (("p5", p_logic),)),
+                        ("p_mirror", (("p5", p_mirror),))):
+        gate_nets = list(dict.fromkeys(device[2] for _, devices in parts for device in devices
+                                       if isinstance(device, tuple)))
         bottom = y + 0.6
         y = bottom + PITCH * len(gate_nets) + 0.6 + TAP + 1.0
         x, gates, straps = 0.0, [], []
@@ -547,9 +563,9 @@ def detector(layout):
     # WELLS
     thick = [outer for name in ("n_bias", "n_logic", "p_mirror", "p_logic") for outer in rings[name]]
     left, right = -TAP - 0.33, max(outer.right for outer in thick) + 0.33
-    bottom_p, top = rings["p_mirror"][0].bottom, rings["p_logic"][0].top
+    bottom_p, top = rings["p_logic"][0].bottom, rings["p_mirror"][0].top
     sheet.box("nwell", left, bottom_p - 0.33, right, top + 0.33)
-    sheet.box("hvi", left, rings["n_bias"][0].bottom - 0.185, right, top + 0.33)
+    sheet.box("hvi", left, rings["n_logic"][0].bottom - 0.185, right, top + 0.33)
 
     # MIM CAPACITORS
     # C17 (VDDH over CLAMP) and C3 (START over VSS) stand right of the spines, and
@@ -558,10 +574,8 @@ def detector(layout):
     for top_net, bottom_net, size, y_cap in caps:
         bus.leads.setdefault(top_net, []).append(y_cap + size / 2)
         bus.leads.setdefault(bottom_net, []).append(y_cap + size + 0.8)
-    # Spines run over the resistor, to keep the tracks short.
-    x_spine = max(outer.right for outers in rings.values() for outer in outers) + 1.5
-    spines = bus.spines(x_spine, ["VDDH", "VSS", "VDD", "PD", "CLAMP", "RAIL_OK"])
-    x_cap = max(spines.values()) + 2.0
+    spines = bus.spines(["VDDH", "VSS", "VDD", "PD", "CLAMP", "RAIL_OK"])
+    x_cap = max(list(spines.values()) + [outer.right for outer in thick]) + 2.0
     for top_net, bottom_net, size, y_cap in caps:
         mim(sheet, x_cap, y_cap, size, size)
         wire(sheet, "met4", spines[top_net], y_cap + size / 2, x_cap + 1, y_cap + size / 2, SPINE)
