@@ -378,6 +378,20 @@ def mim(sheet, x, y, width, length):
     sheet.box("met4", x + width + 1.16, y - 0.14, x + width + 1.64, y + length + 0.14)
 
 
+def resistor_chain(sheet, x, y, count=15, length=177, pitch=0.83):
+    """Strips from y up, joined at alternate ends in met1 into one chain; returns where
+    the chain starts (left end of the lowest strip) and ends (beyond the top strip's far end)."""
+    ends = [resistor(sheet, x, y + pitch * i, length) for i in range(count)]
+    for i in range(count - 1):
+        end = ends[i][1 - i % 2]
+        sheet.box("met1", end - 1.055, y + pitch * i - 0.125, end + 1.055, y + pitch * (i + 1) + 0.125)
+    sheet.box("psdm", x - 2.19, y - 0.285, x + length + 2.19, y + pitch * (count - 1) + 0.285)
+    sheet.box("rpm", x - 2.54, y - 0.375, x + length + 2.54, y + pitch * (count - 1) + 0.375)
+    top, side = y + pitch * (count - 1), ends[-1][count % 2] + 1.3
+    wire(sheet, "met1", ends[-1][count % 2], top, side, top, 0.25)
+    return (ends[0][0], y), (side, top)
+
+
 # ROWS AND BUSES
 
 ROWS = {  # implant, n-type ring, body net
@@ -418,13 +432,18 @@ def device_row(sheet, kind, devices, x, y):
 class Bus:
     """One met2 track for each net in a channel; met3 spines join a net's tracks across channels."""
 
-    def __init__(self, sheet):
+    def __init__(self, sheet, urgent=()):
         self.sheet = sheet
+        self.urgent = list(urgent)
         self.tracks = {}
         self.leads = {}
 
-    def channel(self, terminals, bottom, nets=None):
+    def channel(self, terminals, bottom, nets=None, below=False):
+        """Tracks from bottom up; the urgent nets take the tracks nearest the row."""
         nets = nets or list(dict.fromkeys(terminal[0] for terminal in terminals))
+        nets = sorted(nets, key=lambda net: self.urgent.index(net) if net in self.urgent else len(self.urgent))
+        if below:
+            nets.reverse()
         heights = {net: bottom + PITCH / 2 + PITCH * i for i, net in enumerate(nets)}
         for net, x, y, *layer in terminals:
             if layer:
@@ -481,16 +500,14 @@ def detector(layout):
     # Each entry is name, drain, gate, source, W, L and fingers. Dummies have
     # every terminal on the body net, so LVS drops them.
     thin_n = [
-        40, ("M32", "NT2", "VDD", "NT3", 0.42, 0.15, 1), ("M96d", "ND3", "VDD", "VSS", 0.42, 8, 1),
+        25, ("M32", "NT2", "VDD", "NT3", 0.42, 0.15, 1), ("M96d", "ND3", "VDD", "VSS", 0.42, 8, 1),
         ("M96c", "ND2", "VDD", "ND3", 0.42, 8, 1), ("M96b", "ND1", "VDD", "ND2", 0.42, 8, 1),
         ("M96a", "RAIL_OK", "VDD", "ND1", 0.42, 8, 1), ("M30", "NT1", "VDD", "VSS", 0.42, 0.15, 1),
         ("M51", "PDB", "PD", "VSS", 0.42, 0.15, 1), ("M57", "NL2", "PDB", "VSS", 2, 0.15, 1),
         ("M55", "NL1", "PD", "VSS", 2, 0.15, 1)]
     thin_p = [("M50", "PDB", "PD", "VDD", 0.84, 0.15, 1)]
     n_logic = [
-        44, ("M31", "FAST", "VDD", "NT2", *fast_cascode, 1), ("M33", "NT3", "PDHB", "VSS", 1, 0.5, 1),
-        ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1), ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1),
-        66, ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
+        33, ("M33", "NT3", "PDHB", "VSS", 1, 0.5, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
         ("M42", "GOOD", "SENSE", "NC", 0.42, 1, 1), ("M48", "NC", "NC", "VSS", 0.42, 1, 1),
         ("M81", "NV0", "NV0", "NV1", 0.42, 2, 1), ("M82", "NV1", "NV1", "HS", 0.42, 2, 1),
         ("M86", "HS", "HSB", "NH4", 0.42, 0.5, 1), ("M87", "HSB", "HS", "VSS", 0.42, 1, 1),
@@ -499,6 +516,9 @@ def detector(layout):
         ("M47", "RAIL_OK", "GOODHB", "VSS", 0.42, 0.5, 1), ("M63", "CLAMPB", "BAD", "VSS", 0.42, 0.5, 1),
         ("M62", "CLAMPB", "PDH", "VSS", 0.42, 0.5, 1), ("M56", "PDH", "VDD", "NL2", 2, 0.5, 1),
         ("M54", "PDHB", "VDD", "NL1", 2, 0.5, 1), ("M65", "CLAMP", "CLAMPB", "VSS", 1, 0.5, 1)]
+    n_fast = [  # beside the fast comparator's PMOS, to keep FAST and FAST_GOOD short
+        ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1), ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1),
+        ("M31", "FAST", "VDD", "NT2", *fast_cascode, 1), ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1)]
     n_dummy = ("dummy", "VSS", "VSS", "VSS", 4, 2, 1)
     n_bias = [  # M2 in two halves about M1; the slow replica after the mirrors
         n_dummy, ("M2", "PC", "NB", "NR0", 16, 2, 4), ("M1", "NB", "NB", "VSS", 4, 2, 1),
@@ -510,42 +530,34 @@ def detector(layout):
     p_logic = [  # cascodes under their mirror units
         10.9, ("M10", "PC", "PC", "PB", 0.42, 8, 1), ("M19", "NB", "PC", "NA", 0.42, 8, 1),
         ("M5", "NB", "START", "VDDH", 0.42, 1, 1), ("M26", "SENSE", "PC", "NL", 0.42, 8, 1),
-        ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1), ("M13", "FAST", "FAST_GOOD", "NH2", 0.42, 0.5, 1),
-        ("M27", "FAST", "PC", "NK", 2.1, 0.5, 1), ("M11", "NK", "PBF", "NW", 33.6, 2, 4),
-        ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M12", "NH2", "PBF", "NW", 10.08, 2, 3),
-        ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1), ("M49", "BAD", "FAST_GOOD", "VDDH", 0.42, 0.5, 1),
-        ("M43", "BAD", "GOOD", "VDDH", 0.42, 0.5, 1), ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1),
-        ("M9", "SENSE", "GOOD", "NH1", 0.42, 0.5, 1), ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1),
+        ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1), ("M9", "SENSE", "GOOD", "NH1", 0.42, 0.5, 1),
+        ("M43", "BAD", "GOOD", "VDDH", 0.42, 0.5, 1), ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1),
         ("M90", "NG1", "CLAMP", "VDDH", 0.84, 0.5, 1), ("M94", "GOODHB", "GOODH", "VDDH", 0.42, 0.5, 1),
         ("M80", "NV0", "PDH", "VDDH", 0.42, 0.5, 1), ("M61", "CLAMPB", "BAD", "NO", 1, 0.5, 1),
         ("M60", "NO", "PDH", "VDDH", 1, 0.5, 1), ("M64", "CLAMP", "CLAMPB", "VDDH", 2, 0.5, 1),
-        ("M53", "PDH", "PDHB", "VDDH", 0.42, 2.5, 1), ("M52", "PDHB", "PDH", "VDDH", 0.42, 2.5, 1)]
+        ("M53", "PDH", "PDHB", "VDDH", 0.42, 2.5, 1), ("M52", "PDHB", "PDH", "VDDH", 0.42, 2.5, 1),
+        ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1), ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1),
+        ("M49", "BAD", "FAST_GOOD", "VDDH", 0.42, 0.5, 1), ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1),
+        ("M27", "FAST", "PC", "NK", 2.1, 0.5, 1), ("M13", "FAST", "FAST_GOOD", "NH2", 0.42, 0.5, 1)]
     p_dummy = ("dummy", "VDDH", "VDDH", "VDDH", 0.42, 8, 1)
-    p_mirror = [
+    p_mirror = [  # the fast comparator's tall M11 and M12 too, to keep the row below short
         p_dummy, ("M3", "PB", "PB", "VDDH", 0.42, 8, 1), ("M4", "NA", "PB", "VDDH", 0.42, 8, 1),
         ("M6", "START", "PB", "VDDH", 0.42, 8, 1), ("M7", "NL", "PB", "VDDH", 0.42, 8, 1),
         ("M35", "NF", "PB", "VDDH", 0.42, 8, 1), ("M40", "NG", "PB", "VDDH", 0.42, 8, 1),
         ("M88", "HSB", "PB", "VDDH", 6.72, 8, 1), p_dummy,
+        ("M11", "NK", "PBF", "NW", 33.6, 2, 4), ("M12", "NH2", "PBF", "NW", 10.08, 2, 3),
         ("M8b", "NH1", "PB", "NH01", 0.42, 20, 1), ("M8a", "NH01", "PB", "VDDH", 0.42, 20, 1)]
-    bus = Bus(sheet)
-
-    # RESISTOR
-    # R1 (top strip) to R15 run as parallel strips, joined at alternate ends in met1.
-    length, pitch = 177, 0.83
-    strips = [resistor(sheet, 2.1, -pitch * i, length) for i in range(15)]
-    for i in range(14):
-        x = strips[i][1 if i % 2 == 0 else 0]
-        sheet.box("met1", x - 1.055, -pitch * (i + 1) - 0.125, x + 1.055, -pitch * i + 0.125)
-    sheet.box("psdm", 0.02 - 0.11, -pitch * 14 - 0.285, length + 4.18 + 0.11, 0.285)
-    sheet.box("rpm", 0.02 - 0.46, -pitch * 14 - 0.375, length + 4.18 + 0.46, 0.375)
-    y = bus.channel([("NR0", strips[0][0], 0), ("VSS", strips[14][1], -pitch * 14, "met2")], 1.2, ["VSS", "NR0"])
+    # The comparators' nodes carry nA, so their wires are kept shortest.
+    bus = Bus(sheet, ["FAST", "NK", "FAST_GOOD", "BAD", "CLAMPB", "PDH", "PDHB", "NH2", "NW", "CLAMP",
+                      "GOOD", "SENSE", "GOODH", "GOODHB", "HS", "HSB"])
 
     # DEVICE ROWS
-    # Every row has its gate channel below it and its strap channel above.
-    rings = {}
+    # Every row has its gate channel below it and its strap channel above. The
+    # resistor lies over the bias row, whose strap channel also takes its ends.
+    rings, y = {}, 0.0
     for name, parts in (("thin", (("n18", thin_n), ("p18", thin_p))), ("n_logic", (("n5", n_logic),)),
-                        ("n_bias", (("n5", n_bias),)), ("p_logic", (("p5", p_logic),)),
-                        ("p_mirror", (("p5", p_mirror),))):
+                        ("p_logic", (("p5", p_logic), ("n5", n_fast))), ("p_mirror", (("p5", p_mirror),)),
+                        ("n_bias", (("n5", n_bias),))):
         gate_nets = list(dict.fromkeys(device[2] for _, devices in parts for device in devices
                                        if isinstance(device, tuple)))
         bottom = y + 0.6
@@ -555,17 +567,24 @@ def detector(layout):
             row_gates, row_straps, outer = device_row(sheet, kind, devices, x, y)
             gates += row_gates
             straps += row_straps
-            x = outer.right + 2.0
+            x = outer.right + 2.5
             rings.setdefault(name, []).append(outer)
-        bus.channel(gates, bottom, gate_nets)
-        y = bus.channel(straps, max(outer.top for outer in rings[name]) + 0.6)
+        bus.channel(gates, bottom, gate_nets, below=True)
+        bottom = max(outer.top for outer in rings[name]) + 0.6
+        if name == "n_bias":
+            y_resistor = bottom + PITCH * len({strap[0] for strap in straps}) + 1.0
+            first, last = resistor_chain(sheet, 2.1, y_resistor)
+            straps += [("NR0", *first), ("VSS", *last, "met2")]
+        y = bus.channel(straps, bottom)
 
     # WELLS
     thick = [outer for name in ("n_bias", "n_logic", "p_mirror", "p_logic") for outer in rings[name]]
     left, right = -TAP - 0.33, max(outer.right for outer in thick) + 0.33
-    bottom_p, top = rings["p_logic"][0].bottom, rings["p_mirror"][0].top
-    sheet.box("nwell", left, bottom_p - 0.33, right, top + 0.33)
-    sheet.box("hvi", left, rings["n_logic"][0].bottom - 0.185, right, top + 0.33)
+    p_logic, p_mirror = rings["p_logic"][0], rings["p_mirror"][0]
+    top = p_mirror.top
+    sheet.box("nwell", left, p_logic.bottom - 0.33, p_logic.right + 0.33, top + 0.33)
+    sheet.box("nwell", left, p_mirror.bottom - 0.33, p_mirror.right + 0.33, top + 0.33)
+    sheet.box("hvi", left, rings["n_logic"][0].bottom - 0.185, right, rings["n_bias"][0].top + 0.185)
 
     # MIM CAPACITORS
     # C17 (VDDH over CLAMP) and C3 (START over VSS) stand right of the spines, and
