@@ -95,3 +95,9 @@ model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/adars.va
 	@mkdir -p $(@D)
 	openvaf model/adars.va -o $@
+
+# CROSSINGS
+.PHONY: crossings
+
+crossings: netlists rtl
+	python3 bench/crossings.py
