@@ -33,10 +33,12 @@ CROSSINGS = [
      "params": {"vddh": 5.5}},
 
     # The detector's falling trip is lowest with fast devices, cold, high passives and low VDDH,
-    # and its rising trip highest with the opposite of each.
+    # and its rising trip highest with the opposite of each, where it must stay below the lowest VDD.
     {"name": "ff_cold_high_passives_low_supply", "process": "ff", "vdd": 1.62, "temp": -40, "res": "high",
      "cap": "high", "params": {"vddh": 4.5}},
     {"name": "ss_hot_low_passives_high_supply", "process": "ss", "vdd": 1.98, "temp": 85, "res": "low",
+     "cap": "low", "params": {"vddh": 5.5}},
+    {"name": "ss_hot_low_passives_high_vddh", "process": "ss", "vdd": 1.62, "temp": 85, "res": "low",
      "cap": "low", "params": {"vddh": 5.5}},
 ]
 
