@@ -148,15 +148,20 @@ FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
 
 
 def read_run(text, bench, crossing):
-    """Printed figures as {name: (least, greatest)} and row verdicts as {row: text}."""
+    """Printed figures as {name: (least, greatest)}, row verdicts as {row: text}, and signoff's
+    note in place of the figures when the run gave none."""
     figures = None
     verdicts = {}
+    note = ""
     for line in text.splitlines():
         found = FIGURE_LINE.match(line)
         if found and found.group(1) == bench and found.group(2) == crossing:
             if figures is not None:
                 raise ValueError(f"{bench} at {crossing}: figures printed twice")
             figures = {}
+            if "=" not in found.group(3):
+                note = found.group(3)
+                continue
             for item in found.group(3).split(", "):
                 pair = FIGURE.match(item.strip())
                 if not pair:
@@ -170,7 +175,7 @@ def read_run(text, bench, crossing):
             verdicts[found.group(1)] = found.group(2)
     if figures is None:
         raise ValueError(f"{bench} at {crossing}: no figures printed")
-    return figures, verdicts
+    return figures, verdicts, note
 
 
 def limit_text(row):
@@ -186,9 +191,11 @@ def judge_run(bench, crossing, returncode, text, rows):
     """CSV lines for one run, and the problems that make it fail."""
     problems = []
     try:
-        figures, verdicts = read_run(text, bench, crossing)
+        figures, verdicts, note = read_run(text, bench, crossing)
     except ValueError as error:
         return [], [str(error)]
+    if note:
+        problems.append(f"{bench} at {crossing}: {note}")
 
     lines = []
     judged = set()

@@ -28,7 +28,8 @@ def by_row(lines):
 
 # READING
 def test_figures_and_ranges_are_read():
-    figures, verdicts = crossings.read_run(MET, "ratio", "ss_hot_low_passives")
+    figures, verdicts, note = crossings.read_run(MET, "ratio", "ss_hot_low_passives")
+    assert note == ""
     assert figures["limit_a"] == (pytest.approx(6.1857e-05), pytest.approx(6.1857e-05))
     assert figures["loss_vdd_v"] == (pytest.approx(0.98622), pytest.approx(0.991))
     assert verdicts["pulldown_ratio"] == "met on the schematic"
@@ -74,6 +75,17 @@ def test_row_left_unreported_is_a_problem():
     text = "\n".join(line for line in MET.splitlines() if "pulldown_ratio" not in line)
     _, problems = crossings.judge_run("ratio", "ss_hot_low_passives", 0, text, ROWS)
     assert any("not reported" in problem for problem in problems)
+
+
+def test_failed_measure_is_a_problem_on_every_row():
+    text = """ratio ss_hot_low_passives: the measure loss_vdd_v found nothing, and other figures rest on it; see run.log
+row pulldown_ratio, not measured: 1 of 1 runs gave no value
+row control_loss, not measured: 1 of 1 runs gave no value
+"""
+    lines, problems = crossings.judge_run("ratio", "ss_hot_low_passives", 1, text, ROWS)
+    assert any("found nothing" in problem for problem in problems)
+    assert sum("has no figure" in problem for problem in problems) == 2
+    assert {line["verdict"] for line in lines} == {"not measured"}
 
 
 def test_crashed_run_is_a_problem():
