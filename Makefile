@@ -4,35 +4,43 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := bias level_shifter detector driver
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists tt check tests signoff clean
+.PHONY: all setup netlists layout tt check tests signoff clean
 
 TOOLS := ngspice xschem yosys iverilog vvp openroad signoff python3
 PYTHON_PACKAGES := pytest
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
 
 all: netlists rtl
 
 # SET-UP
-# The EDA tools come with the machine; only the Python test packages are installed here.
+# The EDA tools come with the machine. The Python test packages go into a
+# virtual environment under build/, because a distribution's own Python
+# refuses pip installs (PEP 668); it sees the system's packages as well.
 setup: build/.setup
 
 build/.setup:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
-	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
-	@mkdir -p $(@D) && touch $@
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	@touch $@
 
 # MAIN JOB AND TESTS
-tt: setup netlists rtl
+tt: setup netlists layout rtl
 	signoff sim signoff/adars.toml top --corner tt
 
-check: setup netlists rtl tests signoff
+check: setup netlists layout rtl tests signoff
 
-tests:
-	python3 -m pytest -q tests
+tests: setup
+	$(VENV_PYTHON) -m pytest -q tests
+
+# Every configuration runs, and the target fails if any of them did.
+CONFIGS := signoff/level_shifter.toml signoff/adars.toml
 
 signoff:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	signoff run signoff/adars.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 netlists: $(NETLISTS)
 
@@ -41,6 +49,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*' $@
+
+# DRAWN CORE
+# One script draws every cell of the core.
+LAYOUTS := build/layout/level_shifter.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.py
+	python3 layout/core.py build/layout
 
 clean:
 	rm -rf build
@@ -82,8 +99,9 @@ flow:
 
 # DATASHEET PLOTS
 .PHONY: plots
-plots: netlists rtl
+plots: netlists layout rtl
 	python3 bench/plots/top_waves.py tt
+	python3 bench/plots/layout_png.py
 
 # BEHAVIOURAL MODEL
 MODEL_OSDI := build/model/adars.osdi
