@@ -117,5 +117,5 @@ $(MODEL_OSDI): model/adars.va
 # CROSSINGS
 .PHONY: crossings
 
-crossings: netlists rtl
+crossings: netlists layout rtl
 	python3 bench/crossings.py

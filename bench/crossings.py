@@ -76,9 +76,9 @@ def read_project(path):
     includes = main.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
         parts.append(tomllib.loads((ROOT / name).read_text()))
-    merged = {"corner": [], "bench": [], "spec": []}
+    merged = {"corner": [], "cell": [], "bench": [], "spec": []}
     for part in parts:
-        for key in ("corner", "bench", "spec"):
+        for key in ("corner", "cell", "bench", "spec"):
             merged[key] += part.get(key, [])
         for key in ("kind", "kit", "models", "library", "spice"):
             if key in part:
@@ -133,6 +133,7 @@ def write_config(project, path):
              table("[models]", project["models"]),
              table("[library]", project["library"]),
              table("[spice]", project["spice"])]
+    parts += [table("[[cell]]", cell) for cell in project["cell"]]
     parts += [table("[[corner]]", corner) for corner in CROSSINGS]
     parts += [table("[[bench]]", bench) for bench in project["bench"]]
     parts += [table("[[spec]]", row) for row in crossing_rows(project)]
