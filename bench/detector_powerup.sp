@@ -4,6 +4,9 @@
 * whose pull-up is a mirror of the bias) must settle within 10% of its final
 * value, and RAIL_OK must rise and stay high. The final value is the mean over
 * 80 to 90 us.
+* Gear integration: with the trapezoidal rule the VDDH current rang by about 20%
+* around a settled state, since a capacitor now hangs on VDDH.
+.option method=gear
 .csparam t_ramp=1u
 .csparam t_stop=90u
 

@@ -3,7 +3,8 @@
 * vddh_low in 5 us, stays there for 2 us and returns in 1 us, with IN toggling
 * every 100 ns. The row must be low from 50 ns after RAIL_OK falls until HOLD
 * falls again, HOLD must fall N + 2 to N + 3 periods after RAIL_OK returns, and
-* the row must then follow IN with full edges.
+* the row must then follow IN with full edges. The detector's delay is taken
+* from VDDH falling through 2.6 V, and is zero where RAIL_OK falls first.
 .param vddh_low=0
 .param t_clock=7u t_dip=8.5u
 .csparam t_dip={t_dip}
@@ -66,6 +67,8 @@ meas tran t_wake when v(xdut.hold)=$&half fall=1
 meas tran t_out when v(xdut.rail_ok)=$&half fall=1 from=$&t_dip
 meas tran t_back when v(xdut.rail_ok)=$&half rise=last
 meas tran vddh_out find v(vddh) at=$&t_out
+let t_low = unset
+meas tran t_low when v(vddh)=2.6 fall=1 from=$&t_dip
 let t_held = t_out + 50n
 meas tran row_out max v(far) from=$&t_held to=$&t_hold
 let hold_to_rail = t_hold - t_back
@@ -94,6 +97,10 @@ if (t_wake > 0) & (t_wake < t_dip) & (t_out > t_dip) & (t_back > t_out) & (t_hol
   echo "row_out_v = $&row_out"
   echo "hold_after_rail_ns = $&hold_after_rail_ns"
   echo "vddh_at_rail_loss_v = $&vddh_out"
+  if t_low > 0
+    let rail_loss_delay_ns = max(0, t_out - t_low) * 1e9
+    echo "rail_loss_delay_ns = $&rail_loss_delay_ns"
+  end
 else
   echo "vddh_dip not measured: no wake before the dip, RAIL_OK did not fall and return, or HOLD never fell again"
 end

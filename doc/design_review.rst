@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They computed cases R1 to R11 from the plan and from the kit's model and Liberty files, with no simulation, and reported only faults they could show. A second reading of the plan added two cases (S1, S2). The table keeps each case and its fix, and the last column says how the project covers it now: simulated, and in which bench, or read from a netlist.
+The plan was reviewed before design work by reviewers who had no part in it. They computed cases R1 to R11 from the plan and from the kit's model and Liberty files, with no simulation, and reported only faults they could show. A second reading of the plan added two cases (S1, S2). After the first cut had been simulated with VDDH absent and then ramped in, one reviewer read the requirements and the changed plan, with no simulation, and added R12 to R15. The table keeps each case and its fix, and the last column says how the project covers it now: simulated, and in which bench, or read from a netlist.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - PD latch sized for a 3:1 pull-down ratio at ss, -40 C, 1.62 V, 5.5 V.
      - Simulated at ss_cold with VDDH at 5.5 V in bench detector_trip (rows detector_pd_clamp_rise_5v5 and detector_pd_clamp_fall_5v5) and in bench top (rows wake_5v5 and pd_clamp_release_5v5). The ratio there is 3.46.
+   * - R12
+     - RAIL_OK reads high while VDDH is absent, so HOLD drops with the 5 V side dead and the row pulses to 1.39 V when VDDH comes in (ss, -40 C, 1 us ramp). Found by simulating the whole circuit.
+     - serious
+     - RAIL_OK defaults low on the core side and rises only on a positive "good" (GOODH) from the 5 V side.
+     - Simulated: rows supply_order_hold, supply_order_count and supply_order_rail_ok (bench supply_order, whole circuit, VDD up, PD low, IN toggling, VDDH ramps of 1, 10 and 100 us, every corner).
+   * - R13
+     - A default-low RAIL_OK that senses only VDD still rises once VDDH can run the nA bias (about 2 V), and a VDDH sag that stays above 2 V forces no fresh count.
+     - serious
+     - A VDDH-good comparator in the detector (stack M81, M82 and reader M87, hysteresis leg M85, M86) with its rising trip below 4.5 V, gating GOODH.
+     - Simulated: rows vddh_dip_hold, vddh_dip_count and vddh_dip_detect (bench vddh_dip, VDDH to 0 V and to 2.5 V while awake, every corner); rows vddh_trip_rise, vddh_trip_fall and vddh_hysteresis (bench detector_mismatch, 20 samples a corner).
+   * - R14
+     - A core-side default pull-down fights the 5 V side whenever both are up, also in power-down.
+     - moderate
+     - GOODH is the NOR of CLAMP and HSB, so it is low in power-down through the PD latch, RAIL_OK is low, and the pull-down carries no current. The VDDH stack is switched off by PDH. CLAMP keeps the raw decision.
+     - Simulated: row detector_powerdown_current (bench detector_trip at ff_hot) and row powerdown_current (bench powerdown).
+   * - R15
+     - With VDD present and VDDH ramped in 1 us, RAIL_OK waits for the detector's bias, so a PD release soon after VDDH wakes late.
+     - moderate
+     - The datasheet gives the time that VDDH must be in range before PD is released.
+     - Simulated: row detector_vddh_start (bench detector_vddh_start, VDDH ramps of 1 us and 1 ms with the core rail present, every corner).

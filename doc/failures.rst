@@ -28,10 +28,35 @@ Detector
 - **PD delays of 0.03 ns.** The bench's 2 ns time step put the whole CLAMP edge inside one step. The detector_trip bench now forces fine steps around each PD edge and checks the settled state before it measures.
 - **Model limits.** nfet_g5v0d10v5 is binned only up to L = 20 um, and 0.42 um fingers with nf above 1 fail a BSIM4 check. Long devices are series chains, and narrow devices have nf = 1. The ss corner's bin of the long pfet_01v8 in the bias has a negative Pclm, which ngspice's model check would stop on; our own scripts set ``ng_nomodcheck`` as signoff does.
 - **Slow to call the rail good after power-up, and a bias knocked down by its own fast path.** The brown-out bench (both rails up from 0 together, PD low) found no row edge in 19 us at ss_hot. Runs of the detector alone outside CI (ngspice with the kit's settings and signoff's corner headers, a 0 V source in the source of the bias diode M1) showed the cause: the fast path's pull-up mirrors M11 and M12 hung on the bias node PB with 350 um2 of gate at L = 8 um. After the start-up injector's kick, PB and the fast pull-up took many microseconds to come back, so FAST read bad and RAIL_OK rose 18 us after VDD at ss_hot (8.1 us at tt, 9.0 us at ss_cold, 6.8 us at ff_hot); and when FAST switched, the current of M1 went below zero (-150 nA at tt) and the detector's current had not settled within 10% after 90 us at any corner. 100 fF from PC and PB to VDDH and 200 fF from NB to VSS kept the bias current positive but made RAIL_OK later (22 us at ss_hot), and were not adopted. The fix: M11 and M12 hang on their own diode M71 at L = 2 um, fed with one unit from NB by M70, so PB carries no large gate. RAIL_OK now rises 2.4 to 5.1 us after the rails come up and the detector's current settles in 2.5 to 5.8 us (bench detector_powerup, every corner), and the brown-out rows are met. The shorter mirror moved the fast path's current by -30% to +24% across the corners, and with it the trips (falling 1.19 to 1.30 V, rising 1.28 to 1.45 V). A version with M11 20% wider and the hysteresis leg at 20% of it, tried to raise the falling trip at tt, gave a rising trip of 1.58 V at tt, because FAST crosses the middle of its range slowly, and was dropped.
-- **CLAMP not high below 1.22 V of VDDH at -40 C.** No thick device of the detector conducts there, so CLAMP sits at 0.25 V. The row stays below 0.03 V because nothing else conducts either, but the fail-safe row is missed at ss_cold and stays open.
+- **CLAMP not high below 1.22 V of VDDH at -40 C.** No thick device of the detector conducts there, so CLAMP sat at 0.25 of VDDH. The row stayed below 0.03 V because nothing else conducts either, but the fail-safe row was missed at ss_cold. A 7 x 7 um MIM capacitor (C17) from VDDH to CLAMP now carries CLAMP up with the ramp, and the lowest ratio is 0.92 at ss_cold (bench detector_startup, one run a corner).
+- **RAIL_OK high with the 5 V side dead.** RAIL_OK was BAD inverted by a thick inverter on VDD. With VDDH at 0 V, BAD is 0 V as well, so the inverter's PMOS pulled RAIL_OK to VDD and the sequencer counted and released HOLD with no 5 V supply. When VDDH then ramped in, the latch followed IN before the clamp took over, and the far node pulsed to 1.23 to 1.39 V at ss, -40 C (VDDH ramps of 1 to 10 us), 0.58 V at ss, 85 C and 0.36 V at tt. RAIL_OK now comes from a thick NMOS follower (M46) whose gate is GOODH, the 5 V NOR of CLAMP and HSB. GOODH is high only while PD is low, VDD is good and VDDH is above its own trip, so the core side sees a positive "good" or nothing. A thin pull-down on VDD holds RAIL_OK low by default, and M47 pulls it low while VDDH is up and says bad. Benches supply_order, vddh_dip and detector_vddh_start cover the case.
+- **VDDH trip too high.** The first VDDH stack had three thick diodes and gave a rising trip of 4.75 V at tt, because the upper diodes sit on raised sources and their threshold grows with body effect. Two diodes at L = 2 um with the reader M87 give falling trips of 2.97 to 3.64 V and rising trips of 3.11 to 3.75 V over the corners.
+- **Default pull-down too weak while VDD ramps.** A thick NMOS gated from VDD conducts only above about 1 V, and the nine reset-gate inputs that RAIL_OK drives coupled it up to 0.66 V at ss_cold while VDD ramped in 1 us. A keeper (a thin inverter on RAIL_OK and a thin NMOS) did not help, because its inverter sees RAIL_OK close to VDD and never turns on. Four thin 0.42 / 8 devices in series, gated from VDD, hold the bump to 0.39 V at ss_cold and 0.43 V at ff_hot. They draw about 2 uA from VDD while RAIL_OK is high and nothing in power-down.
+- **VDDH loss seen late.** With a reader load of four units, a VDDH drop to 2.5 V in 1 us reached RAIL_OK 1.7 us after VDDH had settled at 2.5 V (tt). The bias node PB lags a fast VDDH step and starves the PMOS loads until it recovers. M88 is now sixteen units. A dip over 5 us is seen at 2.71 V at tt, against a slow trip of 3.29 V, and at 2.16 V at ff_hot (VDDH falling at 1.1 V/us, slow trip 2.97 V). A 50 fF capacitor from PB to VDDH only moved the ff_hot figure to 2.29 V, and a separate diode for M88 did no better in a netlist trial, so neither was kept. The dip bench now holds the delay from VDDH falling through 2.6 V to RAIL_OK falling.
+- **Detector current rang in the power-up bench.** Once a capacitor hung on VDDH (C17), the trapezoidal rule made the VDDH current ring by about 20% around a settled state, and the settling time read 89 us at ss_hot. Bench detector_powerup now uses Gear integration, as bench startup does, and reads 5.2 us there.
+- **Mismatch spread of the VDD trips.** The first fixed-seed run of 20 samples gave a spread (sigma) of 73 mV at tt and 100 mV at ff_hot on both trips, so some samples fall below 1.10 V or rise above 1.55 V. The hysteresis spreads by only 8 to 13 mV, so one cause moves both trips. Each attempt below is a 20-sample run of bench detector_mismatch at tt (and ff_hot where noted), outside CI:
+
+  1. M71 four times wider with M70 at four units, to cut the fast mirror's current error: sigma 75 mV at tt, unchanged, and both trips rose by about 0.23 V. Reverted.
+  2. The thin replica devices M30 and M32 four times wider: sigma 72 mV, unchanged, trips unchanged. Reverted.
+  3. The fast replica cascode M31 four times wider (1.68 / 5): sigma 21 to 25 mV, but both trips fell by about 0.14 V and the falling trip reached 1.04 V. With the slow replica then setting the trips this is the lead we keep. At the same W/L and sixteen times the area (1.68 / 20) the sigma went back to 72 mV, so the spread is not the area of M31 but the fast comparator's operating point. Reverted.
+  4. The fast inverter's input M37 sixteen times larger (1.68 / 4): sigma 72 mV at tt and 99 mV at ff_hot, unchanged. Reverted.
+
+  5. Attempt 3 with a fourth 0.42 / 20 segment in the slow replica, to lift the trips back: sigma 28 mV at tt, but the falling trip still spans 1.085 to 1.194 V, under 1.10 V. With the fast replica this strong, its own trip falls below the slow one, so the fast path clamps a 1 us collapse later, and row sag_fast_clamp already has only 13 ns of margin at tt. Reverted, and the change was tried on the netlist only.
+
+  The spread comes from the fast replica's operating point, not from any one device's area, so the fix is a fast replica at lower overdrive whose trip still sits near 1.2 V. The rows stay open with the figures of the last CI run.
+
+Layout
+------
+
+- **Split latch halves are slower.** A one-finger latch device cannot be common-centroid, so MLAT and MLATB are each drawn as two 2 um halves. The kit's pfet_g5v0d10v5 model makes a 2 um device weaker per micron than a 4 um one, and the split alone moved the rising delay at ff_hot from 0.56 to 0.67 ns. With the drawn wiring the level shifter's own delay is 0.99 ns at ss_hot, 0.04 ns over its 0.95 ns share of the delay budget and inside its 1.2 ns row. We kept the split, since the whole-circuit delay stays far inside its limit.
+- **OUT to OUTB coupling.** Extraction gave 1.66 fF between the latch nodes. Spreading their tracks from 0.5 to 1.0 um pitch brought it only to 1.5 fF, because most of it lies inside the latch devices.
+- **First DRC errors.** Local interconnect short of the VDD tap, dummy bridges narrower than their contacts, 0.20 um poly spacing beside 0.33 um gate pads (now 0.27 um), 0.35 um psdm spacing between the 5 V ring and the thin VSS tap (gap now 0.7 um), and a VSS rail 0.135 um from the thick-oxide edge.
+- **Mirror-ratio fault stopped catching.** Once the level shifter was extracted in every bench, a change to its schematic alone reached no simulation, and the planted fault gave 0.26 ns of pulse-width distortion. The fault's patch now narrows the drawn current-limit array too and rebuilds the layout.
 
 Wake sequencer
 --------------
+
+- **Count wrong in transient with large steps.** With ngspice's default trtol and 1 ns steps, HOLD's master latch flipped when its set was released during the clock's high phase, so HOLD fell at once, and in another run the counter skipped from 1 to 3. The cell alone does not do this, and with trtol = 1 or reltol = 1e-4 the whole circuit gives the exact count of N + 2 periods. Benches supply_order and vddh_dip set trtol = 1.
 
 - **HOLD reported undriven after mapping.** The kit cells were unknown black boxes, so Yosys had no pin directions. The synthesis script reads the Liberty file first.
 - **Liberty leakage is pessimistic.** The Liberty averages at ff_100C_1v95 sum to about 0.30 uA, over the 0.20 uA budget, while ngspice at the same conditions gives 14 nA. The power-down figure comes from ngspice.
@@ -48,4 +73,5 @@ Benches
 
 - **Top bench too slow.** With a 20 ps time step and reltol = 1e-4 the top bench took 8.5 minutes at tt. A 0.5 ns step with reltol = 1e-3 takes 41 s, and every figure moved by less than 1%.
 - **Stopped clock still cost time.** In the 100 us ramp the clock source had zero amplitude, but its edges still forced time points, and the run took 10 minutes. The stopped clock now starts after the end of the run, and the run takes under a minute.
+- **Benches that missed a case.** Bench top released PD at one clock phase, 10 ns before the sampling edge, and no check caught a HOLD edge one period late; it now also releases PD 1 ns after an edge and holds each row edge to within one period. Bench sag judged only the IN-low halves; every half is now judged against CLAMP. Bench top_long stopped checking about 190 ns before its second wake's edge. The bias benches loaded IBN with MREF alone; they now drive the level shifter, and no figure moved.
 - **Sag bench too slow with the sequencer.** The 100 us sag with the sequencer's 52 cells in transistors would have taken about 20 minutes a corner. The sag bench now holds HOLD low itself and keeps only the four analog blocks, which is the harder case for the row, and takes about 45 s.

@@ -24,14 +24,26 @@ replica sinks a mirrored load, and its node rises when VDD can no longer carry t
   power-down M15 and M33 are off and M34 holds FAST low, so the path draws nothing.
 
 BAD is the NAND of GOOD and FAST_GOOD. Its pull-ups need no bias and its pull-down runs
-through M45, which the bias starves, so BAD is high whenever the bias is absent. RAIL_OK
-is BAD inverted by a thick inverter on VDD. PD reaches the 5 V side through an unstarved
-latch (M52, M53 over VDD-gated cascodes M54, M56 and thin pull-downs M55, M57), and
-CLAMP is the OR of the latch output PDH and BAD.
+through M45, which the bias starves, so BAD is high whenever the bias is absent. PD reaches
+the 5 V side through an unstarved latch (M52, M53 over VDD-gated cascodes M54, M56 and thin
+pull-downs M55, M57), and CLAMP is the OR of the latch output PDH and BAD.
+
+VDDH is sensed by two thick diodes (M81, M82) from VDDH into HS, which a sink of three units
+(M84) pulls down. HS rises once VDDH exceeds the stack's voltage, and the reader M87 pulls
+HSB low when HS passes its threshold. While HSB is high a further two units (M85 through
+M86) raise the rising trip. M80 opens the stack in power-down, so HS is low and the path
+draws nothing.
+
+RAIL_OK must read low whenever the 5 V side cannot say that all is well, also with VDDH
+absent. GOODH, the NOR of CLAMP and HSB, is high only while PD is low, VDD is good and VDDH
+is good. It drives the gate of the follower M46 from VDD into RAIL_OK. Four thin devices in
+series (M96a to M96d), gated from VDD, pull RAIL_OK low by default, and M47 pulls it low
+while VDDH is up and GOODH is low. In power-down RAIL_OK is low, so the default pull-down
+carries no current.
 
 The fast replica runs in moderate inversion, so the awake falling trip moves from 1.19 V
 at tt to 1.30 V at ff_hot. The slow replica sits in weak inversion, and it alone sets
-RAIL_OK in power-down. Which comparator sets each awake trip was read for the design
+the trips with PD asserted. Which comparator sets each awake trip was read for the design
 before M70 and M71 (the fast one, at every corner) and has not been read again.
 
 Figures
@@ -103,9 +115,13 @@ sources in its supply leads, averaged in a transient after settling.
 At ss_cold with VDDH at 5.5 V the PD latch switches in 1.90 ns (rise) and 0.73 ns
 (fall). Its pull-down sinks 3.5 times what the pull-up sources at VDDH/2 there.
 
-At ss_cold no thick device conducts below about 1.2 V of VDDH, so CLAMP only follows
-VDDH from there (``clamp_min_v`` is 0.25 V in that run). The other corners hold CLAMP at
-VDDH from 1 V on.
+At ss_cold no thick device conducts below about 1.2 V of VDDH. C17 carries CLAMP up with
+the ramp there, and CLAMP stays above 0.92 of VDDH from 1 V on at every corner (bench
+detector_startup, one run a corner, outside CI).
+
+The table above was made before the VDDH comparator and the new RAIL_OK stage were added,
+and has not been rerun. The awake currents now include the VDDH stack and reader and
+about 2 uA from VDD through M96a to M96d; the power-down figures change only by leakage.
 
 Sizing
 ------
@@ -124,7 +140,12 @@ M70, M71 and M11 were read from a separate operating point of the block at tt, a
 of a 40 us power-up with VDD present (a run outside CI). M71 and M11 sit at gm/ID 14.6 and
 18.8, higher than the project's rule for mirrors: at L = 8 um, M11 and M12 hung 350 um2 of
 gate on the bias and knocked it down (Design failures, section Detector), and at L = 2 um
-they need width for their current. The fast trips have not had a mismatch run.
+they need width for their current. The fixed-seed mismatch run (bench detector_mismatch, 20
+samples a corner) shows that this mirror is not what spreads the trips: a four times larger
+M71 left the spread unchanged, while a four times wider M31 cut it from 73 to 21 mV at tt.
+M31 runs in triode with its gate on VDD, so FAST moves slowly with VDD near the trip and
+small errors in the fast path become large errors in VDD. The trip rows under mismatch are
+still open (Design failures, section Detector).
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +300,51 @@ they need width for their current. The fast trips have not had a mismatch run.
      - switch
      -
      - CLAMP driver into the level shifter's clamp gate
+   * - C17
+     - cap_mim_m3_1
+     - 7 / 7
+     - n/a
+     -
+     - carries CLAMP up with VDDH before any thick device conducts (about 100 fF against about 10 fF on CLAMP)
+   * - M80
+     - pfet_g5v0d10v5
+     - 0.42 / 0.5 / 1
+     - switch
+     -
+     - VDDH stack supply, off in power-down through PDH
+   * - M81, M82
+     - nfet_g5v0d10v5
+     - 0.42 / 2 / 1
+     - not read
+     -
+     - VDDH stack diodes; with the reader they set the VDDH trip near 3.3 V at tt
+   * - M84, M85
+     - nfet_g5v0d10v5
+     - 12 / 2 / 3, 8 / 2 / 2
+     - as M1
+     -
+     - stack sink, three units, and hysteresis leg, two units, mirrored from NB
+   * - M87, M88
+     - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 0.42 / 1, 6.72 / 8
+     - not read
+     -
+     - reader of HS and its load of sixteen units, large so that HSB rises within a microsecond of a VDDH dip
+   * - M90 to M95
+     - pfet_g5v0d10v5, nfet_g5v0d10v5
+     - 0.84 / 0.5, 0.42 / 0.5
+     - switch
+     -
+     - NOR of CLAMP and HSB into GOODH, and its inverter GOODHB
+   * - M46, M47
+     - nfet_g5v0d10v5
+     - 1 / 0.5, 0.42 / 0.5
+     - switch
+     -
+     - RAIL_OK follower on GOODH, and active pull-down on GOODHB
+   * - M96a to M96d
+     - nfet_01v8
+     - 0.42 / 8 / 1 each
+     - not read
+     -
+     - default pull-down of RAIL_OK from a thin threshold, about 2 uA while RAIL_OK is high
