@@ -3,9 +3,9 @@
 * The row must stay low until HOLD falls, HOLD must fall N + 2 to N + 3 clock
 * periods after RAIL_OK rises, and the row must then follow IN with full edges.
 * The clock starts once VDDH passes 2.9 V, below the rising VDDH trip at every
-* corner (3.0 V at the lowest). Before that
-* the sequencer is held in reset by RAIL_OK in any case, and a RAIL_OK that
-* rises before the clock shows up as a late HOLD.
+* corner (3.0 V at the lowest). Before that the sequencer is held in reset by
+* RAIL_OK in any case, and a RAIL_OK that rises before the clock shows up as a
+* late HOLD.
 .param vddh_ramp_s=1u
 .param t_vddh=3u
 .param t_clock={t_vddh + vddh_ramp_s * 2.9 / vddh}
