@@ -32,7 +32,13 @@ Detector
 - **RAIL_OK high with the 5 V side dead.** RAIL_OK was BAD inverted by a thick inverter on VDD. With VDDH at 0 V, BAD is 0 V as well, so the inverter's PMOS pulled RAIL_OK to VDD and the sequencer counted and released HOLD with no 5 V supply. When VDDH then ramped in, the latch followed IN before the clamp took over, and the far node pulsed to 1.23 to 1.39 V at ss, -40 C (VDDH ramps of 1 to 10 us), 0.58 V at ss, 85 C and 0.36 V at tt. RAIL_OK now comes from a thick NMOS follower (M46) whose gate is GOODH, the 5 V NOR of CLAMP and HSB. GOODH is high only while PD is low, VDD is good and VDDH is above its own trip, so the core side sees a positive "good" or nothing. A thin pull-down on VDD holds RAIL_OK low by default, and M47 pulls it low while VDDH is up and says bad. Benches supply_order, vddh_dip and detector_vddh_start cover the case.
 - **VDDH trip too high.** The first VDDH stack had three thick diodes and gave a rising trip of 4.75 V at tt, because the upper diodes sit on raised sources and their threshold grows with body effect. Two diodes at L = 2 um with the reader M87 give falling trips of 2.97 to 3.64 V and rising trips of 3.11 to 3.75 V over the corners.
 - **Default pull-down too weak while VDD ramps.** A thick NMOS gated from VDD conducts only above about 1 V, and the nine reset-gate inputs that RAIL_OK drives coupled it up to 0.66 V at ss_cold while VDD ramped in 1 us. A keeper (a thin inverter on RAIL_OK and a thin NMOS) did not help, because its inverter sees RAIL_OK close to VDD and never turns on. Four thin 0.42 / 8 devices in series, gated from VDD, hold the bump to 0.39 V at ss_cold and 0.43 V at ff_hot. They draw about 2 uA from VDD while RAIL_OK is high and nothing in power-down.
-- **VDDH loss seen late.** With a reader load of four units, a VDDH drop to 2.5 V in 1 us reached RAIL_OK 1.7 us after VDDH had settled at 2.5 V (tt). The bias node PB lags a fast VDDH step and starves the PMOS loads until it recovers. M88 is now sixteen units. A dip over 5 us is seen at 2.71 V at tt, against a slow trip of 3.29 V, and at 2.16 V at ff_hot (VDDH falling at 1.1 V/us, slow trip 2.97 V). A 50 fF capacitor from PB to VDDH only moved the ff_hot figure to 2.29 V, and a separate diode for M88 did no better in a netlist trial, so neither was kept. The dip bench now holds the delay from VDDH falling through 2.6 V to RAIL_OK falling.
+- **VDDH loss seen late.** With a reader load of four units, a VDDH drop to 2.5 V in 1 us reached RAIL_OK 1.7 us after VDDH had settled at 2.5 V (tt). The bias node PB lags a fast VDDH step and starves the PMOS loads until it recovers. M88 is now sixteen units. A dip over 5 us is seen at 2.71 V at tt, against a slow trip of 3.29 V, and at 2.16 V at ff_hot (VDDH falling at 1.1 V/us, slow trip 2.97 V). The dip bench holds the delay from VDDH falling through 2.6 V to RAIL_OK falling, against 500 ns. Attempts, each a run of bench vddh_dip outside CI:
+
+  1. M88 from four to sixteen units: at tt, 587 ns for the dip to 0 V (RAIL_OK falls at 2.01 V of VDDH, once the 5 V side itself collapses) and 0 ns for the dip to 2.5 V (it falls at 2.85 V).
+  2. A further 50 fF from PB to VDDH, so that PB follows a falling VDDH: at ff_hot RAIL_OK fell at 2.29 V instead of 2.16 V for the dip to 0 V. Not kept.
+  3. M88 on its own short diode (PBH), fed with one unit from NB while PD is low: 641 ns at tt for the dip to 0 V, and the row rose to 1.89 V while VDDH returned. Not kept.
+
+  The row stays open with its best figure. HS falls with VDDH at once, so the next step is a reader whose pull-up does not rest on the nA bias during a fast fall of VDDH.
 - **Detector current rang in the power-up bench.** Once a capacitor hung on VDDH (C17), the trapezoidal rule made the VDDH current ring by about 20% around a settled state, and the settling time read 89 us at ss_hot. Bench detector_powerup now uses Gear integration, as bench startup does, and reads 5.2 us there.
 - **Mismatch spread of the VDD trips.** The first fixed-seed run of 20 samples gave a spread (sigma) of 73 mV at tt and 100 mV at ff_hot on both trips, so some samples fall below 1.10 V or rise above 1.55 V. The hysteresis spreads by only 8 to 13 mV, so one cause moves both trips. Each attempt below is a 20-sample run of bench detector_mismatch at tt (and ff_hot where noted), outside CI:
 
