@@ -17,9 +17,9 @@ all: netlists rtl
 # The EDA tools come with the machine. The Python test packages go into a
 # virtual environment under build/, because a distribution's own Python
 # refuses pip installs (PEP 668); it sees the system's packages as well.
-setup: build/.setup
+setup: build/.setup-venv
 
-build/.setup:
+build/.setup-venv:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	python3 -m venv --system-site-packages $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)

@@ -51,6 +51,8 @@ Detector
 
   The spread comes from the fast replica's operating point, not from any one device's area, so the fix is a fast replica at lower overdrive whose trip still sits near 1.2 V. The rows stay open with the figures of the last CI run.
 
+- **Trips outside their window at the crossings.** Bench detector_trip run once at nine crossings outside CI (doc/crossings.rst) gave a falling trip of 1.059 V at ff, -40 C, high passives, 1.62 V and 4.5 V, and a rising trip of 1.646 V at ss, 85 C, low passives, 1.98 V and 5.5 V. At ss, 85 C, low passives, 1.62 V and 5.5 V the rising trip lies above VDD, so RAIL_OK never rises and the whole circuit never wakes (bench top there: 7 wrong levels). Paired crossings show the cause: the replica's load is the detector's PTAT current over res_high_po, so low-resistance passives raise both trips, high ones lower them, and a volt more of VDDH raises them by 40 to 130 mV. The trips span 0.59 V where the rows allow 0.45 V, so no shift of the trips can close them. Not mended yet and listed as open.
+
 Layout
 ------
 
