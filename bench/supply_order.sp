@@ -11,7 +11,7 @@
 .param t_clock={t_vddh + vddh_ramp_s * 2.9 / vddh}
 .csparam t_clock={t_clock}
 .csparam t_in={t_vddh}
-.csparam t_stop={t_vddh + vddh_ramp_s + 8u}
+.csparam t_stop={t_vddh + vddh_ramp_s + 12u}
 .csparam vdd_run={vdd}
 
 * SUPPLIES
