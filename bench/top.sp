@@ -33,12 +33,13 @@ xbcount4 count4_src 0 0 vdd vdd count4 sky130_fd_sc_hd__buf_2
 xbcount5 count5_src 0 0 vdd vdd count5 sky130_fd_sc_hd__buf_2
 
 * EXPECTED WAKES
-* HOLD drops on the edge N + 2 periods after the first edge past each PD
-* release (110 ns and 1730 ns). The row must stay low until 10 ns before that
-* edge and be up 15 ns after it, 5 ns before a drop one period late would come.
-* These sources only carry the two times into the checks.
-vhold_edge hold_edge 0 {110n + (wake_cycles + 2) * 20n}
-vhold_edge_again hold_edge_again 0 {1730n + (wake_cycles + 2) * 20n}
+* The sequencer's reset ends when PD is low and RAIL_OK is high, and RAIL_OK
+* rises a few nanoseconds after PD falls, since the detector sends its good
+* signal only while PD is low. HOLD drops on the edge N + 2 periods after the
+* first rising CLK edge past that release. The row must stay low until 10 ns
+* before that edge and be up 15 ns after it, 5 ns before a drop one period late
+* would come.
+.csparam wake_cycles_run={wake_cycles}
 
 * CIRCUIT AND ROW
 .include ../spice/adars.spice
@@ -51,7 +52,7 @@ crow far 0 2p
 
 .control
 set num_threads=1
-save v(far) v(in) v(pd) v(xdut.clamp) v(vdd) v(vddh) v(hold_edge) v(hold_edge_again)
+save v(far) v(in) v(pd) v(xdut.clamp) v(xdut.rail_ok) v(vdd) v(vddh)
 run
 wrdata top_waves.txt v(in) v(pd) v(far) v(xdut.clamp)
 let half = v(vdd)[0] / 2
@@ -62,8 +63,16 @@ let high90 = 0.9 * v(vddh)[0]
 * WAKES
 meas tran wake_first trig v(pd) val=$&half fall=1 targ v(far) val=$&halfh rise=1
 meas tran wake_again trig v(pd) val=$&half fall=2 targ v(far) val=$&halfh rise=1 td=1700n
-let hold_edge = v(hold_edge)[0]
-let hold_edge_again = v(hold_edge_again)[0]
+meas tran pd_off_first when v(pd)=$&half fall=1
+meas tran pd_off_again when v(pd)=$&half fall=2
+meas tran ok_first when v(xdut.rail_ok)=$&half rise=1 from=$&pd_off_first
+meas tran ok_again when v(xdut.rail_ok)=$&half rise=1 from=$&pd_off_again
+let release_first = max(pd_off_first, ok_first)
+let release_again = max(pd_off_again, ok_again)
+let edge_first = 10n + 20n * ceil((release_first - 10n) / 20n)
+let edge_again = 10n + 20n * ceil((release_again - 10n) / 20n)
+let hold_edge = edge_first + (wake_cycles_run + 2) * 20n
+let hold_edge_again = edge_again + (wake_cycles_run + 2) * 20n
 let early_end = hold_edge - 10n
 let early_again_end = hold_edge_again - 10n
 let up_at = hold_edge + 15n
@@ -127,6 +136,7 @@ let rise_ns = rise * 1e9
 let fall_ns = fall * 1e9
 let pd_clamp_fall_ns = clamp_off * 1e9
 let pd_clamp_rise_ns = clamp_on * 1e9
+let pd_rail_ok_ns = max(ok_first - pd_off_first, ok_again - pd_off_again) * 1e9
 echo "errors = $&errors"
 echo "wake_ns = $&wake_ns"
 echo "tpd_ns = $&tpd_ns"
@@ -136,5 +146,6 @@ echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "pd_clamp_fall_ns = $&pd_clamp_fall_ns"
 echo "pd_clamp_rise_ns = $&pd_clamp_rise_ns"
+echo "pd_rail_ok_ns = $&pd_rail_ok_ns"
 .endc
 .end

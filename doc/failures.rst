@@ -38,7 +38,8 @@ Detector
   2. A further 50 fF from PB to VDDH, so that PB follows a falling VDDH: at ff_hot RAIL_OK fell at 2.29 V instead of 2.16 V for the dip to 0 V. Not kept.
   3. M88 on its own short diode (PBH), fed with one unit from NB while PD is low: 641 ns at tt for the dip to 0 V, and the row rose to 1.89 V while VDDH returned. Not kept.
 
-  The row stays open with its best figure. HS falls with VDDH at once, so the next step is a reader whose pull-up does not rest on the nA bias during a fast fall of VDDH.
+  The late decision also costs the hold: at ss_cold the dip to 0 V reaches RAIL_OK at 1.99 V of VDDH, and the driver, on a VDDH that low and still falling, leaves the row at 1.88 V 120 ns later (row vddh_dip_hold). Both rows stay open with their best figures. HS falls with VDDH at once, so the next step is a reader whose pull-up does not rest on the nA bias during a fast fall of VDDH.
+- **Wake one period late at ss_cold.** RAIL_OK now rises only after PD has fallen and GOODH has followed, 5.9 to 16.8 ns after PD at ss_cold. Bench top released PD 10 ns before a clock edge and expected the count from that edge, so at ss_cold it saw the row one period late and counted an error. The sequencer's reset really ends when RAIL_OK rises, so the bench now takes the later of PD falling and RAIL_OK rising as the release, and prints that delay (pd_rail_ok_ns). The wake at ss_cold is 713 ns.
 - **Detector current rang in the power-up bench.** Once a capacitor hung on VDDH (C17), the trapezoidal rule made the VDDH current ring by about 20% around a settled state, and the settling time read 89 us at ss_hot. Bench detector_powerup now uses Gear integration, as bench startup does, and reads 5.2 us there.
 - **Mismatch spread of the VDD trips.** The first fixed-seed run of 20 samples gave a spread (sigma) of 73 mV at tt and 100 mV at ff_hot on both trips, so some samples fall below 1.10 V or rise above 1.55 V. The hysteresis spreads by only 8 to 13 mV, so one cause moves both trips. Each attempt below is a 20-sample run of bench detector_mismatch at tt (and ff_hot where noted), outside CI:
 
