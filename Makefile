@@ -35,7 +35,7 @@ tests: setup
 	$(VENV_PYTHON) -m pytest -q tests
 
 # Every configuration runs, and the target fails if any of them did.
-CONFIGS := signoff/level_shifter.toml signoff/adars.toml
+CONFIGS := signoff/level_shifter.toml signoff/detector.toml signoff/adars.toml
 
 signoff:
 	@echo "signoff/pending:"
@@ -52,7 +52,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # DRAWN CORE
 # One script draws every cell of the core.
-LAYOUTS := build/layout/level_shifter.gds
+LAYOUTS := build/layout/level_shifter.gds build/layout/detector.gds
 
 layout: $(LAYOUTS)
 
