@@ -62,6 +62,12 @@ Layout
 - **First DRC errors.** Local interconnect short of the VDD tap, dummy bridges narrower than their contacts, 0.20 um poly spacing beside 0.33 um gate pads (now 0.27 um), 0.35 um psdm spacing between the 5 V ring and the thin VSS tap (gap now 0.7 um), and a VSS rail 0.135 um from the thick-oxide edge.
 - **Mirror-ratio fault stopped catching.** Once the level shifter was extracted in every bench, a change to its schematic alone reached no simulation, and the planted fault gave 0.26 ns of pulse-width distortion. The fault's patch now narrows the drawn current-limit array too and rebuilds the layout.
 
+- **N-well edge inside the detector's tap ring.** Magic's rule for n-well overlap of a 5 V n-tap failed, because the n-well box was measured from the ring's inner edge. It now starts 0.33 um outside the ring.
+- **Long tracks in the first detector layout.** All the joining lines sat at the cell's right edge, so each net's track ran up to 120 um, PDH and PDHB carried 80 fF each with 20 fF between them, PD to CLAMP took 16 ns and the start-up 24 us. The joining lines now sit near each net's terminals, the track pitch went from 0.5 to 0.7 um, and the rows were reordered so that each comparator's devices stand over their partners.
+- **Rail-loss clamp at 104 ns.** With the bias row between the comparator rows, FAST carried 20 fF, and each fF of FAST costs about 3 ns of clamp delay. The fast comparator's NMOS moved into a small ring beside its PMOS and the bias row and resistor to the top. FAST carries 8 fF and the clamp takes 64 ns at tt.
+- **Finer fingers moved the fast trip.** Splitting M11 and M12 into narrower fingers to shorten their row still matched in LVS, but the narrow devices carry a different current per micron, and the fast trip rose to 1.28 V, above the slow one. The schematic's fingers were restored.
+- **Drawn detector slower than its schematic.** The extracted detector carries 1,163 fF of wiring, 53 fF on PB and 8 to 26 fF on each comparator node. PD to CLAMP takes 5.4 / 1.8 ns at tt against 2.1 / 0.9 ns on the schematic without wire loads, and RAIL_OK rises 7.4 us after a 1 us VDDH ramp at tt, so bench supply_order now runs 12 us past the ramp.
+
 Wake sequencer
 --------------
 
