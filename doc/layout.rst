@@ -1,7 +1,7 @@
 Layout of the drawn core
 ========================
 
-The level shifter and the detector are drawn by ``layout/core.py``, a short KLayout script that places each device with its contacts, its taps and guard rings, and wires them with straight metal on the kit's GDS layers. ``make layout`` writes ``build/layout/level_shifter.gds`` and ``build/layout/detector.gds``, and ``make check`` and ``make tt`` build them first. ``make check`` runs ``signoff run`` on ``signoff/level_shifter.toml`` and ``signoff/detector.toml`` as well as on the whole circuit's configuration, and every bench of the whole circuit simulates both cells extracted. The GDS is never committed.
+The level shifter and the detector are drawn by ``layout/core.py``, a short KLayout script that places each device with its contacts, its taps and guard rings, and wires them with straight metal on the kit's GDS layers. ``make layout`` writes ``build/layout/level_shifter.gds`` and ``build/layout/detector.gds``, and ``make check`` and ``make tt`` build them first. ``make check`` runs ``signoff run`` on ``signoff/level_shifter.toml`` as well as on the whole circuit's configuration, and every bench of the whole circuit simulates the level shifter extracted. The detector is drawn, but the whole circuit still simulates its schematic with estimated wire loads, because its drawn wiring makes it too slow (see below). The GDS is never committed.
 
 .. image:: plots/layout_level_shifter.png
 
@@ -149,7 +149,7 @@ Matching
 Results
 ~~~~~~~
 
-``signoff run signoff/detector.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match of 91 devices and 6 ports. Density and antenna rules are not run. The extracted netlist carries 1,160 fF of wiring capacitance in all, against the 3 fF a node that the schematic carried as wire estimates before the layout. The comparator nodes carry 8 to 26 fF each (FAST 8, FAST_GOOD 9, CLAMPB 12, PDH 19, PDHB 19, BAD 20, SENSE 25, HSB 26) and PB carries 53 fF.
+A configuration of kind analog for the detector alone, with the row below, was run once outside CI, on the netlist of the drawn cell before its wire estimates were put back into the schematic for the whole circuit. It found no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match of 91 devices and 6 ports. Density and antenna rules are not run. The extracted netlist carries 1,160 fF of wiring capacitance in all, against the 3 fF a node that the schematic carried as wire estimates before the layout. The comparator nodes carry 8 to 26 fF each (FAST 8, FAST_GOOD 9, CLAMPB 12, PDH 19, PDHB 19, BAD 20, SENSE 25, HSB 26) and PB carries 53 fF.
 
 The configuration's own row holds the delay from PD at the pin to CLAMP through VDDH/2, on the slower edge, in bench ``detector_pd``. Its loads are the level shifter's clamp NMOS and the B_N inputs of the sequencer's nine reset gates, and its bound is the 20 ns of the architecture's budget.
 
@@ -206,3 +206,5 @@ The schematic without wire loads gives 2.1 ns and 0.9 ns at tt. Each whole-circu
      - supply_order
 
 The extracted detector raises RAIL_OK 7.4 us after a 1 us VDDH ramp ends at tt, so bench ``supply_order`` now runs 12 us past the ramp instead of 8 us. The other corners of these benches have not been run with the extracted detector here.
+
+The drawn detector is not in the whole circuit yet. One whole-circuit run of every corner with it extracted (``.ci/run`` on a clean clone, outside the landed state) found RAIL_OK 10.4 us after power-up at ss_hot against the 10 us of row detector_powerup_rail_ok, 10.3 us after a 1 us VDDH ramp against the 10 us of row detector_vddh_start, no second row edge in the brown-out and VDDH-dip benches, and one wrong row level at ss_cold in bench top. Its floorplan must put less wiring on PB, SENSE, HSB and the PD latch before it can stand in the whole circuit, and until then its layout key, its configuration (``signoff/detector.toml``) and its bench (``detector_pd``) are kept out of the project, and the item stays open in ``signoff/pending``.
