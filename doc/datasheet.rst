@@ -10,7 +10,7 @@ Awake, IN passes through the gating to the level shifter. Its thin pull-downs si
 
 When PD is asserted the reference stops, so the latch loses its pull-up, the sequencer sets HOLD, which pulls OUT low from the core side, and the detector raises CLAMP, which pulls OUT low from the 5 V side. Each of these alone holds the row low.
 
-When PD falls the reference restarts and settles within about 70 ns. The sequencer drops HOLD exactly N + 2 rising CLK edges after the first edge that samples the released reset, so the first edge reaches the row about 692 ns after PD falls at the default count of 32 and 50 MHz.
+When PD falls the reference restarts and settles within about 70 ns. The sequencer drops HOLD exactly N + 2 rising CLK edges after the first edge that samples the released reset, so the first edge reaches the row 701 to 713 ns after PD falls at the default count of 32 and 50 MHz, depending on the phase of PD against CLK and on the 6 to 17 ns that RAIL_OK takes to follow PD.
 
 With VDDH present and VDD absent the detector keeps CLAMP high. When the core rail sags while awake, the detector's fast comparator clamps the row before the level shifter loses control, and RAIL_OK resets the sequencer, so the row comes back N + 2 cycles after the rail does.
 
@@ -81,12 +81,12 @@ HOLD falls N + 2 edges after the first edge that samples the released reset, and
      - WAKE_COUNT
      - 980 to 1320, over the 1 us wake limit
 
-The default count was simulated on transistors at every corner (692 to 693 ns), and WAKE_COUNT = 1, read as 26, at ss_cold (573 ns, bench top). The other rows of this table follow from the count, which the Icarus bench checks edge by edge.
+The default count was simulated on transistors at every corner (701 to 713 ns over two PD phases), and WAKE_COUNT = 1, read as 26, at ss_cold (593 ns, bench top). The other rows of this table follow from the count, which the Icarus bench checks edge by edge.
 
 Power-up and brown-out
 ----------------------
 
-RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, schematic, every corner), the row stays low until RAIL_OK has risen for the last time, and its first edge comes 682 to 698 ns later, both after power-up and after the brown-out. RAIL_OK rises 2.4 us (ff_hot) to 5.1 us (ss_hot) after the rails come up (bench detector_powerup) and 1.2 to 2.4 us after VDD returns from the brown-out (bench brownout). A first wake after power-up can be late by that time; a wake after PD release from the settled state takes 692 to 693 ns at every corner (bench top).
+RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, schematic, every corner), the row stays low until RAIL_OK has risen for the last time, and its first edge comes 682 to 698 ns later, both after power-up and after the brown-out. RAIL_OK rises 2.4 us (ff_hot) to 5.1 us (ss_hot) after the rails come up (bench detector_powerup) and 1.2 to 2.4 us after VDD returns from the brown-out (bench brownout). A first wake after power-up can be late by that time; a wake after PD release from the settled state takes 701 to 713 ns at every corner (bench top).
 
 Supply order
 ------------
@@ -102,7 +102,7 @@ A VDDH dip while awake forces a fresh count. A fall at 1.1 V/us to 0 V is seen l
 Electrical characteristics
 --------------------------
 
-The results table of the README holds every figure at the four corners. All figures come from the schematic netlists with estimated wire loads, from ``signoff run signoff/adars.toml``. No layout has been drawn or extracted yet.
+The results table of the README holds every figure at the four corners, from the latest ``signoff run signoff/adars.toml``, with the level shifter extracted from its layout. The table below was made from the schematic netlists before the level shifter was drawn, except the wake, which is from the latest run; the README's figures differ from it by the drawn level shifter (0.06 to 0.18 ns of delay, doc/layout.rst).
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +120,8 @@ The results table of the README holds every figure at the four corners. All figu
      - 2.63 ns (ss_hot)
      - 5.0 ns
    * - Wake at the default count
-     - 692 ns
-     - 693 ns
+     - 701 ns
+     - 713 ns (ss_cold, ss_hot)
      - 1000 ns
    * - Pulse-width distortion, worst of 20 samples
      - 0.29 ns
@@ -157,7 +157,7 @@ Curves
 
 .. figure:: plots/wake.png
 
-   Wake at the default count with IN held high at tt: CLAMP releases within a nanosecond of PD, and the row rises 692 ns after PD falls. Bench top, schematic, made by ``make plots``.
+   Wake at the default count with IN held high at tt: CLAMP releases within a nanosecond of PD, and the row rises 692 ns after PD falls. Bench top, schematic, made by ``make plots`` before the RAIL_OK stage was changed; the wake at tt is now 701 ns.
 
 Limits of this release
 ----------------------
