@@ -45,7 +45,7 @@ Detector
 
   1. M71 four times wider with M70 at four units, to cut the fast mirror's current error: sigma 75 mV at tt, unchanged, and both trips rose by about 0.23 V. Reverted.
   2. The thin replica devices M30 and M32 four times wider: sigma 72 mV, unchanged, trips unchanged. Reverted.
-  3. The fast replica cascode M31 four times wider (1.68 / 5): sigma 21 to 25 mV, but both trips fell by about 0.14 V and the falling trip reached 1.04 V. With the slow replica then setting the trips this is the lead we keep. At the same W/L and sixteen times the area (1.68 / 20) the sigma went back to 72 mV, so the spread is not the area of M31 but the fast comparator's operating point. Reverted.
+  3. The fast replica cascode M31 four times wider (1.68 / 5): sigma 21 to 25 mV, but both trips fell by about 0.14 V and the falling trip reached 1.04 V. With the slow replica then setting the trips, this is the direction we keep. At the same W/L and sixteen times the area (1.68 / 20) the sigma went back to 72 mV, so the spread is not the area of M31 but the fast comparator's operating point. Reverted.
   4. The fast inverter's input M37 sixteen times larger (1.68 / 4): sigma 72 mV at tt and 99 mV at ff_hot, unchanged. Reverted.
 
   5. Attempt 3 with a fourth 0.42 / 20 segment in the slow replica, to lift the trips back: sigma 28 mV at tt, but the falling trip still spans 1.085 to 1.194 V, under 1.10 V. With the fast replica this strong, its own trip falls below the slow one, so the fast path clamps a 1 us collapse later, and row sag_fast_clamp already has only 13 ns of margin at tt. Reverted, and the change was tried on the netlist only.
