@@ -20,7 +20,7 @@ The driver's pull-up current is starved by an on-chip reference. A small thick N
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/adars.toml` that `make check` makes (`.ci/run` on a clean clone of commit ae5901f, 2026-12-25; this commit changes only documents and the pending list's wording since). The level shifter is drawn, and every bench simulates its extraction (capacitance only). The bias, the detector and the driver are simulated from their schematics with estimated wire loads. The last column says which: "extracted level shifter" means the drawn level shifter with the other blocks as schematics, and "schematic" a bench of the detector alone. The detector is drawn as well, but its drawn wiring slows it too much to stand in the whole circuit yet (`signoff/pending`, row layout). Corners: tt (1.8 V, 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C), ss_hot (1.62 V, 4.5 V, 85 C), ff_hot (1.98 V, 5.5 V, 85 C), with the passives moved with the process. Each entry is the worst of its corner, over mismatch samples and swept conditions where a row has them.
+Every figure below comes from the run `signoff run signoff/adars.toml` that `make check` makes (`.ci/run` on a clean clone of commit ae5901f, 2026-12-25; later commits change only documents and the wording of the pending list). The level shifter is drawn, and every bench simulates its extraction (capacitance only). The bias, the detector and the driver are simulated from their schematics with estimated wire loads. The last column says which: "extracted level shifter" means the drawn level shifter with the other blocks as schematics, and "schematic" a bench of the detector alone. The detector is drawn as well, but its drawn wiring slows it too much to stand in the whole circuit yet (`signoff/pending`, row layout). Corners: tt (1.8 V, 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C), ss_hot (1.62 V, 4.5 V, 85 C), ff_hot (1.98 V, 5.5 V, 85 C), with the passives moved with the process. Each entry is the worst of its corner, over mismatch samples and swept conditions where a row has them.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Netlists |
 |---|---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Two commands do all the set-up on a fresh machine:
 
 Our own tests run in a virtual environment, `build/venv`, which `make setup` makes with pytest in it and with the system's packages visible. On a Debian machine without `python3-venv`, `.ci/run` installs that package first.
 
-On 8 cores `.ci/run` took 29.5 minutes of wall time (about 230 CPU-minutes) on a clean clone with an empty HOME, against the 30 minutes we aim at. The long benches are the VDDH ramps and dips of the whole circuit, where the sequencer runs clocked for tens of microseconds. It ends `SIGNOFF OPEN`: the rows and parts listed in `signoff/pending` are still open.
+On 8 cores `.ci/run` took 29.5 minutes of wall time (all eight cores were loaded for most of it) on a clean clone with an empty HOME, against the 30 minutes we aim at. The long benches are the VDDH ramps and dips of the whole circuit, where the sequencer runs clocked for tens of microseconds. It ends `SIGNOFF OPEN`: the rows and parts listed in `signoff/pending` are still open.
 
 ## Layout of the project
 
