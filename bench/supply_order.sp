@@ -3,7 +3,7 @@
 * The row must stay low until HOLD falls, HOLD must fall N + 2 to N + 3 clock
 * periods after RAIL_OK rises, and the row must then follow IN with full edges.
 * The clock starts once VDDH passes 2.9 V, below the rising VDDH trip at every
-* corner (3.0 V at the lowest). Before that the sequencer is held in reset by
+* corner (3.1 V at the lowest, ff_hot). Before that the sequencer is held in reset by
 * RAIL_OK in any case, and a RAIL_OK that rises before the clock shows up as a
 * late HOLD.
 .param vddh_ramp_s=1u

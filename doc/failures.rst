@@ -66,7 +66,7 @@ Layout
 - **Long tracks in the first detector layout.** All the joining lines sat at the cell's right edge, so each net's track ran up to 120 um, PDH and PDHB carried 80 fF each with 20 fF between them, PD to CLAMP took 16 ns and the start-up 24 us. The joining lines now sit near each net's terminals, the track pitch went from 0.5 to 0.7 um, and the rows were reordered so that each comparator's devices stand over their partners.
 - **Rail-loss clamp at 104 ns.** With the bias row between the comparator rows, FAST carried 20 fF, and each fF of FAST costs about 3 ns of clamp delay. The fast comparator's NMOS moved into a small ring beside its PMOS and the bias row and resistor to the top. FAST carries 8 fF and the clamp takes 64 ns at tt.
 - **Finer fingers moved the fast trip.** Splitting M11 and M12 into narrower fingers to shorten their row still matched in LVS, but the narrow devices carry a different current per micron, and the fast trip rose to 1.28 V, above the slow one. The schematic's fingers were restored.
-- **Drawn detector slower than its schematic.** The extracted detector carries 1,163 fF of wiring, 53 fF on PB and 8 to 26 fF on each comparator node. PD to CLAMP takes 5.4 / 1.8 ns at tt against 2.1 / 0.9 ns on the schematic without wire loads, and RAIL_OK rises 7.4 us after a 1 us VDDH ramp at tt, so bench supply_order now runs 12 us past the ramp.
+- **Drawn detector slower than its schematic.** The extracted detector carries 1,163 fF of wiring, 53 fF on PB and 8 to 26 fF on each comparator node. PD to CLAMP takes 5.4 / 1.8 ns at tt against 2.1 / 0.9 ns on the schematic without wire loads, and RAIL_OK rises 7.4 us after a 1 us VDDH ramp at tt, so bench supply_order now runs 12 us past the ramp. A whole-circuit run of every corner with the detector extracted then missed rows that its schematic meets (RAIL_OK 10.4 us after power-up at ss_hot against 10 us, no second edge in benches brownout and vddh_dip, one wrong row level at ss_cold in bench top). The whole circuit keeps the detector's schematic with estimated wire loads until the floorplan is reworked, and the drawn detector is listed as open.
 
 Wake sequencer
 --------------
