@@ -32,13 +32,15 @@ Detector
 - **RAIL_OK high with the 5 V side dead.** RAIL_OK was BAD inverted by a thick inverter on VDD. With VDDH at 0 V, BAD is 0 V as well, so the inverter's PMOS pulled RAIL_OK to VDD and the sequencer counted and released HOLD with no 5 V supply. When VDDH then ramped in, the latch followed IN before the clamp took over, and the far node pulsed to 1.23 to 1.39 V at ss, -40 C (VDDH ramps of 1 to 10 us), 0.58 V at ss, 85 C and 0.36 V at tt. RAIL_OK now comes from a thick NMOS follower (M46) whose gate is GOODH, the 5 V NOR of CLAMP and HSB. GOODH is high only while PD is low, VDD is good and VDDH is above its own trip, so the core side sees a positive "good" or nothing. A thin pull-down on VDD holds RAIL_OK low by default, and M47 pulls it low while VDDH is up and says bad. Benches supply_order, vddh_dip and detector_vddh_start cover the case.
 - **VDDH trip too high.** The first VDDH stack had three thick diodes and gave a rising trip of 4.75 V at tt, because the upper diodes sit on raised sources and their threshold grows with body effect. Two diodes at L = 2 um with the reader M87 give falling trips of 2.97 to 3.64 V and rising trips of 3.11 to 3.75 V over the corners.
 - **Default pull-down too weak while VDD ramps.** A thick NMOS gated from VDD conducts only above about 1 V, and the nine reset-gate inputs that RAIL_OK drives coupled it up to 0.66 V at ss_cold while VDD ramped in 1 us. A keeper (a thin inverter on RAIL_OK and a thin NMOS) did not help, because its inverter sees RAIL_OK close to VDD and never turns on. Four thin 0.42 / 8 devices in series, gated from VDD, hold the bump to 0.39 V at ss_cold and 0.43 V at ff_hot. They draw about 2 uA from VDD while RAIL_OK is high and nothing in power-down.
-- **VDDH loss seen late.** With a reader load of four units, a VDDH drop to 2.5 V in 1 us reached RAIL_OK 1.7 us after VDDH had settled at 2.5 V (tt). The bias node PB lags a fast VDDH step and starves the PMOS loads until it recovers. M88 is now sixteen units. A dip over 5 us is seen at 2.71 V at tt, against a slow trip of 3.29 V, and at 2.16 V at ff_hot (VDDH falling at 1.1 V/us, slow trip 2.97 V). The dip bench holds the delay from VDDH falling through 2.6 V to RAIL_OK falling, against 500 ns. Attempts, each a run of bench vddh_dip outside CI:
+- **VDDH loss seen late.** With a reader load of four units, a VDDH drop to 2.5 V in 1 us reached RAIL_OK 1.7 us after VDDH had settled at 2.5 V (tt). The bias node PB lags a fast VDDH step and starves the PMOS loads until it recovers. With M88 at sixteen units, a dip over 5 us was seen at 2.71 V at tt, against a slow trip of 3.29 V, and at 2.16 V at ff_hot (VDDH falling at 1.1 V/us, slow trip 2.97 V). The dip bench holds the delay from VDDH falling through 2.6 V to RAIL_OK falling, against 500 ns. Attempts, each a run of bench vddh_dip outside CI:
 
   1. M88 from four to sixteen units: at tt, 587 ns for the dip to 0 V (RAIL_OK falls at 2.01 V of VDDH, once the 5 V side itself collapses) and 0 ns for the dip to 2.5 V (it falls at 2.85 V).
   2. A further 50 fF from PB to VDDH, so that PB follows a falling VDDH: at ff_hot RAIL_OK fell at 2.29 V instead of 2.16 V for the dip to 0 V. Not kept.
   3. M88 on its own short diode (PBH), fed with one unit from NB while PD is low: 641 ns at tt for the dip to 0 V, and the row rose to 1.89 V while VDDH returned. Not kept.
 
-  The late decision also costs the hold: at ss_cold the dip to 0 V reaches RAIL_OK at 1.99 V of VDDH, and the driver, on a VDDH that low and still falling, leaves the row at 1.88 V 120 ns later (row vddh_dip_hold). Both rows stay open with their best figures. HS falls with VDDH at once, so the next step is a reader whose pull-up does not rest on the nA bias during a fast fall of VDDH.
+  The late decision also costs the hold: at ss_cold the dip to 0 V reached RAIL_OK at 1.99 V of VDDH, and the driver, on a VDDH that low and still falling, left the row at 1.88 V 120 ns later (row vddh_dip_hold).
+
+  4. HS falls with VDDH at once, so HS now has a second reader on the core side, a thick inverter on VDD (M97, M98) whose output NX pulls RAIL_OK low through M99 and opens the follower's drain through M100, so that M99 never fights M46. It needs no bias current. RAIL_OK now falls at 2.93 to 3.08 V of VDDH for the dip to 0 V (runs of the detector alone at the four corners and two crossings, outside CI), before VDDH reaches 2.6 V, and bench vddh_dip at tt gives 0 ns for both dips with the row held at 0.01 V. The inverter is static, so the power-down current at ff_hot stays at 0.295 uA (bench powerdown). Kept, and M88 went back to four units, since the new reader catches the dips (2.95 to 3.06 V of VDDH with four units, runs of the detector alone).
 - **Wake one period late at ss_cold.** RAIL_OK now rises only after PD has fallen and GOODH has followed, 5.9 to 16.8 ns after PD at ss_cold. Bench top released PD 10 ns before a clock edge and expected the count from that edge, so at ss_cold it saw the row one period late and counted an error. The sequencer's reset really ends when RAIL_OK rises, so the bench now takes the later of PD falling and RAIL_OK rising as the release, and prints that delay (pd_rail_ok_ns). The wake at ss_cold is 713 ns.
 - **Detector current rang in the power-up bench.** Once a capacitor hung on VDDH (C17), the trapezoidal rule made the VDDH current ring by about 20% around a settled state, and the settling time read 89 us at ss_hot. Bench detector_powerup now uses Gear integration, as bench startup does, and reads 5.2 us there.
 - **Mismatch spread of the VDD trips.** The first fixed-seed run of 20 samples gave a spread (sigma) of 73 mV at tt and 100 mV at ff_hot on both trips, so some samples fall below 1.10 V or rise above 1.55 V. The hysteresis spreads by only 8 to 13 mV, so one cause moves both trips. Each attempt below is a 20-sample run of bench detector_mismatch at tt (and ff_hot where noted), outside CI:
@@ -50,9 +52,21 @@ Detector
 
   5. Attempt 3 with a fourth 0.42 / 20 segment in the slow replica, to lift the trips back: sigma 28 mV at tt, but the falling trip still spans 1.085 to 1.194 V, under 1.10 V. With the fast replica this strong, its own trip falls below the slow one, so the fast path clamps a 1 us collapse later, and row sag_fast_clamp already has only 13 ns of margin at tt. Reverted, and the change was tried on the netlist only.
 
-  The spread comes from the fast replica's operating point, not from any one device's area, so the fix is a fast replica at lower overdrive whose trip still sits near 1.2 V. The rows stay open with the figures of the last CI run.
+  The next three attempts were runs of the detector alone (VDD ramps at 8 mV/us, the kit's corner files, 20 fixed seeds), outside CI:
 
-- **Trips outside their window at the crossings.** Bench detector_trip run once at nine crossings outside CI (doc/crossings.rst) gave a falling trip of 1.059 V at ff, -40 C, high passives, 1.62 V and 4.5 V, and a rising trip of 1.646 V at ss, 85 C, low passives, 1.98 V and 5.5 V. At ss, 85 C, low passives, 1.62 V and 5.5 V the rising trip lies above VDD, so RAIL_OK never rises and the whole circuit never wakes (bench top there: 7 wrong levels). Paired crossings show the cause: the replica's load is the detector's PTAT current over res_high_po, so low-resistance passives raise both trips, high ones lower them, and a volt more of VDDH raises them by 40 to 130 mV. The trips span 0.59 V where the rows allow 0.45 V, so no shift of the trips can close them. Not mended yet and listed as open.
+  6. With ideal current sources in place of the fast path's mirrors, the fast trip's sigma is 29 mV at tt, so the mirrors M70, M71 and M11 carry most of the spread, and M11's current also rises with VDDH. A thick cascode on M70 gated from VDD, with M27 at 4.2 / 1 um, brought the sigma to 34 mV at tt and 49 mV at ff_hot and the VDDH shift from 87 to 16 mV, but the fast trip fell to 1.13 V at tt and a 1 us collapse was clamped 30 to 55 ns later, which misses sag_fast_clamp (413 to 440 ns at tt against 400 ns). A longer M31 to lift the trip put the fast trip at 1.51 V at the crossing ss, 85 C, low passives, 1.98 V and 5.5 V.
+  7. The fast pull-up from PB through a cascoded mirror of sixteen units, as the slow path's: sigma 19 to 21 mV and no VDDH shift, but the current is too small to clamp in time, and a 1 us collapse was clamped only at 0.75 to 0.94 V of VDD.
+  8. A fast replica built as a scaled copy of the slow one (five stacked devices of 0.42 / 1.25 um or 1.68 / 5 um, M32 at 6.72 um), so that both trips move alike: the fast trip lay 0.15 to 0.21 V under the slow one and the collapse was clamped at 0.45 to 0.91 V.
+
+  The fast path must carry microamps to clamp a 1 us collapse in time, so its replica runs in strong inversion, and its trip follows the bias current (PTAT over res_high_po) and the mirrors' errors, while the slow replica sits near its zero-temperature point. The fix needs a fast comparator whose trip does not depend on its own current. The rows stay open with the figures of the last CI run.
+
+- **Trips outside their window at the crossings.** Bench detector_trip run once at nine crossings outside CI (doc/crossings.rst) gave a falling trip of 1.059 V at ff, -40 C, high passives, 1.62 V and 4.5 V, and a rising trip of 1.646 V at ss, 85 C, low passives, 1.98 V and 5.5 V. At ss, 85 C, low passives, 1.62 V and 5.5 V the rising trip lies above VDD, so RAIL_OK never rises and the whole circuit never wakes (bench top there: 7 wrong levels). Paired crossings show the cause: the replica's load is the detector's PTAT current over res_high_po, so low-resistance passives raise both trips, high ones lower them, and a volt more of VDDH raises them by 40 to 130 mV. The trips span 0.59 V where the rows allow 0.45 V, so no shift of the trips can close them. Attempts, runs of the detector alone at the four corners and the crossings, outside CI:
+
+  1. A res_high_po strip under a wider fast replica (M31 at 1.68 um, strip 80 to 354 um), so that its drop, a PTAT current times a resistor ratioed to the bias resistor, lifts the trip without more overdrive. The trip rose only 40 mV with 80 um, and with 354 um the spread grew and the fast comparator never read good at ff_hot.
+  2. A wider fast replica (M31 at 0.84 and 1.26 um) to lower its overdrive: the crossings then follow the slow replica (falling 1.05 to 1.20 V, rising 1.14 to 1.35 V), which sits 0.1 V too low, and the fast trip at tt fell to 1.02 to 1.08 V, too late for sag_fast_clamp.
+  3. A 2 to 4 Mohm strip under the slow replica and a fourth and fifth stacked segment to lift the slow trip: the strip lifted it by only 12 to 23 mV, and five segments lifted it by 0.1 V but raised its sigma from 25 to 35 mV and its rising trip to 1.52 V at a crossing.
+
+  With attempts 6 to 8 of the mismatch note, these show the same cause. Listed as open.
 
 Layout
 ------
