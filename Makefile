@@ -35,7 +35,7 @@ tests: setup
 	$(VENV_PYTHON) -m pytest -q tests
 
 # Every configuration runs, and the target fails if any of them did.
-CONFIGS := signoff/level_shifter.toml signoff/adars.toml
+CONFIGS := signoff/level_shifter.toml signoff/detector.toml signoff/adars.toml
 
 signoff:
 	@echo "signoff/pending:"

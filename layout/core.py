@@ -20,16 +20,19 @@ STRAP = 0.26       # met1 over a contact column
 TRACK = 0.26       # met2
 TAP = 0.29
 SPINE = 0.4       # met3
-PITCH = 0.7       # met2 tracks in a channel, spaced out against coupling
+PITCH = 0.7        # met2 tracks in a channel, spaced out against coupling
+LONG = 8           # devices of this length or more stand upright, in 5 V rows
+RESISTOR_X = 2.1
 
 
 class Sheet:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.trans = db.DTrans()  # applied to every box; an upright device draws under M45
 
     def box(self, layer, x1, y1, x2, y2):
-        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(self.trans)
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
 
     def region(self, layer, region):
@@ -74,6 +77,25 @@ def mos(sheet, x, y, w, l, fingers, bare=(), metal=None):
         if i not in bare:
             stripe(sheet, stripe_x, y, y + w, metal is None or i in metal)
     return stripes, gates
+
+
+def upright(sheet, x, y, w, l, foot=False):
+    """A long one-finger device with its gate across x, drain stripe at the top and source at the
+    bottom, or the other way round with foot; the gate contact sits left of the diffusion near its
+    foot. Without foot a met1 riser takes the source up the device's right side. Returns the top
+    strap, the lower terminal (riser or foot) and the gate contact, each as (x, y)."""
+    sheet.trans = db.DTrans(db.DTrans.M45, db.DVector(x, y))
+    (bottom, top), _ = mos(sheet, 0, 0, w, l, 1)
+    sheet.box("poly", SD, 0, SD + 0.6, -HEAD)
+    poly_contact(sheet, SD + 0.3, -HEAD, metal=True)
+    sheet.trans = db.DTrans()
+    if foot:
+        lower = (x + w / 2, y + bottom + 0.1)
+    else:
+        lower = (x + w + 0.35, y + top - 0.2)
+        wire(sheet, "met1", x + w / 2, y + bottom, lower[0], y + bottom)
+        wire(sheet, "met1", lower[0], y + bottom, lower[0], y + top)
+    return (x + w / 2, y + top - 0.2), lower, (x - HEAD, y + SD + 0.3)
 
 
 def poly_contact(sheet, x, y, metal=False):
@@ -378,7 +400,7 @@ def mim(sheet, x, y, width, length):
     sheet.box("met4", x + width + 1.16, y - 0.14, x + width + 1.64, y + length + 0.14)
 
 
-def resistor_chain(sheet, x, y, count=15, length=177, pitch=0.83):
+def resistor_chain(sheet, x, y, count=45, length=59, pitch=0.83):
     """Strips from y up, joined at alternate ends in met1 into one chain; returns where
     the chain starts (left end of the lowest strip) and ends (beyond the top strip's far end)."""
     ends = [resistor(sheet, x, y + pitch * i, length) for i in range(count)]
@@ -399,24 +421,34 @@ ROWS = {  # implant, n-type ring, body net
     "n18": ("nsdm", False, "VSS"), "p18": ("psdm", True, "VDD")}
 
 
-def device_row(sheet, kind, devices, x, y):
+def device_row(sheet, kind, devices, x, y, foot=(), stand=True):
     """Devices side by side in one guard ring, diffusions from y up; gate leads go down, straps up.
-    A number in the list moves the next device right to that x, under its partners in the next row."""
+    Where stand is set, a device of L = LONG or more stands upright, its length along y; those
+    named in foot stand drain down, and their drain leaves with the gates."""
     implant, ntype, body = ROWS[kind]
     gates, straps = [], []
     left = x + 1.5
-    for device in devices:
-        if not isinstance(device, tuple):
-            left = max(left, device)
+    height = 0
+    for name, drain, gate, source, w, l, fingers in devices:
+        if stand and l >= LONG:
+            left += 0.5
+            upper, lower, contact = upright(sheet, left, y, w, l, name in foot)
+            if name in foot:
+                straps.append((source, *upper))
+                gates += [(drain, *lower), (gate, *contact)]
+            else:
+                straps += [(drain, *upper), (source, *lower)]
+                gates.append((gate, *contact))
+            left += w + 0.48 + 0.8
+            height = max(height, l + 2 * SD)
             continue
-        name, drain, gate, source, w, l, fingers = device
         stripes, poly = mos(sheet, left, y, w / fingers, l, fingers)
         for i, stripe_x in enumerate(stripes):
             straps.append((drain if i % 2 else source, stripe_x, y + w / fingers - 0.2))
         for gate_x in poly:
             gates.append((gate, gate_x, head(sheet, gate_x, y, l, metal=True)))
         left = stripes[-1] + SD / 2 + 0.8
-    height = max(device[4] / device[6] for device in devices if isinstance(device, tuple))
+        height = max(height, w / fingers)
     sheet.box(implant, x + 1.375, y - 0.125, left - 0.675, y + height + 0.125)
     if kind == "n5":
         sheet.box("hvntm", x + 1.315, y - 0.185, left - 0.615, y + height + 0.185)
@@ -430,21 +462,57 @@ def device_row(sheet, kind, devices, x, y):
 
 
 class Bus:
-    """One met2 track for each net in a channel; met3 spines join a net's tracks across channels."""
+    """met2 tracks in channels, joined across channels by met3 spines. A draft pass gives one
+    track to each net of a channel and places the spines; the final pass packs nets whose
+    spans, spine included, lie apart onto one track."""
 
-    def __init__(self, sheet, urgent=()):
+    def __init__(self, sheet, urgent=(), draft=None):
         self.sheet = sheet
         self.urgent = list(urgent)
+        self.draft = draft
         self.tracks = {}
         self.leads = {}
+        self.spans = []      # terminal x of each net, for each channel in order
+        self.levels = {}     # channel of each track
+        self.bounds = []     # bottom and top of each channel
+        self.plan = {}       # spine x of each net, from the draft
 
-    def channel(self, terminals, bottom, nets=None, below=False):
+    def order(self, nets):
+        return sorted(nets, key=lambda net: self.urgent.index(net) if net in self.urgent else len(self.urgent))
+
+    def slots(self, spans):
+        """Track number of each net, nearest the row first, and the number of tracks."""
+        nets = self.order(spans)
+        if self.draft is None:
+            return {net: i for i, net in enumerate(nets)}, len(nets)
+        slots, used = {}, []
+        for net in nets:
+            xs = spans[net] + ([self.draft.plan[net]] if net in self.draft.plan else [])
+            low, high = min(xs) - 0.5, max(xs) + 0.5
+            slot = 0
+            while slot < len(used) and any(left < high and low < right for left, right in used[slot]):
+                slot += 1
+            if slot == len(used):
+                used.append([])
+            used[slot].append((low, high))
+            slots[net] = slot
+        return slots, len(used)
+
+    def height(self, spans):
+        """Height of the next channel, from the draft's terminals where there is a draft."""
+        if self.draft is not None:
+            spans = self.draft.spans[len(self.spans)]
+        return PITCH * self.slots(spans)[1]
+
+    def channel(self, terminals, bottom, below=False):
         """Tracks from bottom up; the urgent nets take the tracks nearest the row."""
-        nets = nets or list(dict.fromkeys(terminal[0] for terminal in terminals))
-        nets = sorted(nets, key=lambda net: self.urgent.index(net) if net in self.urgent else len(self.urgent))
+        spans = {}
+        for net, x, *_ in terminals:
+            spans.setdefault(net, []).append(x)
+        slots, count = self.slots(spans)
         if below:
-            nets.reverse()
-        heights = {net: bottom + PITCH / 2 + PITCH * i for i, net in enumerate(nets)}
+            slots = {net: count - 1 - slot for net, slot in slots.items()}
+        heights = {net: bottom + PITCH / 2 + PITCH * slot for net, slot in slots.items()}
         for net, x, y, *layer in terminals:
             if layer:
                 via(self.sheet, x, y)
@@ -453,27 +521,43 @@ class Bus:
                 wire(self.sheet, "met1", x, y, x, heights[net])
                 via(self.sheet, x, heights[net])
             self.tracks.setdefault((net, heights[net]), []).append(x)
-        return bottom + PITCH * len(nets)
+            self.levels[(net, heights[net])] = len(self.spans)
+        self.spans.append(spans)
+        self.bounds.append((bottom, bottom + PITCH * count))
+        return bottom + PITCH * count
 
-    def spines(self, ports):
-        """A met3 spine for every net on more than one track, placed as near the middle of
-        the net's terminals as the spines already placed allow; returns the spine x of each."""
-        per_net = {}
-        for (net, y), xs in self.tracks.items():
-            per_net.setdefault(net, []).append((y, xs))
-        spines, taken = {}, []
-        wanted = {net: sorted(x for _, xs in tracks for x in xs) for net, tracks in per_net.items()
-                  if len(tracks) > 1 or net in self.leads}
+    def place(self, wanted, per_net):
+        """Spine x of each net, as near the middle of its terminals as the spines already
+        placed allow; two spines clash where they overlap in channels, not in microns."""
+        def level(y):
+            return sum(1 for _, top in self.bounds if top <= y) - 0.5
+
+        taken = []
         for net, xs in sorted(wanted.items(), key=lambda item: -len(item[1])):
-            heights = [y for y, _ in per_net[net]] + self.leads.get(net, [])
-            low, high = min(heights) - 0.5, max(heights) + 0.5
+            levels = [self.levels[(net, y)] for y, _ in per_net[net]] + [level(y) for y in self.leads.get(net, [])]
+            low, high = min(levels), max(levels)
             middle = round(xs[len(xs) // 2] / 0.7)
             for step in range(400):
                 x = snap(0.7 * (middle + (step + 1) // 2 * (1 if step % 2 else -1)))
                 if all(abs(x - other) > 0.65 or high < bottom or low > top for other, bottom, top in taken):
                     break
-            spines[net] = x
+            self.plan[net] = x
             taken.append((x, low, high))
+
+    def spines(self, ports):
+        """A met3 spine for every net on more than one track; returns the spine x of each."""
+        per_net = {}
+        for (net, y), xs in self.tracks.items():
+            per_net.setdefault(net, []).append((y, xs))
+        wanted = {net: sorted(x for _, xs in tracks for x in xs) for net, tracks in per_net.items()
+                  if len(tracks) > 1 or net in self.leads}
+        if self.draft is None:
+            self.place(wanted, per_net)
+        else:
+            self.plan = self.draft.plan
+        spines = {net: self.plan[net] for net in wanted}
+        for net, x in spines.items():
+            heights = [y for y, _ in per_net[net]] + self.leads.get(net, [])
             wire(self.sheet, "met3", x, min(heights), x, max(heights), SPINE)
         for (net, y), xs in self.tracks.items():
             ends = xs + [spines[net]] if net in spines else xs
@@ -492,99 +576,122 @@ class Bus:
 # DETECTOR
 
 def detector(layout):
+    draft = draw_detector(db.Layout(), None)[1]
+    return draw_detector(layout, draft)[0]
+
+
+def draw_detector(layout, draft):
     sheet = Sheet(layout, "detector")
-    fast_cascode = (0.42, 5)   # M31, W and L
-    slow_replica = (0.42, 20)  # M20 to M22, each
 
     # DEVICES
     # Each entry is name, drain, gate, source, W, L and fingers. Dummies have
     # every terminal on the body net, so LVS drops them.
     thin_n = [
-        25, ("M32", "NT2", "VDD", "NT3", 0.42, 0.15, 1), ("M96d", "ND3", "VDD", "VSS", 0.42, 8, 1),
+        ("M32", "NT2", "VDD", "NT3", 0.42, 0.15, 1), ("M96d", "ND3", "VDD", "VSS", 0.42, 8, 1),
         ("M96c", "ND2", "VDD", "ND3", 0.42, 8, 1), ("M96b", "ND1", "VDD", "ND2", 0.42, 8, 1),
         ("M96a", "RAIL_OK", "VDD", "ND1", 0.42, 8, 1), ("M30", "NT1", "VDD", "VSS", 0.42, 0.15, 1),
         ("M51", "PDB", "PD", "VSS", 0.42, 0.15, 1), ("M57", "NL2", "PDB", "VSS", 2, 0.15, 1),
         ("M55", "NL1", "PD", "VSS", 2, 0.15, 1)]
     thin_p = [("M50", "PDB", "PD", "VDD", 0.84, 0.15, 1)]
-    n_logic = [
-        33, ("M33", "NT3", "PDHB", "VSS", 1, 0.5, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
+    n_logic = [  # BAD's devices under their partners; HS and NH4's sinks at the end
         ("M42", "GOOD", "SENSE", "NC", 0.42, 1, 1), ("M48", "NC", "NC", "VSS", 0.42, 1, 1),
         ("M81", "NV0", "NV0", "NV1", 0.42, 2, 1), ("M82", "NV1", "NV1", "HS", 0.42, 2, 1),
         ("M86", "HS", "HSB", "NH4", 0.42, 0.5, 1), ("M87", "HSB", "HS", "VSS", 0.42, 1, 1),
         ("M93", "GOODH", "HSB", "VSS", 0.42, 0.5, 1), ("M92", "GOODH", "CLAMP", "VSS", 0.42, 0.5, 1),
         ("M95", "GOODHB", "GOODH", "VSS", 0.42, 0.5, 1), ("M46", "VDD", "GOODH", "RAIL_OK", 1, 0.5, 1),
-        ("M47", "RAIL_OK", "GOODHB", "VSS", 0.42, 0.5, 1), ("M63", "CLAMPB", "BAD", "VSS", 0.42, 0.5, 1),
-        ("M62", "CLAMPB", "PDH", "VSS", 0.42, 0.5, 1), ("M56", "PDH", "VDD", "NL2", 2, 0.5, 1),
-        ("M54", "PDHB", "VDD", "NL1", 2, 0.5, 1), ("M65", "CLAMP", "CLAMPB", "VSS", 1, 0.5, 1)]
-    n_fast = [  # beside the fast comparator's PMOS, to keep FAST and FAST_GOOD short
-        ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1), ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1),
-        ("M31", "FAST", "VDD", "NT2", *fast_cascode, 1), ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1)]
-    n_dummy = ("dummy", "VSS", "VSS", "VSS", 4, 2, 1)
-    n_bias = [  # M2 in two halves about M1; the slow replica after the mirrors
-        n_dummy, ("M2", "PC", "NB", "NR0", 16, 2, 4), ("M1", "NB", "NB", "VSS", 4, 2, 1),
-        ("M2", "PC", "NB", "NR0", 16, 2, 4), n_dummy, ("M70", "PBF", "NB", "VSS", 4, 2, 1),
+        ("M47", "RAIL_OK", "GOODHB", "VSS", 0.42, 0.5, 1), ("M56", "PDH", "VDD", "NL2", 2, 0.5, 1),
+        ("M54", "PDHB", "VDD", "NL1", 2, 0.5, 1), ("M33", "NT3", "PDHB", "VSS", 1, 0.5, 1),
+        ("M62", "CLAMPB", "PDH", "VSS", 0.42, 0.5, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
+        ("M63", "CLAMPB", "BAD", "VSS", 0.42, 0.5, 1), ("M65", "CLAMP", "CLAMPB", "VSS", 1, 0.5, 1),
         ("M45", "ND", "NB", "VSS", 4, 2, 1), ("M84", "HS", "NB", "VSS", 12, 2, 3),
-        ("M85", "NH4", "NB", "VSS", 8, 2, 2), n_dummy,
-        ("M20", "SENSE", "VDD", "NS1", *slow_replica, 1), ("M21", "NS1", "VDD", "NS2", *slow_replica, 1),
-        ("M22", "NS2", "VDD", "NT1", *slow_replica, 1)]
-    p_logic = [  # cascodes under their mirror units
-        10.9, ("M10", "PC", "PC", "PB", 0.42, 8, 1), ("M19", "NB", "PC", "NA", 0.42, 8, 1),
-        ("M5", "NB", "START", "VDDH", 0.42, 1, 1), ("M26", "SENSE", "PC", "NL", 0.42, 8, 1),
-        ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1), ("M9", "SENSE", "GOOD", "NH1", 0.42, 0.5, 1),
-        ("M43", "BAD", "GOOD", "VDDH", 0.42, 0.5, 1), ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1),
-        ("M90", "NG1", "CLAMP", "VDDH", 0.84, 0.5, 1), ("M94", "GOODHB", "GOODH", "VDDH", 0.42, 0.5, 1),
-        ("M80", "NV0", "PDH", "VDDH", 0.42, 0.5, 1), ("M61", "CLAMPB", "BAD", "NO", 1, 0.5, 1),
-        ("M60", "NO", "PDH", "VDDH", 1, 0.5, 1), ("M64", "CLAMP", "CLAMPB", "VDDH", 2, 0.5, 1),
-        ("M53", "PDH", "PDHB", "VDDH", 0.42, 2.5, 1), ("M52", "PDHB", "PDH", "VDDH", 0.42, 2.5, 1),
-        ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1), ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1),
-        ("M49", "BAD", "FAST_GOOD", "VDDH", 0.42, 0.5, 1), ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1),
-        ("M27", "FAST", "PC", "NK", 2.1, 0.5, 1), ("M13", "FAST", "FAST_GOOD", "NH2", 0.42, 0.5, 1)]
+        ("M85", "NH4", "NB", "VSS", 8, 2, 2)]
+    n_fast = [  # beside the fast comparator's PMOS, to keep FAST and FAST_GOOD short
+        ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1), ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1),
+        ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1), ("M31", "FAST", "VDD", "NT2", 0.42, 5, 1)]
+    n_dummy = ("dummy", "VSS", "VSS", "VSS", 4, 2, 1)
+    m2_half = ("M2", "PC", "NB", "NR0", 16, 2, 4)
+    n_bias = [  # M2 in two halves about M1
+        n_dummy, m2_half, ("M1", "NB", "NB", "VSS", 4, 2, 1), m2_half, n_dummy,
+        ("M70", "PBF", "NB", "VSS", 4, 2, 1), n_dummy]
+    n_long = [  # the slow replica, SENSE at M20's foot
+        ("M20", "SENSE", "VDD", "NS1", 0.42, 20, 1), ("M21", "NS1", "VDD", "NS2", 0.42, 20, 1),
+        ("M22", "NS2", "VDD", "NT1", 0.42, 20, 1)]
+    p_long = [("M8b", "NH1", "PB", "NH01", 0.42, 20, 1), ("M8a", "NH01", "PB", "VDDH", 0.42, 20, 1)]
+    p_logic = [  # BAD's and FAST_GOOD's devices side by side, next to the fast comparator's NMOS
+        ("M5", "NB", "START", "VDDH", 0.42, 1, 1), ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1),
+        ("M9", "SENSE", "GOOD", "NH1", 0.42, 0.5, 1), ("M80", "NV0", "PDH", "VDDH", 0.42, 0.5, 1),
+        ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1), ("M90", "NG1", "CLAMP", "VDDH", 0.84, 0.5, 1),
+        ("M94", "GOODHB", "GOODH", "VDDH", 0.42, 0.5, 1), ("M53", "PDH", "PDHB", "VDDH", 0.42, 2.5, 1),
+        ("M52", "PDHB", "PDH", "VDDH", 0.42, 2.5, 1), ("M60", "NO", "PDH", "VDDH", 1, 0.5, 1),
+        ("M61", "CLAMPB", "BAD", "NO", 1, 0.5, 1), ("M64", "CLAMP", "CLAMPB", "VDDH", 2, 0.5, 1),
+        ("M43", "BAD", "GOOD", "VDDH", 0.42, 0.5, 1), ("M49", "BAD", "FAST_GOOD", "VDDH", 0.42, 0.5, 1),
+        ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1), ("M13", "FAST", "FAST_GOOD", "NH2", 0.42, 0.5, 1),
+        ("M27", "FAST", "PC", "NK", 2.1, 0.5, 1), ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1)]
     p_dummy = ("dummy", "VDDH", "VDDH", "VDDH", 0.42, 8, 1)
-    p_mirror = [  # the fast comparator's tall M11 and M12 too, to keep the row below short
-        p_dummy, ("M3", "PB", "PB", "VDDH", 0.42, 8, 1), ("M4", "NA", "PB", "VDDH", 0.42, 8, 1),
-        ("M6", "START", "PB", "VDDH", 0.42, 8, 1), ("M7", "NL", "PB", "VDDH", 0.42, 8, 1),
-        ("M35", "NF", "PB", "VDDH", 0.42, 8, 1), ("M40", "NG", "PB", "VDDH", 0.42, 8, 1),
-        ("M88", "HSB", "PB", "VDDH", 6.72, 8, 1), p_dummy,
+    p_mirror = [  # each cascode beside its unit; the fast comparator's M11, M12 and M71 too
+        p_dummy, ("M10", "PC", "PC", "PB", 0.42, 8, 1), ("M3", "PB", "PB", "VDDH", 0.42, 8, 1),
+        ("M4", "NA", "PB", "VDDH", 0.42, 8, 1), ("M19", "NB", "PC", "NA", 0.42, 8, 1),
+        ("M6", "START", "PB", "VDDH", 0.42, 8, 1), ("M26", "SENSE", "PC", "NL", 0.42, 8, 1),
+        ("M7", "NL", "PB", "VDDH", 0.42, 8, 1),
+        ("M40", "NG", "PB", "VDDH", 0.42, 8, 1), ("M88", "HSB", "PB", "VDDH", 6.72, 8, 1),
+        ("M35", "NF", "PB", "VDDH", 0.42, 8, 1), p_dummy,
         ("M11", "NK", "PBF", "NW", 33.6, 2, 4), ("M12", "NH2", "PBF", "NW", 10.08, 2, 3),
-        ("M8b", "NH1", "PB", "NH01", 0.42, 20, 1), ("M8a", "NH01", "PB", "VDDH", 0.42, 20, 1)]
+        ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1)]
+    foot = ("M20", "M8b")
     # The comparators' nodes carry nA, so their wires are kept shortest.
     bus = Bus(sheet, ["FAST", "NK", "FAST_GOOD", "BAD", "CLAMPB", "PDH", "PDHB", "NH2", "NW", "CLAMP",
-                      "GOOD", "SENSE", "GOODH", "GOODHB", "HS", "HSB"])
+                      "GOOD", "SENSE", "GOODH", "GOODHB", "HS", "HSB"], draft)
 
     # DEVICE ROWS
-    # Every row has its gate channel below it and its strap channel above. The
-    # resistor lies over the bias row, whose strap channel also takes its ends.
+    # Every row has its gate channel below it. Rings within 5 um of one height share a
+    # strap channel above them, and a taller ring's channel lies above the lower one's.
     rings, y = {}, 0.0
     for name, parts in (("thin", (("n18", thin_n), ("p18", thin_p))), ("n_logic", (("n5", n_logic),)),
                         ("p_logic", (("p5", p_logic), ("n5", n_fast))), ("p_mirror", (("p5", p_mirror),)),
-                        ("n_bias", (("n5", n_bias),))):
-        gate_nets = list(dict.fromkeys(device[2] for _, devices in parts for device in devices
-                                       if isinstance(device, tuple)))
+                        ("n_bias", (("n5", n_long), ("p5", p_long), ("n5", n_bias)))):
+        devices = [device for _, row in parts for device in row]
+        gate_nets = [device[2] for device in devices] + [device[1] for device in devices if device[0] in foot]
         bottom = y + 0.6
-        y = bottom + PITCH * len(gate_nets) + 0.6 + TAP + 1.0
+        y = bottom + bus.height({net: [0.0] for net in gate_nets}) + 0.6 + TAP + 1.0
         x, gates, straps = 0.0, [], []
-        for kind, devices in parts:
-            row_gates, row_straps, outer = device_row(sheet, kind, devices, x, y)
+        for kind, row in parts:
+            row_gates, row_straps, outer = device_row(sheet, kind, row, x, y, foot, kind in ("p5", "n5"))
             gates += row_gates
-            straps += row_straps
+            if row is n_bias:
+                x_nr0 = outer.left + TAP + 1.1
+                row_straps.append(("NR0", x_nr0, outer.top + 0.6))
+            straps.append((outer.top, row_straps))
             x = outer.right + 2.5
             rings.setdefault(name, []).append(outer)
-        bus.channel(gates, bottom, gate_nets, below=True)
-        bottom = max(outer.top for outer in rings[name]) + 0.6
-        if name == "n_bias":
-            y_resistor = bottom + PITCH * len({strap[0] for strap in straps}) + 1.0
-            first, last = resistor_chain(sheet, 2.1, y_resistor)
-            straps += [("NR0", *first), ("VSS", *last, "met2")]
-        y = bus.channel(straps, bottom)
+        bus.channel(gates, bottom, below=True)
+        levels = {}
+        for top, row_straps in straps:
+            level = max(other for other, _ in straps if abs(other - top) < 5)
+            levels.setdefault(level, []).extend(row_straps)
+        y = 0.0
+        for top in sorted(levels):
+            y = bus.channel(levels[top], max(top + 0.6, y))
+
+    # RESISTOR
+    # R1 to R45 fold into one block over the bias row. NR0 drops to the bias ring's
+    # channel just under the block, and the VSS end reaches its spine in met2.
+    first, last = resistor_chain(sheet, RESISTOR_X, y + 1.0)
+    (nr0,) = [net_y for net, net_y in bus.tracks if net == "NR0"]
+    wire(sheet, "met1", first[0], first[1], first[0], y + 0.2)
+    wire(sheet, "met1", first[0], y + 0.2, x_nr0, y + 0.2)
+    wire(sheet, "met1", x_nr0, y + 0.2, x_nr0, nr0)
+    bus.leads.setdefault("VSS", []).append(last[1])
 
     # WELLS
     thick = [outer for name in ("n_bias", "n_logic", "p_mirror", "p_logic") for outer in rings[name]]
     left, right = -TAP - 0.33, max(outer.right for outer in thick) + 0.33
-    p_logic, p_mirror = rings["p_logic"][0], rings["p_mirror"][0]
+    p_logic, p_mirror, p_long = rings["p_logic"][0], rings["p_mirror"][0], rings["n_bias"][1]
     top = p_mirror.top
-    sheet.box("nwell", left, p_logic.bottom - 0.33, p_logic.right + 0.33, top + 0.33)
-    sheet.box("nwell", left, p_mirror.bottom - 0.33, p_mirror.right + 0.33, top + 0.33)
-    sheet.box("hvi", left, rings["n_logic"][0].bottom - 0.185, right, rings["n_bias"][0].top + 0.185)
+    for outer in (p_logic, p_mirror, p_long):
+        sheet.box("nwell", outer.left - 0.33, outer.bottom - 0.33, outer.right + 0.33, outer.top + 0.33)
+    sheet.box("nwell", left, p_logic.bottom - 0.33, min(p_logic.right, p_mirror.right) + 0.33, top + 0.33)
+    sheet.box("hvi", left, rings["n_logic"][0].bottom - 0.185, right,
+              max(outer.top for outer in rings["n_bias"]) + 0.33)
 
     # MIM CAPACITORS
     # C17 (VDDH over CLAMP) and C3 (START over VSS) stand right of the spines, and
@@ -594,6 +701,9 @@ def detector(layout):
         bus.leads.setdefault(top_net, []).append(y_cap + size / 2)
         bus.leads.setdefault(bottom_net, []).append(y_cap + size + 0.8)
     spines = bus.spines(["VDDH", "VSS", "VDD", "PD", "CLAMP", "RAIL_OK"])
+    via(sheet, *last)
+    wire(sheet, "met2", last[0], last[1], spines["VSS"], last[1], TRACK)
+    via2(sheet, spines["VSS"], last[1])
     x_cap = max(list(spines.values()) + [outer.right for outer in thick]) + 2.0
     for top_net, bottom_net, size, y_cap in caps:
         mim(sheet, x_cap, y_cap, size, size)
@@ -603,7 +713,7 @@ def detector(layout):
         wire(sheet, "met4", strip, y_cap + size, strip, y_cap + size + 0.8, SPINE)
         wire(sheet, "met4", spines[bottom_net], y_cap + size + 0.8, strip, y_cap + size + 0.8, SPINE)
         via3(sheet, spines[bottom_net], y_cap + size + 0.8)
-    return sheet
+    return sheet, bus
 
 
 def main(folder):
