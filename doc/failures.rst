@@ -66,7 +66,11 @@ Layout
 - **Long tracks in the first detector layout.** All the joining lines sat at the cell's right edge, so each net's track ran up to 120 um, PDH and PDHB carried 80 fF each with 20 fF between them, PD to CLAMP took 16 ns and the start-up 24 us. The joining lines now sit near each net's terminals, the track pitch went from 0.5 to 0.7 um, and the rows were reordered so that each comparator's devices stand over their partners.
 - **Rail-loss clamp at 104 ns.** With the bias row between the comparator rows, FAST carried 20 fF, and each fF of FAST costs about 3 ns of clamp delay. The fast comparator's NMOS moved into a small ring beside its PMOS and the bias row and resistor to the top. FAST carries 8 fF and the clamp takes 64 ns at tt.
 - **Finer fingers moved the fast trip.** Splitting M11 and M12 into narrower fingers to shorten their row still matched in LVS, but the narrow devices carry a different current per micron, and the fast trip rose to 1.28 V, above the slow one. The schematic's fingers were restored.
-- **Drawn detector slower than its schematic.** The extracted detector carries 1,163 fF of wiring, 53 fF on PB and 8 to 26 fF on each comparator node. PD to CLAMP takes 5.4 / 1.8 ns at tt against 2.1 / 0.9 ns on the schematic without wire loads, and RAIL_OK rises 7.4 us after a 1 us VDDH ramp at tt, so bench supply_order now runs 12 us past the ramp. A whole-circuit run of every corner with the detector extracted then missed rows that its schematic meets (RAIL_OK 10.4 us after power-up at ss_hot against 10 us, no second edge in benches brownout and vddh_dip, one wrong row level at ss_cold in bench top). The whole circuit keeps the detector's schematic with estimated wire loads until the floorplan is reworked, and the drawn detector is listed as open.
+- **Drawn detector slower than its schematic.** The extracted detector carries 1,163 fF of wiring, 53 fF on PB and 8 to 26 fF on each comparator node. PD to CLAMP takes 5.4 / 1.8 ns at tt against 2.1 / 0.9 ns on the schematic without wire loads, and RAIL_OK rises 7.4 us after a 1 us VDDH ramp at tt, so bench supply_order now runs 12 us past the ramp. A whole-circuit run of every corner with the detector extracted then missed rows that its schematic meets (RAIL_OK 10.4 us after power-up at ss_hot against 10 us, no second edge in benches brownout and vddh_dip, one wrong row level at ss_cold in bench top). The whole circuit kept the detector's schematic with estimated wire loads until the floorplan was reworked (the entries below).
+- **Upright devices alone did not shorten the wiring.** Standing the L = 8 and 20 um devices upright and folding the resistor brought the rows from 160 to about 60 um, but the wiring only fell from 1,163 to 965 fF. Every net still had a track of its own in each channel, so the channels grew tall and the spines long. The script now draws the cell twice: a draft pass places the spines, and the final pass packs nets whose spans, spine included, lie apart onto one track. The cell went from 190 to 141 um in height and the wiring to 746 fF.
+- **Less wiring, but RAIL_OK no earlier.** At 746 fF RAIL_OK still rose 10.1 us after power-up at ss_hot (bench detector_powerup). Removing the wiring of one node at a time from the extracted netlist showed that the power-up runs through the fast comparator and the NAND into BAD, whose pull-downs are starved. BAD's 17 fF cost 1.3 us, FAST_GOOD's 10 fF 1.2 us and PBF's 30 fF 1.0 us, while SENSE, HS and GOOD cost 0.1 us or less. The devices on BAD and FAST_GOOD had been spread along their rows. They now stand side by side next to the fast comparator's NMOS, the cascodes stand beside their mirror units, so that the comparators' PMOS row is 3 um tall instead of 9 um, M71 stands beside M11 and M12, and the NB sinks M45, M84 and M85 sit in the comparators' NMOS row. RAIL_OK now rises 9.1 us after power-up at ss_hot.
+- **HV n-well outside the thick-oxide marker.** The ring of M8a and M8b is the first PMOS ring in the top row, and its n-well reached 0.33 um above the ring, beyond the hvi box that ended 0.185 um above it (KLayout nwell.9). The hvi box now reaches 0.33 um above the top row.
+- **Whole-circuit benches still too short for the drawn detector.** With the reworked floorplan every row of benches detector_trip and detector_powerup is met, but two whole-circuit benches give the detector less time than their rows do. In bench vddh_dip at ss_hot RAIL_OK first rises about 10 us after the rails start, after the VDDH dip at 8.5 us, so the circuit first wakes at 25.7 us and the dip is never seen awake. In bench brownout at ss_cold there is no second row edge, since RAIL_OK and the count of about 0.7 us after it do not fit in the 4.5 us between VDD's return at 14.5 us and the end of the run (at ss_hot the second edge comes at 18.993 us, 7 ns before the end). Both come from the starved edges of BAD and FAST_GOOD, which take their current from one bias unit each. Not mended yet and listed as open.
 
 Wake sequencer
 --------------

@@ -1,7 +1,7 @@
 Layout of the drawn core
 ========================
 
-The level shifter and the detector are drawn by ``layout/core.py``, a short KLayout script that places each device with its contacts, its taps and guard rings, and wires them with straight metal on the kit's GDS layers. ``make layout`` writes ``build/layout/level_shifter.gds`` and ``build/layout/detector.gds``, and ``make check`` and ``make tt`` build them first. ``make check`` runs ``signoff run`` on ``signoff/level_shifter.toml`` as well as on the whole circuit's configuration, and every bench of the whole circuit simulates the level shifter extracted. The detector is drawn, but the whole circuit still simulates its schematic with estimated wire loads, because its drawn wiring makes it too slow (see below). The GDS is never committed.
+The level shifter and the detector are drawn by ``layout/core.py``, a short KLayout script that places each device with its contacts, its taps and guard rings, and wires them with straight metal on the kit's GDS layers. ``make layout`` writes ``build/layout/level_shifter.gds`` and ``build/layout/detector.gds``, and ``make check`` and ``make tt`` build them first. ``make check`` runs ``signoff run`` on ``signoff/level_shifter.toml`` as well as on the whole circuit's configuration, and every bench of the whole circuit simulates the level shifter extracted. ``make check`` also runs ``signoff/detector.toml``, and every bench of the whole circuit simulates the detector extracted as well. The GDS is never committed.
 
 .. image:: plots/layout_level_shifter.png
 
@@ -117,17 +117,20 @@ Detector
 
 .. image:: plots/layout_detector.png
 
-The detector is a second cell of the same script, 182.3 um wide and 141.2 um tall (25,700 um2). Its width is set by the resistor R1 to R15, fifteen res_high_po strips of 0.35 x 177 um at a 0.83 um pitch, joined at alternate ends in met1. The devices stand in rows, each in its own guard ring, from the bottom up:
+The detector is a second cell of the same script, 70.1 um wide and 132.4 um tall (9,270 um2). The devices stand in rows, each in its own guard ring, from the bottom up:
 
 - The thin devices (M30, M32, M50, M51, M55, M57, M96a to M96d), outside the thick-oxide marker. The NMOS sit in a p-tap ring on VSS, and M50 in its own n-well with an n-tap ring on VDD.
-- The comparators' 5 V NMOS, in a p-tap ring on VSS, with the slow comparator, the VDDH-good comparator and the PD latch each under its PMOS.
-- The cascodes and the comparators' 5 V PMOS, in an n-tap ring on VDDH. The fast comparator's NMOS (M31, M34, M37, M39) stand in a small p-tap ring at the end of this row, beside the PMOS they connect to.
-- The mirror units on PB with M11 and M12, in a second n-tap ring on VDDH. Both PMOS rings share one n-well.
-- The bias NMOS (M1, M2, the NB mirrors and the slow replica M20 to M22), in a p-tap ring on VSS, with the resistor above them.
+- The comparators' 5 V NMOS in a p-tap ring on VSS, in the same order as the PMOS above them: the slow comparator, the VDDH-good comparator, the RAIL_OK gates, the PD latch and the CLAMP OR. The NAND pull-down M44 and its sink M45 stand at the end nearest the fast comparator, and the VDDH comparator's sinks M84 and M85 close the row.
+- The comparators' 5 V PMOS in an n-tap ring on VDDH, with BAD's and FAST_GOOD's devices side by side at the end. The fast comparator's NMOS (M31, M34, M37, M39) stand in a small p-tap ring beside them.
+- The mirror units on PB, each cascode (M10, M19, M26) beside its unit, then M11, M12 and their diode M71, in a second n-tap ring on VDDH. Both PMOS rings share one n-well.
+- The slow replica M20 to M22 and the hysteresis leg M8a, M8b, each group upright in a ring of its own, and beside them the bias NMOS (M1, M2, M70) in a p-tap ring on VSS.
+- The resistor R1 to R45 on top, 45 res_high_po strips of 0.35 x 59 um at a 0.83 um pitch, joined at alternate ends in met1.
 
-The MIM capacitors C17 (VDDH over CLAMP, 7 x 7 um) and C3 (START over VSS, 5 x 5 um) stand at the right, beside the PMOS rows, and reach their nets in met4. The thick-oxide marker covers the four thick rows.
+Devices of L = 8 um or more in the 5 V rows stand upright, with the gate across the diffusion's length and the gate contact at its foot, so that the mirror row is 56 um long instead of 147 um. M20 and M8b stand drain down, so that SENSE and NH1 leave towards the comparators. The thin M96a to M96d lie flat, since the thin row is short anyway. The MIM capacitors C17 (VDDH over CLAMP, 7 x 7 um) and C3 (START over VSS, 5 x 5 um) stand at the right, beside the PMOS rows, and reach their nets in met4. The thick-oxide marker covers the thick rows.
 
-Every row has a channel of met2 tracks below it for the gates and one above it for sources, drains and the ring's tap, one track for each net. A net that appears in more than one channel is joined by a met3 spine, placed as near the middle of its terminals as the other spines allow. The wire capacitance of a comparator node slows the rail-loss clamp by about 3 ns per fF at FAST, so FAST, FAST_GOOD, BAD, CLAMPB, PDH and PDHB are given the tracks nearest their rows, the cascodes stand under their mirror units, and the tall M11 and M12 sit in the mirror row so that the short devices below keep short straps.
+Every row has a channel of met2 tracks below it for the gates, and one above it for sources, drains and the ring's tap. Rings of one row whose heights differ by 5 um or more get a strap channel each, the taller one's above the other's, so that a short device never climbs a tall ring's height. A net in more than one channel is joined by a met3 spine. The script draws the cell twice. A draft with one track a net places the spines, as near the middle of each net's terminals as the others allow, and the final pass puts nets whose spans, spine included, lie apart on one track. The comparators' nets take the tracks nearest their rows.
+
+The resistor strips were shortened from 177 to 59 um, so the schematic now holds 45 segments of 59 um in place of 15 of 177 um, with the same total length. The wire estimates C1, C2 and C4 to C16 are gone from the schematic, since every bench simulates the extracted detector.
 
 Matching
 ~~~~~~~~
@@ -138,20 +141,54 @@ Matching
    * - Devices
      - Arrangement
    * - M1, M2
-     - M2 is drawn as two halves of four fingers (W = 4 um, L = 2 um each) on either side of M1, with a dummy of the same finger at each side, so the pair shares one centroid. The NB mirrors (M70, M45, M84, M85) continue the same row with a dummy at its end.
+     - M2 is drawn as two halves of four fingers (W = 4 um, L = 2 um each) on either side of M1, with a dummy of the same finger at each side, so the pair shares one centroid. M70 follows in the same row, closed by a dummy.
    * - M3, M4, M6, M7, M35, M40, M88
-     - One row of L = 8 um units on PB, between dummies with every terminal on VDDH. The cascodes M10, M19, M5 and M26 stand in the row below, each under its unit.
+     - One row of upright L = 8 um units on PB between dummies with every terminal on VDDH. The cascodes M10, M19 and M26 stand in the same row beside their units.
+   * - M84, M85, M45
+     - Side by side at the end of the comparators' NMOS row. They mirror M1 from a row away, so only their ratio to each other is matched.
    * - M8a, M8b and the hysteresis switches
-     - M8a and M8b continue the mirror row. Each comparator's hysteresis leg (M9 with M41, M13 with M36, M86 with M87) stands next to its load.
-   * - R1 to R15
+     - M8a and M8b stand upright in their own ring. Each comparator's hysteresis leg (M9 with M41, M13 with M36, M86 with M87) stands next to its load.
+   * - M20 to M22
+     - Upright in one ring, of one length and width.
+   * - R1 to R45
      - Parallel strips of one length and width in one implant and one rpm window.
+
+Extracted wiring
+~~~~~~~~~~~~~~~~
+
+The extracted netlist carries 647 fF of wiring capacitance in all, against 1,163 fF for the previous floorplan (182 x 141 um). The wiring of the slow nodes, from ``signoff extract`` (all its capacitors to and from each node, in fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Previous floorplan
+     - This floorplan
+   * - NB, PB, PC
+     - 39, 53, 33
+     - 51, 35, 35
+   * - PBF, START
+     - 40, 23
+     - 24, 17
+   * - SENSE, GOOD, BAD
+     - 25, 16, 20
+     - 13, 15, 10
+   * - FAST, FAST_GOOD, NK
+     - 8, 9, 13
+     - 9, 10, 9
+   * - HS, HSB, GOODH
+     - 21, 26, 18
+     - 14, 14, 11
+   * - PDH, PDHB, CLAMPB
+     - 19, 19, 12
+     - 21, 11, 12
+
+The power-up runs through the fast comparator and the NAND into BAD, whose pull-downs are starved. Removing one node's wiring at a time from the extracted netlist of bench detector_powerup at ss_hot moved RAIL_OK earlier by 1.0 us for FAST_GOOD, 0.8 us for BAD, 0.75 us for PBF, 0.5 us for PC, 0.35 us each for FAST and CLAMPB, and 0.1 us or less for SENSE and GOOD. With no wiring at all it rises after 5.1 us. The rail-loss clamp costs about 3 ns per fF on FAST.
 
 Results
 ~~~~~~~
 
-A configuration of kind analog for the detector alone, with the row below, was run once outside CI, on the netlist of the drawn cell before its wire estimates were put back into the schematic for the whole circuit. It found no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match of 91 devices and 6 ports. Density and antenna rules are not run. The extracted netlist carries 1,160 fF of wiring capacitance in all, against the 3 fF a node that the schematic carried as wire estimates before the layout. The comparator nodes carry 8 to 26 fF each (FAST 8, FAST_GOOD 9, CLAMPB 12, PDH 19, PDHB 19, BAD 20, SENSE 25, HSB 26) and PB carries 53 fF.
-
-The configuration's own row holds the delay from PD at the pin to CLAMP through VDDH/2, on the slower edge, in bench ``detector_pd``. Its loads are the level shifter's clamp NMOS and the B_N inputs of the sequencer's nine reset gates, and its bound is the 20 ns of the architecture's budget.
+``signoff run signoff/detector.toml`` ends in SIGNOFF PASS: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, and the row below. Density and antenna rules are not run. The configuration's own row holds the delay from PD at the pin to CLAMP through VDDH/2, on the slower edge, in bench ``detector_pd``. Its loads are the level shifter's clamp NMOS and the B_N inputs of the sequencer's nine reset gates, and its bound is the 20 ns of the architecture's budget.
 
 .. list-table:: PD to CLAMP (ns), bench detector_pd, extracted
    :header-rows: 1
@@ -160,51 +197,138 @@ The configuration's own row holds the delay from PD at the pin to CLAMP through 
      - Rising
      - Falling
    * - tt
-     - 5.43
-     - 1.79
+     - 4.99
+     - 1.74
    * - ss_cold
-     - 5.83
-     - 2.16
+     - 5.35
+     - 2.11
    * - ss_hot
-     - 7.99
-     - 2.54
+     - 7.36
+     - 2.48
    * - ff_hot
-     - 5.03
-     - 1.57
+     - 4.64
+     - 1.52
 
-The schematic without wire loads gives 2.1 ns and 0.9 ns at tt. Each whole-circuit bench below was run once at tt with the extracted detector and level shifter, outside CI:
+The schematic itself (no wire estimates) gives 2.1 ns and 0.91 ns at tt in the same bench.
 
-.. list-table:: Whole circuit at tt, extracted
+Each bench below was run once at each corner named, one bench and one corner a run, outside CI. "Extracted" is the whole circuit's configuration with the drawn detector and level shifter. "Schematic" is the detector's present schematic, without wire estimates, where the bench was run with ``--schematic``; the trips and the rail-loss clamp are compared with the CI run that the README reports (schematic with wire estimates, commit ae5901f).
+
+.. list-table:: Detector alone, extracted against schematic
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
      - Bench
-   * - Falling and rising VDD trips
-     - 1.187 V, 1.284 V (97 mV hysteresis)
+   * - Falling trip, extracted (V)
+     - 1.184
+     - 1.193
+     - 1.261
+     - 1.303
      - detector_trip
-   * - PD to CLAMP, rise and fall
-     - 5.43 ns, 1.77 ns
+   * - Falling trip, schematic in CI (V)
+     - 1.187
+     - 1.199
+     - 1.269
+     - 1.303
      - detector_trip
-   * - Rail loss to CLAMP
-     - 64.3 ns (row 100 ns)
+   * - Rising trip, extracted (V)
+     - 1.276
+     - 1.289
+     - 1.396
+     - 1.451
      - detector_trip
-   * - Detector power-down current
-     - 128 nA
+   * - Rising trip, schematic in CI (V)
+     - 1.275
+     - 1.286
+     - 1.400
+     - 1.446
      - detector_trip
-   * - Bias settling with VDD absent
-     - 5.6 us (row 20 us)
-     - detector_startup
-   * - CLAMP at zero bias, over VDDH
-     - 0.844
-     - detector_startup
-   * - Row peak, VDDH ramps of 10 us and 1 ms with VDD absent
-     - 18 mV, 12 mV
-     - railloss
-   * - RAIL_OK to HOLD, VDDH ramps of 1, 10 and 100 us
-     - 693, 695, 698 ns, no row error
-     - supply_order
+   * - Hysteresis, extracted (mV)
+     - 93
+     - 96
+     - 135
+     - 148
+     - detector_trip
+   * - PD to CLAMP, rise and fall, extracted (ns)
+     - 4.98, 1.72
+     - 5.31, 2.07
+     - 7.33, 2.44
+     - 4.64, 1.51
+     - detector_trip
+   * - Rail loss to CLAMP, extracted (ns, row 100)
+     - 76.6
+     - 92.1
+     - 80.9
+     - 59.0
+     - detector_trip
+   * - Rail loss to CLAMP, schematic in CI (ns)
+     - 49
+     - 60
+     - 53
+     - 39
+     - detector_trip
+   * - Power-down current, extracted (nA, row 400 at ff_hot)
+     - 126
+     - 91
+     - 131
+     - 280
+     - detector_trip
+   * - RAIL_OK after power-up, extracted (us, row 10)
+     - 5.84
+     - 7.65
+     - 9.06
+     - 4.59
+     - detector_powerup
+   * - RAIL_OK after power-up, schematic (us)
+     - 2.84
+     - 3.92
+     - 5.11
+     - 2.28
+     - detector_powerup
+   * - Current settling after power-up, extracted (us, row 20)
+     - 7.75
+     - 9.83
+     - 10.54
+     - 5.71
+     - detector_powerup
+   * - RAIL_OK after a 1 us VDDH ramp, extracted (us, row 10)
+     - 5.88
+     - 7.62
+     - 9.06
+     - 4.77
+     - detector_vddh_start
+   * - RAIL_OK after a 1 us VDDH ramp, schematic (us)
+     - 2.85
+     - 3.85
+     - 5.07
+     - 2.44
+     - detector_vddh_start
 
-The extracted detector raises RAIL_OK 7.4 us after a 1 us VDDH ramp ends at tt, so bench ``supply_order`` now runs 12 us past the ramp instead of 8 us. The other corners of these benches have not been run with the extracted detector here.
+Every row of these benches is met with the drawn detector. The rail-loss clamp is the closest, 92.1 ns at ss_cold against 100 ns, followed by RAIL_OK after power-up, 9.06 us at ss_hot against 10 us. The 1 ms VDDH ramp of bench detector_vddh_start finds RAIL_OK already high at every corner.
 
-The drawn detector is not in the whole circuit yet. One whole-circuit run of every corner with it extracted (``.ci/run`` on a clean clone, outside the landed state) found RAIL_OK 10.4 us after power-up at ss_hot against the 10 us of row detector_powerup_rail_ok, 10.3 us after a 1 us VDDH ramp against the 10 us of row detector_vddh_start, no second row edge in the brown-out and VDDH-dip benches, and one wrong row level at ss_cold in bench top. Its floorplan must put less wiring on PB, SENSE, HSB and the PD latch before it can stand in the whole circuit, and until then its layout key, its configuration (``signoff/detector.toml``) and its bench (``detector_pd``) are kept out of the project, and the item stays open in ``signoff/pending``.
+.. list-table:: Whole circuit, extracted detector and level shifter
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Result
+   * - top
+     - ss_cold
+     - No wrong row level (also at VDDH 5.5 V and with WAKE_COUNT = 1). Delay 2.28 ns, wake 733 ns, PD to CLAMP 2.24 ns (release) and 5.49 ns (assert).
+   * - brownout
+     - ss_hot
+     - No error. RAIL_OK 9.06 us after power-up and 3.81 us after VDD returns, the row 685 and 695 ns after RAIL_OK.
+   * - brownout
+     - ss_cold
+     - No second row edge before the run ends (rows brownout_hold and brownout_wake not measured).
+   * - vddh_dip
+     - ss_hot, ss_cold
+     - RAIL_OK first rises after VDDH has begun to fall at 8.5 us (8.7 us at ss_cold, 11.0 and 25.0 us at ss_hot), so the circuit is not awake for the dip, and rows vddh_dip_hold, vddh_dip_count and vddh_dip_detect are not measured.
+   * - supply_order
+     - ss_hot
+     - No error at VDDH ramps of 1, 10 and 100 us. HOLD falls 684 to 699 ns after RAIL_OK, and VDDH is 3.47 to 4.5 V when RAIL_OK rises.
+
+Benches vddh_dip and brownout leave the detector less time than its own rows do. A wake before the VDDH dip needs RAIL_OK about 6.8 us after the 1 us power-up ramp, and the brown-out needs RAIL_OK within about 3.8 us of VDD's return. The drawn detector meets neither at the corners named, and the item stays open in ``signoff/pending``. Both are set by the starved edges of BAD and FAST_GOOD. In a trial on the extracted netlist of bench detector_powerup at ss_hot, outside the project, a second bias unit in parallel with M45 and with M35 moved RAIL_OK from 9.06 to 7.77 us, so the wiring of BAD, FAST_GOOD, FAST and PBF must shrink further as well.
