@@ -330,5 +330,8 @@ Every row of these benches is met with the drawn detector. The rail-loss clamp i
    * - supply_order
      - ss_hot
      - No error at VDDH ramps of 1, 10 and 100 us. HOLD falls 684 to 699 ns after RAIL_OK, and VDDH is 3.47 to 4.5 V when RAIL_OK rises.
+   * - supply_order
+     - ss_cold
+     - No error at VDDH ramps of 1, 10 and 100 us. HOLD falls 688 to 694 ns after RAIL_OK, and VDDH is 3.80 to 4.5 V when RAIL_OK rises.
 
 Benches vddh_dip and brownout leave the detector less time than its own rows do. A wake before the VDDH dip needs RAIL_OK about 6.8 us after the 1 us power-up ramp, and the brown-out needs RAIL_OK within about 3.8 us of VDD's return. The drawn detector meets neither at the corners named, and the item stays open in ``signoff/pending``. Both are set by the starved edges of BAD and FAST_GOOD. In a trial on the extracted netlist of bench detector_powerup at ss_hot, outside the project, a second bias unit in parallel with M45 and with M35 moved RAIL_OK from 9.06 to 7.77 us, so the wiring of BAD, FAST_GOOD, FAST and PBF must shrink further as well.
