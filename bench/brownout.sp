@@ -6,9 +6,11 @@ ADARS brown-out with PD low
 * to 0 for 1 us and returns: the row must be clamped while the rail is down
 * and come back N + 2 periods after RAIL_OK does, never at a random moment.
 * The detector's nA comparator takes microseconds to call a rail good, so
-* the brown-out waits until 13 us and the run is 19 us long.
+* the brown-out waits until 13 us, and the run stops 100 ns after the row's
+* second edge (at 24 us if it never comes).
 
 .param vdd=1.8 vddh=5.0
+.csparam vddh_half={vddh/2}
 
 * SUPPLIES
 vvddh vddh 0 pwl(0 0 1u {vddh})
@@ -30,12 +32,18 @@ xdut vdd vddh 0 in pd clk count count count count count count row adars
 rrow row far 500
 crow far 0 2p
 
-.tran 0.5n 19u 0 2n uic
-
 .control
 set num_threads=1
 save v(far) v(vdd) v(vddh) v(xdut.rail_ok)
-run
+stop when time > 14.6u
+tran 0.5n 24u 0 2n uic
+delete all
+stop when v(far) > $&vddh_half
+resume
+delete all
+let t_end = time[length(time) - 1] + 100n
+stop when time > $&t_end
+resume
 let rail = v(vdd)[length(v(vdd)) - 1]
 let half = rail / 2
 let halfh = v(vddh)[length(v(vddh)) - 1] / 2

@@ -6,7 +6,9 @@
 * the row must then follow IN with full edges. The detector's delay is taken
 * from VDDH falling through 2.6 V, and is zero where RAIL_OK falls first.
 .param vddh_low=0
-.param t_clock=7u t_dip=8.5u
+* The clock starts after the latest RAIL_OK that row detector_powerup_rail_ok allows
+* (10 us after power-up), so the circuit is awake at every corner when VDDH dips.
+.param t_clock=11u t_dip=12.5u
 .csparam t_dip={t_dip}
 .csparam t_in=0
 .csparam t_stop={t_dip + 18u}
