@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R13
      - A default-low RAIL_OK that senses only VDD still rises once VDDH can run the nA bias (about 2 V), and a VDDH sag that stays above 2 V forces no fresh count.
      - serious
-     - A VDDH-good comparator in the detector (stack M81, M82 and reader M87, hysteresis leg M85, M86) with its rising trip below 4.5 V, gating GOODH. A second reader of HS on the core side (M97, M98) pulls RAIL_OK low through M99 as soon as VDDH collapses, without waiting for the nA bias.
+     - A VDDH-good comparator in the detector (stack M81, M82 and reader M87, hysteresis leg M85, M86) with its rising trip below 4.5 V, gating GOODH. A second reader of HS on the core side (M97, M98, with its own hysteresis leg M101, M102) pulls RAIL_OK low through M99 as soon as VDDH collapses, without waiting for the nA bias, and C18 from VDDH to HS carries HS down with a fast fall while the bias sags.
      - Simulated: rows vddh_dip_hold, vddh_dip_count and vddh_dip_detect (bench vddh_dip, VDDH to 0 V and to 2.5 V while awake, every corner); rows vddh_trip_rise, vddh_trip_fall and vddh_hysteresis (bench detector_mismatch, 20 samples a corner).
    * - R14
      - A core-side default pull-down fights the 5 V side whenever both are up, also in power-down.

@@ -117,16 +117,16 @@ Detector
 
 .. image:: plots/layout_detector.png
 
-The detector is a second cell of the same script, 70.1 um wide and 132.4 um tall (9,270 um2). The devices stand in rows, each in its own guard ring, from the bottom up:
+The detector is a second cell of the same script, 83.3 um wide and 136.6 um tall (11,385 um2). The devices stand in rows, each in its own guard ring, from the bottom up:
 
-- The thin devices (M30, M32, M50, M51, M55, M57, M96a to M96d), outside the thick-oxide marker. The NMOS sit in a p-tap ring on VSS, and M50 in its own n-well with an n-tap ring on VDD.
-- The comparators' 5 V NMOS in a p-tap ring on VSS, in the same order as the PMOS above them: the slow comparator, the VDDH-good comparator, the RAIL_OK gates, the PD latch and the CLAMP OR. The NAND pull-down M44 and its sink M45 stand at the end nearest the fast comparator, and the VDDH comparator's sinks M84 and M85 close the row.
+- The thin devices (M30, M32, M50, M51, M55, M57, M96a to M96d, M99, M100), outside the thick-oxide marker. The NMOS sit in a p-tap ring on VSS, and M50 and M100 in their own n-well with an n-tap ring on VDD.
+- The comparators' 5 V NMOS in a p-tap ring on VSS, in the same order as the PMOS above them: the slow comparator, the VDDH-good comparator, the RAIL_OK gates, the PD latch and the CLAMP OR. The NAND pull-down M44 and its sink M45 stand at the end nearest the fast comparator, and the VDDH comparator's sinks M84 and M85 and the core-side reader's M98 close the row. The reader's PMOS M97, a 5 V device whose body is VDD, stands beside them in a ring and n-well of its own, inside the thick-oxide marker.
 - The comparators' 5 V PMOS in an n-tap ring on VDDH, with BAD's and FAST_GOOD's devices side by side at the end. The fast comparator's NMOS (M31, M34, M37, M39) stand in a small p-tap ring beside them.
 - The mirror units on PB, each cascode (M10, M19, M26) beside its unit, then M11, M12 and their diode M71, in a second n-tap ring on VDDH. Both PMOS rings share one n-well.
-- The slow replica M20 to M22 and the hysteresis leg M8a, M8b, each group upright in a ring of its own, and beside them the bias NMOS (M1, M2, M70) in a p-tap ring on VSS.
+- The slow replica M20 to M22 with the HS reader's hysteresis leg M101, M102, and the hysteresis leg M8a, M8b, each group upright in a ring of its own, and beside them the bias NMOS (M1, M2, M70) in a p-tap ring on VSS.
 - The resistor R1 to R45 on top, 45 res_high_po strips of 0.35 x 59 um at a 0.83 um pitch, joined at alternate ends in met1.
 
-Devices of L = 8 um or more in the 5 V rows stand upright, with the gate across the diffusion's length and the gate contact at its foot, so that the mirror row is 56 um long instead of 147 um. M20 and M8b stand drain down, so that SENSE and NH1 leave towards the comparators. The thin M96a to M96d lie flat, since the thin row is short anyway. The MIM capacitors C17 (VDDH over CLAMP, 7 x 7 um) and C3 (START over VSS, 5 x 5 um) stand at the right, beside the PMOS rows, and reach their nets in met4. The thick-oxide marker covers the thick rows.
+Devices of L = 8 um or more in the 5 V rows stand upright, with the gate across the diffusion's length and the gate contact at its foot, so that the mirror row is 56 um long instead of 147 um. M20 and M8b stand drain down, so that SENSE and NH1 leave towards the comparators. The thin M96a to M96d lie flat, since the thin row is short anyway. The MIM capacitors C17 (VDDH over CLAMP, 7 x 7 um), C3 (START over VSS, 5 x 5 um) and C18 (VDDH over HS, 5.5 x 5.5 um) stand at the right, beside the PMOS rows, and reach their nets in met4. The thick-oxide marker covers the thick rows.
 
 Every row has a channel of met2 tracks below it for the gates, and one above it for sources, drains and the ring's tap. Rings of one row whose heights differ by 5 um or more get a strap channel each, the taller one's above the other's, so that a short device never climbs a tall ring's height. A net in more than one channel is joined by a met3 spine. The script draws the cell twice. A draft with one track a net places the spines, as near the middle of each net's terminals as the others allow, and the final pass puts nets whose spans, spine included, lie apart on one track. The comparators' nets take the tracks nearest their rows.
 
@@ -156,7 +156,7 @@ Matching
 Extracted wiring
 ~~~~~~~~~~~~~~~~
 
-The extracted netlist carries 647 fF of wiring capacitance in all, against 1,163 fF for the previous floorplan (182 x 141 um). The wiring of the slow nodes, from ``signoff extract`` (all its capacitors to and from each node, in fF):
+The extracted netlist carries 762 fF of wiring capacitance in all, against 1,163 fF for the previous floorplan (182 x 141 um), and 647 fF for this floorplan before the core-side HS reader, its hysteresis leg and C18 were added. The wiring of the slow nodes, from ``signoff extract`` (all its capacitors to and from each node, in fF):
 
 .. list-table::
    :header-rows: 1
@@ -166,24 +166,27 @@ The extracted netlist carries 647 fF of wiring capacitance in all, against 1,163
      - This floorplan
    * - NB, PB, PC
      - 39, 53, 33
-     - 51, 35, 35
+     - 58, 35, 34
    * - PBF, START
      - 40, 23
-     - 24, 17
+     - 35, 17
    * - SENSE, GOOD, BAD
      - 25, 16, 20
-     - 13, 15, 10
+     - 13, 15, 12
    * - FAST, FAST_GOOD, NK
      - 8, 9, 13
-     - 9, 10, 9
+     - 10, 10, 16
    * - HS, HSB, GOODH
      - 21, 26, 18
-     - 14, 14, 11
+     - 44, 12, 12
    * - PDH, PDHB, CLAMPB
      - 19, 19, 12
-     - 21, 11, 12
+     - 21, 13, 13
+   * - NX
+     - 
+     - 29
 
-The power-up runs through the fast comparator and the NAND into BAD, whose pull-downs are starved. Removing one node's wiring at a time from the extracted netlist of bench detector_powerup at ss_hot moved RAIL_OK earlier by 1.0 us for FAST_GOOD, 0.8 us for BAD, 0.75 us for PBF, 0.5 us for PC, 0.35 us each for FAST and CLAMPB, and 0.1 us or less for SENSE and GOOD. With no wiring at all it rises after 5.1 us. The rail-loss clamp costs about 3 ns per fF on FAST.
+HS carries the bottom plate of C18. The power-up runs through the fast comparator and the NAND into BAD, whose pull-downs are starved. With one bias unit on each of M35 and M45, removing one node's wiring at a time from the extracted netlist of bench detector_powerup at ss_hot moved RAIL_OK earlier by 1.0 us for FAST_GOOD, 0.8 us for BAD, 0.75 us for PBF, 0.5 us for PC, 0.35 us each for FAST and CLAMPB, and 0.1 us or less for SENSE and GOOD. With no wiring at all it rises after 5.1 us. The rail-loss clamp costs about 3 ns per fF on FAST.
 
 Results
 ~~~~~~~
