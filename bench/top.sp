@@ -34,8 +34,8 @@ xbcount5 count5_src 0 0 vdd vdd count5 sky130_fd_sc_hd__buf_2
 
 * EXPECTED WAKES
 * The sequencer's reset ends when PD is low and RAIL_OK is high, and RAIL_OK
-* rises a few nanoseconds after PD falls, since the detector sends its good
-* signal only while PD is low. HOLD drops on the edge N + 2 periods after the
+* rises up to about 60 ns after PD falls, since the detector sends its good
+* signal only while PD is low and its VDDH comparator restarts from HS low. HOLD drops on the edge N + 2 periods after the
 * first rising CLK edge past that release. The row must stay low until 10 ns
 * before that edge and be up 15 ns after it, 5 ns before a drop one period late
 * would come.
@@ -48,7 +48,7 @@ xdut vdd vddh 0 in pd clk count0 count1 count2 count3 count4 count5 row adars
 rrow row far 500
 crow far 0 2p
 
-.tran 0.5n 2440n
+.tran 0.5n 2520n
 
 .control
 set num_threads=1
@@ -94,9 +94,10 @@ meas tran clamp_off_again trig v(pd) val=$&half fall=2 targ v(xdut.clamp) val=$&
 meas tran clamp_on trig v(pd) val=$&half rise=1 td=1400n targ v(xdut.clamp) val=$&halfh rise=1 td=1400n
 
 * ROW LEVELS
+* The row after the second wake is judged by up_again, at its computed edge.
 compose sample_at values 90n 500n 950n 1040n 1140n 1240n 1265n 1340n 1440n 1475n 1495n 1590n
-+ 1700n 2100n 2435n
-compose expect values 0 0 1 0 1 0 1 0 1 0 1 0 0 0 1
++ 1700n 2100n
+compose expect values 0 0 1 0 1 0 1 0 1 0 1 0 0 0
 let errors = 0
 let index = 0
 while index < length(sample_at)

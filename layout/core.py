@@ -606,7 +606,8 @@ def draw_detector(layout, draft):
         ("M62", "CLAMPB", "PDH", "VSS", 0.42, 0.5, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
         ("M63", "CLAMPB", "BAD", "VSS", 0.42, 0.5, 1), ("M65", "CLAMP", "CLAMPB", "VSS", 1, 0.5, 1),
         ("M45", "ND", "NB", "VSS", 16, 2, 4), ("M84", "HS", "NB", "VSS", 12, 2, 3),
-        ("M85", "NH4", "NB", "VSS", 8, 2, 2), ("M98", "NX", "HS", "VSS", 0.42, 0.5, 1)]
+        ("M85", "NH4", "NB", "VSS", 8, 2, 2), ("M98", "NX", "HS", "VSS", 0.42, 0.5, 1),
+        ("M103", "HS", "PDH", "VSS", 0.42, 0.5, 1)]
     p_core = [("M97", "NX", "HS", "VDD", 0.42, 0.5, 1)]  # thick, in its own well on VDD
     n_fast = [  # beside the fast comparator's PMOS, to keep FAST and FAST_GOOD short
         ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1), ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1),
