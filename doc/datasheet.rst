@@ -86,23 +86,23 @@ The default count was simulated on transistors at every corner (701 to 713 ns ov
 Power-up and brown-out
 ----------------------
 
-RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, schematic, every corner), the row stays low until RAIL_OK has risen for the last time, and its first edge comes 682 to 698 ns later, both after power-up and after the brown-out. RAIL_OK rises 2.4 us (ff_hot) to 5.1 us (ss_hot) after the rails come up (bench detector_powerup) and 1.2 to 2.4 us after VDD returns from the brown-out (bench brownout). A first wake after power-up can be late by that time; a wake after PD release from the settled state takes 701 to 713 ns at every corner (bench top).
+RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, extracted core, every corner), the row stays low until RAIL_OK has risen for the last time, and its first edge comes 685 to 702 ns later, both after power-up and after the brown-out. RAIL_OK rises 2.9 us (ff_hot) to 5.7 us (ss_hot) after the rails come up (bench detector_powerup) and 1.1 to 2.0 us after VDD returns from the brown-out (bench brownout). A first wake after power-up can be late by that time; a wake after PD release from the settled state takes 712 to 773 ns at every corner (bench top).
 
 Supply order
 ------------
 
-The detector also watches VDDH. RAIL_OK reads low by default on the core side and rises only when the 5 V side reports that VDD and VDDH are both good and PD is low, so the sequencer holds the row while VDDH is absent, ramping or dipping. The VDDH trip lies at 2.84 to 3.72 V falling and 2.99 to 3.83 V rising over the corners and 20 mismatch samples (bench detector_mismatch). With VDD up and PD low, a VDDH ramp of 1, 10 or 100 us leaves the row below 0.3 V until HOLD falls, 681 to 696 ns after RAIL_OK (bench supply_order, whole circuit, every corner).
+The detector also watches VDDH. RAIL_OK reads low by default on the core side and rises only when the 5 V side reports that VDD and VDDH are both good and PD is low, so the sequencer holds the row while VDDH is absent, ramping or dipping. The VDDH trip lies at 3.09 to 3.62 V falling and 3.32 to 3.78 V rising over the corners and 20 mismatch samples (bench detector_mismatch). With VDD up and PD low, a VDDH ramp of 1, 10 or 100 us leaves the row below 0.3 V until HOLD falls, 684 to 700 ns after RAIL_OK (bench supply_order, whole circuit, every corner).
 
 After VDDH enters its range with VDD present, RAIL_OK needs up to 5.7 us (ss_hot) for the detector's bias to start (bench detector_vddh_start). VDDH must therefore be in range for 6 us before PD is released for the 1 us wake to hold. A slower VDDH ramp passes the trip after the bias has started, and then RAIL_OK is already high when VDDH reaches 4.5 V.
 
-Because RAIL_OK follows PD through the detector, the sequencer's reset ends 6 to 17 ns after PD falls (bench top, pd_rail_ok_ns), so the wake is 701 to 713 ns over the corners at the default count.
+Because RAIL_OK follows PD through the detector, and the VDDH comparator restarts from HS low after every power-down, the sequencer's reset ends 23 to 74 ns after PD falls (bench top, pd_rail_ok_ns), so the wake is 712 to 773 ns over the corners at the default count.
 
-A VDDH dip while awake forces a fresh count. A fall at 1.1 V/us to 0 V is seen late, up to 683 ns after VDDH passes 2.6 V (row vddh_dip_detect, open), and at ss_cold the row then follows the collapsing VDDH down from 1.88 V instead of being pulled low (row vddh_dip_hold, open).
+A VDDH dip while awake forces a fresh count. A second reader of the VDDH comparator's node on the core rail sees a fall at 1.1 V/us to 0 V before VDDH passes 2.6 V at every corner (row vddh_dip_detect), the row stays low while VDDH is out, and HOLD falls 681 to 689 ns after RAIL_OK returns (bench vddh_dip).
 
 Electrical characteristics
 --------------------------
 
-The results table of the README holds every figure at the four corners, from the latest ``signoff run signoff/adars.toml``, with the level shifter extracted from its layout. The table below was made from the schematic netlists before the level shifter was drawn, except the wake, which is from the latest run; the README's figures differ from it by the drawn level shifter (0.06 to 0.18 ns of delay, doc/layout.rst).
+The results table of the README holds every figure at the four corners, from the latest ``signoff run signoff/adars.toml``, with the level shifter and the detector extracted from their layout. The table below was made from the schematic netlists before the level shifter was drawn, except the wake, which is from an earlier run (the README holds the latest); the README's figures differ from it by the drawn level shifter (0.06 to 0.18 ns of delay, doc/layout.rst).
 
 .. list-table::
    :header-rows: 1
@@ -157,13 +157,12 @@ Curves
 
 .. figure:: plots/wake.png
 
-   Wake at the default count with IN held high at tt: CLAMP releases within a nanosecond of PD, and the row rises 692 ns after PD falls. Bench top, schematic, made by ``make plots`` before the RAIL_OK stage was changed; the wake at tt is now 701 ns.
+   Wake at the default count with IN held high at tt: CLAMP releases within a nanosecond of PD, and the row rises 692 ns after PD falls. Bench top, schematic, made by ``make plots`` before the RAIL_OK stage was changed; the wake at tt is now 732 ns (CI run of commit 126c2d5, extracted core).
 
 Limits of this release
 ----------------------
 
 - The level shifter and the detector are drawn and simulated extracted (capacitance only). The bias and the driver are schematics with estimated wire loads.
-- The detector's VDD trips spread with a sigma of 73 to 100 mV over mismatch, so some samples fall below 1.10 V or rise above 1.55 V (rows detector_mismatch_fall and detector_mismatch_rise, open).
-- At the crossings of process, passives and supplies the detector's trips leave their window, and at ss, 85 C, low-resistance passives, VDD 1.62 V and VDDH 5.5 V the rail is never called good, so the circuit does not wake there (doc/crossings.rst).
-- A fast VDDH collapse is seen late (rows vddh_dip_detect and vddh_dip_hold, open).
+- The detector's VDD trips spread with a sigma of about 70 to 100 mV over mismatch, so at ff_hot some samples rise above 1.55 V (row detector_mismatch_rise, 1.579 V, open).
+- At the crossings of process, passives and supplies (run before the detector was drawn into every bench) the detector's trips leave their window, and at ss, 85 C, low-resistance passives, VDD 1.62 V and VDDH 5.5 V the rail is never called good, so the circuit does not wake there (doc/crossings.rst).
 - The Verilog-A model covers the signal path (IN to ROW with HOLD). Power-down, the clamp and the wake count are not modelled. Its equations and fit are in the model notes.

@@ -58,7 +58,7 @@ Detector
   7. The fast pull-up from PB through a cascoded mirror of sixteen units, as the slow path's: sigma 19 to 21 mV and no VDDH shift, but the current is too small to clamp in time, and a 1 us collapse was clamped only at 0.75 to 0.94 V of VDD.
   8. A fast replica built as a scaled copy of the slow one (five stacked devices of 0.42 / 1.25 um or 1.68 / 5 um, M32 at 6.72 um), so that both trips move alike: the fast trip lay 0.15 to 0.21 V under the slow one and the collapse was clamped at 0.45 to 0.91 V.
 
-  The fast path must carry microamps to clamp a 1 us collapse in time, so its replica runs in strong inversion, and its trip follows the bias current (PTAT over res_high_po) and the mirrors' errors, while the slow replica sits near its zero-temperature point. The fix needs a fast comparator whose trip does not depend on its own current, or a fast path that acts only while VDD falls quickly, so that the slow replica alone sets the trips at DC (with five stacked segments it sits at 1.19 V at tt). The rows stay open with the figures of the last CI run.
+  The fast path must carry microamps to clamp a 1 us collapse in time, so its replica runs in strong inversion, and its trip follows the bias current (PTAT over res_high_po) and the mirrors' errors, while the slow replica sits near its zero-temperature point. The fix needs a fast comparator whose trip does not depend on its own current, or a fast path that acts only while VDD falls quickly, so that the slow replica alone sets the trips at DC (with five stacked segments it sits at 1.19 V at tt). With the detector drawn into every bench and M11 and M31 twice as wide (see Layout), the CI run of commit 126c2d5 meets the falling trip under mismatch at every corner (lowest sample 1.109 V at tt), and the rising trip misses only at ff_hot (1.579 V), which stays open.
 
 - **Trips outside their window at the crossings.** Bench detector_trip run once at nine crossings outside CI (doc/crossings.rst) gave a falling trip of 1.059 V at ff, -40 C, high passives, 1.62 V and 4.5 V, and a rising trip of 1.646 V at ss, 85 C, low passives, 1.98 V and 5.5 V. At ss, 85 C, low passives, 1.62 V and 5.5 V the rising trip lies above VDD, so RAIL_OK never rises and the whole circuit never wakes (bench top there: 7 wrong levels). Paired crossings show the cause: the replica's load is the detector's PTAT current over res_high_po, so low-resistance passives raise both trips, high ones lower them, and a volt more of VDDH raises them by 40 to 130 mV. The trips span 0.59 V where the rows allow 0.45 V, so no shift of the trips can close them. Attempts, runs of the detector alone at the four corners and the crossings, outside CI:
 

@@ -193,148 +193,74 @@ Results
 
 ``signoff run signoff/detector.toml`` ends in SIGNOFF PASS: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, and the row below. Density and antenna rules are not run. The configuration's own row holds the delay from PD at the pin to CLAMP through VDDH/2, on the slower edge, in bench ``detector_pd``. Its loads are the level shifter's clamp NMOS and the B_N inputs of the sequencer's nine reset gates, and its bound is the 20 ns of the architecture's budget.
 
-.. list-table:: PD to CLAMP (ns), bench detector_pd, extracted
+.. list-table:: PD to CLAMP on the slower edge (ns), bench detector_pd, extracted, CI run of commit 126c2d5
    :header-rows: 1
 
-   * - Corner
-     - Rising
-     - Falling
    * - tt
-     - 4.99
-     - 1.74
-   * - ss_cold
-     - 5.35
-     - 2.11
-   * - ss_hot
-     - 7.36
-     - 2.48
-   * - ff_hot
-     - 4.64
-     - 1.52
-
-The schematic itself (no wire estimates) gives 2.1 ns and 0.91 ns at tt in the same bench.
-
-Each bench below was run once at each corner named, one bench and one corner a run, outside CI. "Extracted" is the whole circuit's configuration with the drawn detector and level shifter. "Schematic" is the detector's present schematic, without wire estimates, where the bench was run with ``--schematic``; the trips and the rail-loss clamp are compared with the CI run that the README reports (schematic with wire estimates, commit ae5901f).
-
-.. list-table:: Detector alone, extracted against schematic
-   :header-rows: 1
-
-   * - Figure
-     - tt
      - ss_cold
      - ss_hot
      - ff_hot
-     - Bench
-   * - Falling trip, extracted (V)
-     - 1.184
-     - 1.193
-     - 1.261
-     - 1.303
-     - detector_trip
-   * - Falling trip, schematic in CI (V)
-     - 1.187
-     - 1.199
-     - 1.269
-     - 1.303
-     - detector_trip
-   * - Rising trip, extracted (V)
-     - 1.276
-     - 1.289
-     - 1.396
-     - 1.451
-     - detector_trip
-   * - Rising trip, schematic in CI (V)
-     - 1.275
-     - 1.286
-     - 1.400
-     - 1.446
-     - detector_trip
-   * - Hysteresis, extracted (mV)
-     - 93
-     - 96
-     - 135
-     - 148
-     - detector_trip
-   * - PD to CLAMP, rise and fall, extracted (ns)
-     - 4.98, 1.72
-     - 5.31, 2.07
-     - 7.33, 2.44
-     - 4.64, 1.51
-     - detector_trip
-   * - Rail loss to CLAMP, extracted (ns, row 100)
-     - 76.6
-     - 92.1
-     - 80.9
-     - 59.0
-     - detector_trip
-   * - Rail loss to CLAMP, schematic in CI (ns)
-     - 49
-     - 60
-     - 53
-     - 39
-     - detector_trip
-   * - Power-down current, extracted (nA, row 400 at ff_hot)
-     - 126
-     - 91
-     - 131
-     - 280
-     - detector_trip
-   * - RAIL_OK after power-up, extracted (us, row 10)
-     - 5.84
-     - 7.65
-     - 9.06
-     - 4.59
-     - detector_powerup
-   * - RAIL_OK after power-up, schematic (us)
-     - 2.84
-     - 3.92
-     - 5.11
-     - 2.28
-     - detector_powerup
-   * - Current settling after power-up, extracted (us, row 20)
-     - 7.75
-     - 9.83
-     - 10.54
-     - 5.71
-     - detector_powerup
-   * - RAIL_OK after a 1 us VDDH ramp, extracted (us, row 10)
-     - 5.88
-     - 7.62
-     - 9.06
-     - 4.77
-     - detector_vddh_start
-   * - RAIL_OK after a 1 us VDDH ramp, schematic (us)
-     - 2.85
-     - 3.85
-     - 5.07
-     - 2.44
-     - detector_vddh_start
+   * - 5.41
+     - 5.79
+     - 7.96
+     - 5.04
 
-Every row of these benches is met with the drawn detector. The rail-loss clamp is the closest, 92.1 ns at ss_cold against 100 ns, followed by RAIL_OK after power-up, 9.06 us at ss_hot against 10 us. The 1 ms VDDH ramp of bench detector_vddh_start finds RAIL_OK already high at every corner.
+The whole circuit's configuration simulates the drawn detector and level shifter in every bench. The table below sets the worst corner of each detector-related row in the CI run of commit ae5901f, where the detector was a schematic with 3 fF wire estimates, against the CI run of commit 126c2d5 with the detector drawn and extracted. The circuit changed in between, so the shift is not the layout's alone: M11 and M31 are twice as wide and M35 and M45 four times, to win back the rail-loss clamp and the power-up time that the drawn wiring cost, and the core-side HS reader (M97 to M103, C18) was added, which holds RAIL_OK low until the VDDH comparator has restarted after PD falls (20 to 60 ns, which the wake now includes).
 
-.. list-table:: Whole circuit, extracted detector and level shifter
+.. list-table:: Worst of the four corners, schematic detector against drawn detector
    :header-rows: 1
 
-   * - Bench
-     - Corner
-     - Result
-   * - top
-     - ss_cold
-     - No wrong row level (also at VDDH 5.5 V and with WAKE_COUNT = 1). Delay 2.28 ns, wake 733 ns, PD to CLAMP 2.24 ns (release) and 5.49 ns (assert).
-   * - brownout
-     - ss_hot
-     - No error. RAIL_OK 9.06 us after power-up and 3.81 us after VDD returns, the row 685 and 695 ns after RAIL_OK.
-   * - brownout
-     - ss_cold
-     - No second row edge before the run ends (rows brownout_hold and brownout_wake not measured).
-   * - vddh_dip
-     - ss_hot, ss_cold
-     - RAIL_OK first rises after VDDH has begun to fall at 8.5 us (8.7 us at ss_cold, 11.0 and 25.0 us at ss_hot), so the circuit is not awake for the dip, and rows vddh_dip_hold, vddh_dip_count and vddh_dip_detect are not measured.
-   * - supply_order
-     - ss_hot
-     - No error at VDDH ramps of 1, 10 and 100 us. HOLD falls 684 to 699 ns after RAIL_OK, and VDDH is 3.47 to 4.5 V when RAIL_OK rises.
-   * - supply_order
-     - ss_cold
-     - No error at VDDH ramps of 1, 10 and 100 us. HOLD falls 688 to 694 ns after RAIL_OK, and VDDH is 3.80 to 4.5 V when RAIL_OK rises.
+   * - Figure
+     - Schematic (ae5901f)
+     - Extracted (this run)
+     - Shift
+   * - Detector falling trip (V)
+     - 1.187
+     - 1.175 (ss_cold)
+     - -0.012
+   * - Detector rising trip (V)
+     - 1.446
+     - 1.426 (ff_hot)
+     - -0.020
+   * - Detector hysteresis (mV)
+     - 87
+     - 58 (tt)
+     - -29
+   * - Rail loss to CLAMP, VDD falling in 1 us (ns)
+     - 60
+     - 68 (ss_cold)
+     - +8
+   * - Row down after a 1 us rail collapse (ns)
+     - 387
+     - 397 (tt)
+     - +10
+   * - Detector power-down current (nA)
+     - 279
+     - 280 (ff_hot)
+     - +1
+   * - RAIL_OK after both rails come up together (us)
+     - 5.7
+     - 5.7 (ss_hot)
+     - +0.0
+   * - VDDH in range to RAIL_OK, core rail present, ramps of 1 us and 1 ms (us)
+     - 5.7
+     - 5.7 (ss_hot)
+     - +0.0
+   * - PD to CLAMP, assert (ns)
+     - 3.85
+     - 8.02 (ss_hot)
+     - +4.17
+   * - PD to CLAMP, release (ns)
+     - 1.56
+     - 2.77 (ss_hot)
+     - +1.21
+   * - Wake, PD release to first row edge, default count, worse of two PD phases (ns)
+     - 713
+     - 773 (ss_hot)
+     - +60
+   * - Propagation delay, IN to 50% at the far row node (ns)
+     - 2.42
+     - 2.42 (ss_hot)
+     - +0.00
 
-Benches vddh_dip and brownout leave the detector less time than its own rows do. A wake before the VDDH dip needs RAIL_OK about 6.8 us after the 1 us power-up ramp, and the brown-out needs RAIL_OK within about 3.8 us of VDD's return. The drawn detector meets neither at the corners named, and the item stays open in ``signoff/pending``. Both are set by the starved edges of BAD and FAST_GOOD. In a trial on the extracted netlist of bench detector_powerup at ss_hot, outside the project, a second bias unit in parallel with M45 and with M35 moved RAIL_OK from 9.06 to 7.77 us, so the wiring of BAD, FAST_GOOD, FAST and PBF must shrink further as well.
+Every row in the table is met. The closest are the row's fall after a 1 us rail collapse, 397 ns at tt against 400 ns, and the rail-loss clamp, 68 ns at ss_cold against 100 ns. Benches vddh_dip and brownout now start their events after the latest RAIL_OK that the detector's own rows allow (doc/failures.rst), and both are met at every corner with the drawn detector.
