@@ -34,8 +34,9 @@ xbcount5 count5_src 0 0 vdd vdd count5 sky130_fd_sc_hd__buf_2
 
 * EXPECTED WAKES
 * The sequencer's reset ends when PD is low and RAIL_OK is high, and RAIL_OK
-* rises up to about 60 ns after PD falls, since the detector sends its good
-* signal only while PD is low and its VDDH comparator restarts from HS low. HOLD drops on the edge N + 2 periods after the
+* rises up to about 75 ns after PD falls, since the detector sends its good
+* signal only while PD is low and its VDDH comparator restarts from HS low.
+* HOLD drops on the edge N + 2 periods after the
 * first rising CLK edge past that release. The row must stay low until 10 ns
 * before that edge and be up 15 ns after it, 5 ns before a drop one period late
 * would come.

@@ -84,10 +84,10 @@ Layout
 - **Upright devices alone did not shorten the wiring.** Standing the L = 8 and 20 um devices upright and folding the resistor brought the rows from 160 to about 60 um, but the wiring only fell from 1,163 to 965 fF. Every net still had a track of its own in each channel, so the channels grew tall and the spines long. The script now draws the cell twice: a draft pass places the spines, and the final pass packs nets whose spans, spine included, lie apart onto one track. The cell went from 190 to 141 um in height and the wiring to 746 fF.
 - **Less wiring, but RAIL_OK no earlier.** At 746 fF RAIL_OK still rose 10.1 us after power-up at ss_hot (bench detector_powerup). Removing the wiring of one node at a time from the extracted netlist showed that the power-up runs through the fast comparator and the NAND into BAD, whose pull-downs are starved. BAD's 17 fF cost 1.3 us, FAST_GOOD's 10 fF 1.2 us and PBF's 30 fF 1.0 us, while SENSE, HS and GOOD cost 0.1 us or less. The devices on BAD and FAST_GOOD had been spread along their rows. They now stand side by side next to the fast comparator's NMOS, the cascodes stand beside their mirror units, so that the comparators' PMOS row is 3 um tall instead of 9 um, M71 stands beside M11 and M12, and the NB sinks M45, M84 and M85 sit in the comparators' NMOS row. RAIL_OK now rises 9.1 us after power-up at ss_hot.
 - **HV n-well outside the thick-oxide marker.** The ring of M8a and M8b is the first PMOS ring in the top row, and its n-well reached 0.33 um above the ring, beyond the hvi box that ended 0.185 um above it (KLayout nwell.9). The hvi box now reaches 0.33 um above the top row.
-- **Whole-circuit benches too short for the drawn detector.** With the reworked floorplan every row of benches detector_trip and detector_powerup is met, but two whole-circuit benches give the detector less time than their rows do. In bench vddh_dip at ss_hot RAIL_OK first rises about 10 us after the rails start, after the VDDH dip at 8.5 us, so the circuit first wakes at 25.7 us and the dip is never seen awake. In bench brownout at ss_cold there is no second row edge, since RAIL_OK and the count of about 0.7 us after it do not fit in the 4.5 us between VDD's return at 14.5 us and the end of the run (at ss_hot the second edge comes at 18.993 us, 7 ns before the end). Both come from the starved edges of BAD and FAST_GOOD, which took their current from one bias unit each. M35 and M45 are now four units each, which brought RAIL_OK at ss_hot from 9.06 to 6.38 us after power-up (bench detector_powerup, extracted), and the benches no longer tie their events to a guessed wake time. Bench vddh_dip starts the clock at 11 us and the dip at 12.5 us, after the latest RAIL_OK that row detector_powerup_rail_ok allows, and bench brownout runs until 100 ns after the row's second edge (24 us at most). The rows themselves are unchanged.
-- **Rail-loss clamp too slow once drawn.** With the drawn detector, a 1 us VDD collapse at tt brought the row down 417 ns after the collapse began (bench sag, row sag_fast_clamp, 400 ns). The delay is FAST charging from about 0.2 V to the inverter's threshold, and the drawn FAST carries 7.5 fF of wiring, 1.8 fF of it to FAST_GOOD. A stronger inverter M37 or a weaker M35 moved it by 3 ns or less. M11 and M31 are now twice as wide, so FAST charges with twice the current at the same trip, and the row falls after 393 ns at tt and 373 ns at ff_hot (extracted). The fast rising trip at ff_hot went from 1.451 to 1.482 V.
-- **VDDH dip seen late once drawn.** With the drawn detector, a VDDH fall to 0 V at 1.1 V/us reached RAIL_OK only at 1.9 to 2.1 V of VDDH at every corner, 530 to 680 ns after 2.6 V (runs of the extracted detector alone, outside CI). The bias sags with a fast VDDH fall (NB from 0.63 to 0.46 V at tt), so the sink M84 stops discharging HS, HS stays near 0.8 V, and neither reader switches. A 60 fF capacitor from VDDH to HS now carries HS down with a fast fall (C18, a 5.5 x 5.5 um MIM), and the core-side reader M97, M98 is back at equal sizes, with its own hysteresis from a 0.42 / 40 um leg (M101, M102) that pulls HS down while NX says bad. The dip is now seen at 2.82 to 2.99 V of VDDH, and the slow VDDH trips are 3.11 to 3.50 V falling and 3.34 to 3.76 V rising, with 0.27 V or more of hysteresis (extracted, the four corners).
-- **Second wake lost after a short power-down.** The first CI run with the drawn detector in every bench failed bench top at ff_hot. PD was high for only 211 ns before the second release, C18 held HS part-way down, and when PD fell the core-side reader first let RAIL_OK rise and then pulled it low again, so the count restarted and the row came up late. M103 now empties HS in power-down, so every wake starts from HS low and RAIL_OK rises once, 20 to 60 ns after PD. That moved the second wake of bench top past the bench's end (2440 ns) and past its last fixed sample (2435 ns, row expected high). The bench now runs to 2520 ns and judges the row after the second wake only at its computed edge (up_again), as it already did for the first.
+- **Whole-circuit benches too short for the drawn detector.** With the reworked floorplan every row of benches detector_trip and detector_powerup is met, but two whole-circuit benches give the detector less time than their rows do. In bench vddh_dip at ss_hot RAIL_OK first rises about 10 us after the rails start, after the VDDH dip at 8.5 us, so the circuit first wakes at 25.7 us and the dip is never seen awake. In bench brownout at ss_cold there is no second row edge, since RAIL_OK and the count of about 0.7 us after it do not fit in the 4.5 us between VDD's return at 14.5 us and the end of the run (at ss_hot the second edge comes at 18.993 us, 7 ns before the end). Both come from the starved edges of BAD and FAST_GOOD, which took their current from one bias unit each. M35 and M45 are now four units each, which brought RAIL_OK at ss_hot from 9.06 to 6.38 us after power-up (bench detector_powerup, extracted, before M11, M31 and the HS reader changed; 5.7 us in the CI run of commit 126c2d5), and the benches no longer tie their events to a guessed wake time. Bench vddh_dip starts the clock at 11 us and the dip at 12.5 us, after the latest RAIL_OK that row detector_powerup_rail_ok allows, and bench brownout runs until 100 ns after the row's second edge (24 us at most). The rows themselves are unchanged.
+- **Rail-loss clamp too slow once drawn.** With the drawn detector, a 1 us VDD collapse at tt brought the row down 417 ns after the collapse began (bench sag, row sag_fast_clamp, 400 ns). The delay is FAST charging from about 0.2 V to the inverter's threshold, and the drawn FAST carries 7.5 fF of wiring, 1.8 fF of it to FAST_GOOD. A stronger inverter M37 or a weaker M35 moved it by 3 ns or less. M11 and M31 are now twice as wide, so FAST charges with twice the current at the same trip, and the row falls after 397 ns at tt and 375 ns at ff_hot (CI run of commit 126c2d5, extracted), 3 ns inside the row at tt. The rising trip at ff_hot is 1.426 V in the same run.
+- **VDDH dip seen late once drawn.** With the drawn detector, a VDDH fall to 0 V at 1.1 V/us reached RAIL_OK only at 1.9 to 2.1 V of VDDH at every corner, 530 to 680 ns after 2.6 V (runs of the extracted detector alone, outside CI). The bias sags with a fast VDDH fall (NB from 0.63 to 0.46 V at tt), so the sink M84 stops discharging HS, HS stays near 0.8 V, and neither reader switches. A 60 fF capacitor from VDDH to HS now carries HS down with a fast fall (C18, a 5.5 x 5.5 um MIM), and the core-side reader M97, M98 is back at equal sizes, with its own hysteresis from a 0.42 / 40 um leg (M101, M102) that pulls HS down while NX says bad. In runs of the extracted detector alone the dip was then seen at 2.82 to 2.99 V of VDDH. In the CI run of commit 126c2d5 (with M103 as well) row vddh_dip_detect gives 0 ns at every corner, and the VDDH trips over the corners and 20 samples are 3.09 to 3.62 V falling and 3.32 to 3.78 V rising, with 146 mV or more of hysteresis.
+- **Second wake lost after a short power-down.** The first CI run with the drawn detector in every bench failed bench top at ff_hot. PD was high for only 211 ns before the second release, C18 held HS part-way down, and when PD fell the core-side reader first let RAIL_OK rise and then pulled it low again, so the count restarted and the row came up late. M103 now empties HS in power-down, so every wake starts from HS low and RAIL_OK rises once, 23 to 74 ns after PD (bench top, CI run of commit 126c2d5). That moved the second wake of bench top past the bench's end (2440 ns) and past its last fixed sample (2435 ns, row expected high). The bench now runs to 2520 ns and judges the row after the second wake only at its computed edge (up_again), as it already did for the first.
 
 Wake sequencer
 --------------

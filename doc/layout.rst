@@ -126,7 +126,7 @@ The detector is a second cell of the same script, 83.3 um wide and 136.6 um tall
 - The slow replica M20 to M22 with the HS reader's hysteresis leg M101, M102, and the hysteresis leg M8a, M8b, each group upright in a ring of its own, and beside them the bias NMOS (M1, M2, M70) in a p-tap ring on VSS.
 - The resistor R1 to R45 on top, 45 res_high_po strips of 0.35 x 59 um at a 0.83 um pitch, joined at alternate ends in met1.
 
-Devices of L = 8 um or more in the 5 V rows stand upright, with the gate across the diffusion's length and the gate contact at its foot, so that the mirror row is 56 um long instead of 147 um. M20 and M8b stand drain down, so that SENSE and NH1 leave towards the comparators. The thin M96a to M96d lie flat, since the thin row is short anyway. The MIM capacitors C17 (VDDH over CLAMP, 7 x 7 um), C3 (START over VSS, 5 x 5 um) and C18 (VDDH over HS, 5.5 x 5.5 um) stand at the right, beside the PMOS rows, and reach their nets in met4. The thick-oxide marker covers the thick rows.
+Devices of L = 8 um or more in the 5 V rows stand upright, with the gate across the diffusion's length and the gate contact at its foot, so that the mirror row is 56 um long instead of 147 um. M20 and M8b stand drain down, so that SENSE and NH1 leave towards the comparators. The thin M96a to M96d lie flat, since the thin row is short anyway. The MIM capacitors C17 (VDDH over CLAMP, 7 x 7 um), C3 (START over VSS, 5 x 5 um) and C18 (VDDH over HS, 5.5 x 5.5 um, about 60 fF) stand at the right, beside the PMOS rows, and reach their nets in met4. The thick-oxide marker covers the thick rows.
 
 Every row has a channel of met2 tracks below it for the gates, and one above it for sources, drains and the ring's tap. Rings of one row whose heights differ by 5 um or more get a strap channel each, the taller one's above the other's, so that a short device never climbs a tall ring's height. A net in more than one channel is joined by a met3 spine. The script draws the cell twice. A draft with one track a net places the spines, as near the middle of each net's terminals as the others allow, and the final pass puts nets whose spans, spine included, lie apart on one track. The comparators' nets take the tracks nearest their rows.
 
