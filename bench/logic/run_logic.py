@@ -32,26 +32,14 @@ def read_figures(text):
     return values
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Run the wake_sequencer testbench in Icarus.")
-    parser.add_argument("--netlist", action="store_true",
-                        help="simulate the synthesised gate netlist with the PDK cell models")
-    parser.add_argument("--strict", action="store_true",
-                        help="exit with status 3 when any failure or unknown output is counted")
-    args = parser.parse_args()
-
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            fail(f"{tool} not found on PATH")
-
-    default_dir = "build/logic_netlist" if args.netlist else "build/logic"
-    work = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, default_dir)
+def simulate(view, work):
+    """Compile and run the testbench on one view, in its own folder, and return its counts."""
     os.makedirs(work, exist_ok=True)
 
     # SOURCES
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-implicit-dimensions",
                "-s", "wake_sequencer_tb", "-o", os.path.join(work, "wake_sequencer_tb.vvp")]
-    if args.netlist:
+    if view == "netlist":
         models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                               "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
         if not os.path.exists(NETLIST):
@@ -68,7 +56,7 @@ def main():
     with open(compile_log, "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=work)
     if result.returncode != 0:
-        fail("compilation failed", compile_log)
+        fail(f"{view} compilation failed", compile_log)
 
     # SIMULATE
     run_log = os.path.join(work, "simulation.log")
@@ -77,20 +65,54 @@ def main():
             result = subprocess.run(["vvp", "-n", "wake_sequencer_tb.vvp"], stdout=log,
                                     stderr=subprocess.STDOUT, cwd=work, timeout=600)
         except subprocess.TimeoutExpired:
-            fail("simulation timed out", run_log)
+            fail(f"{view} simulation timed out", run_log)
     if result.returncode != 0:
-        fail(f"vvp exited with {result.returncode}", run_log)
+        fail(f"{view} simulation: vvp exited with {result.returncode}", run_log)
 
     # FIGURES
     with open(run_log) as handle:
         text = handle.read()
     try:
-        values = read_figures(text)
+        return read_figures(text)
     except ValueError as error:
-        fail(str(error), run_log)
+        fail(f"{view}: {error}", run_log)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the wake_sequencer testbench in Icarus.")
+    views = parser.add_mutually_exclusive_group()
+    views.add_argument("--netlist", action="store_true",
+                       help="simulate the synthesised gate netlist with the PDK cell models instead of the RTL")
+    views.add_argument("--with-netlist", action="store_true",
+                       help="simulate the RTL and then the gate netlist, and add up their counts")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit with status 3 when any failure or unknown output is counted")
+    args = parser.parse_args()
+
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            fail(f"{tool} not found on PATH")
+
+    if args.netlist:
+        views = ["netlist"]
+    elif args.with_netlist:
+        views = ["rtl", "netlist"]
+    else:
+        views = ["rtl"]
+    base = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build")
+
+    # RUNS
+    totals = dict.fromkeys(FIGURES, 0)
+    for view in views:
+        folder = "logic_netlist" if view == "netlist" else "logic"
+        values = simulate(view, os.path.join(base, folder))
+        for name in FIGURES:
+            if len(views) > 1:
+                print(f"{view}_{name} = {values[name]}")
+            totals[name] += values[name]
     for name in FIGURES:
-        print(f"{name} = {values[name]}")
-    if args.strict and any(values.values()):
+        print(f"{name} = {totals[name]}")
+    if args.strict and any(totals.values()):
         sys.exit(3)
 
 
