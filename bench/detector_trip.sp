@@ -2,10 +2,13 @@
 .param t_ramp={(vdd - 1.0) / 2e3}
 .param t_down=100u t_up={100u + t_ramp} t_end_ramp={100u + 2*t_ramp}
 .param t_loss={t_end_ramp + 50u}
+* With trips=0 the run ends after the PD edges, for rows that judge only those.
+.param trips=1
+.csparam trips={trips}
 .csparam vdd_run={vdd}
 .csparam vddh_half={vddh/2}
 .csparam t_loss={t_end_ramp + 50u}
-.csparam t_stop={t_end_ramp + 53u}
+.csparam t_stop={trips > 0.5 ? t_end_ramp + 53u : 70u}
 
 * SUPPLIES
 vvddh vddh 0 pwl 0 0 10u {vddh}
@@ -77,25 +80,28 @@ let pd_clamp_fall_ns = (clamp_fall - pd_fall) * 1e9
 * SUPPLY CURRENTS
 meas tran pd_vddh avg i(vsense_vddh) from=55u to=59.9u
 meas tran pd_vdd avg i(vsense_vdd) from=55u to=59.9u
-meas tran awake_vddh avg i(vsense_vddh) from=90u to=99u
-meas tran awake_vdd avg i(vsense_vdd) from=90u to=99u
 let pd_vddh_na = pd_vddh * 1e9
 let pd_vdd_na = pd_vdd * 1e9
-let awake_vddh_ua = awake_vddh * 1e6
-let awake_vdd_ua = awake_vdd * 1e6
 
-* TRIPS
-meas tran trip_fall_v find v(vdd) when v(clamp)=vddh_half rise=1 from=90u
-meas tran trip_rise_v find v(vdd) when v(clamp)=vddh_half fall=1 from=90u
-meas tran ok_fall_v find v(vdd) when v(rail_ok)=v(half) fall=1 from=90u
-meas tran ok_rise_v find v(vdd) when v(rail_ok)=v(half) rise=1 from=90u
-let hysteresis_mv = (trip_rise_v - trip_fall_v) * 1000
-let trip_margin_mv = (vdd_run - trip_fall_v) * 1000
+if trips > 0.5
+  meas tran awake_vddh avg i(vsense_vddh) from=90u to=99u
+  meas tran awake_vdd avg i(vsense_vdd) from=90u to=99u
+  let awake_vddh_ua = awake_vddh * 1e6
+  let awake_vdd_ua = awake_vdd * 1e6
 
-* RAIL LOSS
-meas tran loss_cross when v(vdd)=trip_fall_v fall=1 from=$&t_loss
-meas tran loss_clamp when v(clamp)=vddh_half rise=1 from=$&t_loss
-let rail_clamp_ns = (loss_clamp - loss_cross) * 1e9
+  * TRIPS
+  meas tran trip_fall_v find v(vdd) when v(clamp)=vddh_half rise=1 from=90u
+  meas tran trip_rise_v find v(vdd) when v(clamp)=vddh_half fall=1 from=90u
+  meas tran ok_fall_v find v(vdd) when v(rail_ok)=v(half) fall=1 from=90u
+  meas tran ok_rise_v find v(vdd) when v(rail_ok)=v(half) rise=1 from=90u
+  let hysteresis_mv = (trip_rise_v - trip_fall_v) * 1000
+  let trip_margin_mv = (vdd_run - trip_fall_v) * 1000
+
+  * RAIL LOSS
+  meas tran loss_cross when v(vdd)=trip_fall_v fall=1 from=$&t_loss
+  meas tran loss_clamp when v(clamp)=vddh_half rise=1 from=$&t_loss
+  let rail_clamp_ns = (loss_clamp - loss_cross) * 1e9
+end
 
 * FIGURES
 if trip_fall_v > 0
@@ -131,7 +137,9 @@ echo "pd_vddh_na = $&pd_vddh_na"
 echo "pd_vdd_na = $&pd_vdd_na"
 let pd_total_na = pd_vddh_na + pd_vdd_na
 echo "pd_total_na = $&pd_total_na"
-echo "awake_vddh_ua = $&awake_vddh_ua"
-echo "awake_vdd_ua = $&awake_vdd_ua"
+if trips > 0.5
+  echo "awake_vddh_ua = $&awake_vddh_ua"
+  echo "awake_vdd_ua = $&awake_vdd_ua"
+end
 .endc
 .end

@@ -6,9 +6,16 @@
 * corner (3.1 V at the lowest, ff_hot). Before that the sequencer is held in reset by
 * RAIL_OK in any case, and a RAIL_OK that rises before the clock shows up as a
 * late HOLD.
+* While VDDH ramps and the clock is stopped, IN toggles with a period of a
+* fiftieth of the ramp (200 ns at the least), so that it is high and low in turn
+* at every 2% of VDDH's ramp; from the first period boundary after the clock
+* starts it toggles every 100 ns. Toggling every 100 ns through a 100 us ramp
+* cost most of the run's time and visited each 5 mV of VDDH in both states.
 .param vddh_ramp_s=1u
 .param t_vddh=3u
 .param t_clock={t_vddh + vddh_ramp_s * 2.9 / vddh}
+.param in_slow={max(200n, vddh_ramp_s / 50)}
+.param t_in_fast={t_vddh + in_slow * ceil((t_clock - t_vddh) / in_slow)}
 .csparam t_clock={t_clock}
 .csparam t_in={t_vddh}
 .csparam t_stop={t_vddh + vddh_ramp_s + 12u}
@@ -23,7 +30,10 @@ vclk_src clk_src 0 pulse(0 {vdd} {t_clock} 0.1n 0.1n 9.9n 20n)
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 vpd_src pd_src 0 0
 xbpd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
-vin_src in_src 0 pulse(0 {vdd} {t_vddh} 0.1n 0.1n 99.9n 200n)
+vin_slow in_slow 0 pulse(0 {vdd} {t_vddh} 0.1n 0.1n {in_slow / 2 - 0.1n} {in_slow})
+vin_fast in_fast 0 pulse(0 {vdd} {t_in_fast} 0.1n 0.1n 99.9n 200n)
+* Both are low and about to rise at t_in_fast, where the choice changes.
+bin_src in_src 0 v = time < {t_in_fast} ? v(in_slow) : v(in_fast)
 xbin in_src 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
 vcount_src count_src 0 0
 xbcount count_src 0 0 vdd vdd count sky130_fd_sc_hd__buf_2

@@ -10,7 +10,9 @@
 * (10 us after power-up), so the circuit is awake at every corner when VDDH dips.
 .param t_clock=11u t_dip=12.5u
 .csparam t_dip={t_dip}
-.csparam t_in=0
+* IN stays low until the clock starts: nothing is judged before the dip, and
+* IN toggling through the rails' power-up cost run time for no check.
+.csparam t_in={t_clock}
 .csparam t_stop={t_dip + 18u}
 .csparam vdd_run={vdd}
 
@@ -24,7 +26,7 @@ vclk_src clk_src 0 pulse(0 {vdd} {t_clock} 0.1n 0.1n 9.9n 20n)
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 vpd_src pd_src 0 0
 xbpd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
-vin_src in_src 0 pulse(0 {vdd} 0 0.1n 0.1n 99.9n 200n)
+vin_src in_src 0 pulse(0 {vdd} {t_clock} 0.1n 0.1n 99.9n 200n)
 xbin in_src 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
 vcount_src count_src 0 0
 xbcount count_src 0 0 vdd vdd count sky130_fd_sc_hd__buf_2
