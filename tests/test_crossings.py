@@ -15,11 +15,8 @@ ROWS = [
     {"name": "bias_loop", "figure": "bias_loop.peak_gain", "max": 0.8},
 ]
 
-MET = """ratio ss_hot_low_passives: limit_a=6.1857e-05, loss_vdd_v=0.98622..0.99100, ratio=8.3905
-row pulldown_ratio, met on the schematic: 8.3905 (at least 3) at ss_hot_low_passives
-row control_loss, met on the schematic: 0.991 (at most 1.1) at ss_hot_low_passives
-Not a sign-off.
-"""
+CASES = ROOT / "tests/cases"
+MET = (CASES / "crossings_ratio_met.log").read_text()
 
 
 def by_row(lines):
@@ -78,10 +75,7 @@ def test_row_left_unreported_is_a_problem():
 
 
 def test_failed_measure_is_a_problem_on_every_row():
-    text = """ratio ss_hot_low_passives: the measure loss_vdd_v found nothing, and other figures rest on it; see run.log
-row pulldown_ratio, not measured: 1 of 1 runs gave no value
-row control_loss, not measured: 1 of 1 runs gave no value
-"""
+    text = (CASES / "crossings_ratio_failed_measure.log").read_text()
     lines, problems = crossings.judge_run("ratio", "ss_hot_low_passives", 1, text, ROWS)
     assert any("found nothing" in problem for problem in problems)
     assert sum("has no figure" in problem for problem in problems) == 2
