@@ -2,122 +2,60 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCE = ROOT / "model/adars.va"
+MODEL = ROOT / "model"
+SOURCE = MODEL / "adars.va"
+INCLUDES = ("stimulus.spice", "card.spice")
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__conb_1")
 LN2 = math.log(2)
 
-# LOADS
-ROW = (500.0, 2e-12)  # the real row, used only in the comparison
-SHIFTER_ROW_FARADS = 1e-12
-DRIVER_LOADS = ((250.0, 4e-12), (1000.0, 1e-12))
+# MEASURED EDGES
+# stimulus.spice has IN rising at 500 ns and falling at 550 ns for the second time.
+RISE_AFTER = 480e-9
+FALL_AFTER = 530e-9
 DRIVER_LEVELS = (0.3, 0.4, 0.5, 0.6, 0.7)  # far node, as parts of its swing
 
-# INPUT PATTERN
-RISE_AFTER = 480e-9  # second rising edge of IN, at 500 ns
-FALL_AFTER = 530e-9  # second falling edge, at 550 ns
-PATTERN = "pwl(0 0 400n 0 400.1n {vdd} 450n {vdd} 450.1n 0 500n 0 500.1n {vdd} 550n {vdd} 550.1n 0)"
-RAMP_START = 5e-9
-RAMP_SETTLE = 20e-9
-
-INPUTS = """* SUPPLIES AND INPUTS
-vvdd vdd 0 {{vdd}}
-vvddh vddh 0 {{vddh}}
-vpd_src pd_src 0 pwl(0 {{vdd}} 10n {{vdd}} 10.1n 0)
-xbpd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
-vin_src in_src 0 {pattern}
-xbin in_src 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
-vhold_src hold_src 0 0
-xbhold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
-xtie 0 0 vdd vdd tie_high clamp sky130_fd_sc_hd__conb_1
-"""
-
-CONTROL = """.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {vectors}
-run
-wrdata {result} {vectors}
-.endc
-.end
-"""
-
-# The signal path as the top level wires it, shared by block run A and the transistor run.
-SIGNAL_PATH = """xbias vdd 0 pd ibn bias
-xshifter vdd vddh 0 in hold ibn clamp out level_shifter
-xdriver vddh 0 out row driver
-"""
-
-SHIFTER_DECK = """* ADARS block run A, level shifter loaded by the driver
-.include {header}
-.include {netlist}
-.include kit.spice
-
-{inputs}
-* BLOCKS
-* The driver only loads OUT here, so its row is a bare 1 pF rather than the real one.
-""" + SIGNAL_PATH + """crow row 0 {row_farads}
-
-.tran 20p 600n
-
-"""
-
-DRIVER_DECK = """* ADARS block run B, driver output stage into two loads
-.include {header}
-.include {netlist}
-
-* SUPPLY AND STIMULUS
-* The ramp takes the slews fitted on OUT in run A.
-vvddh vddh 0 {{vddh}}
-vin in 0 {ramp}
-
-* DRIVERS AND LOADS
-{drivers}
-.tran 10p {stop:.6g}
-
-"""
-
-TRANSISTOR_DECK = """* ADARS signal path on transistors
-.include {header}
-.include {netlist}
-.include kit.spice
-
-{inputs}
-* BLOCKS AND ROW
-""" + SIGNAL_PATH + """rrow row far {row_ohms}
-crow far 0 {row_farads}
-
-.tran 20p 600n
-
-"""
-
-MODEL_DECK = """* ADARS Verilog-A model
-.include {header}
-.include kit.spice
-
-{inputs}
-* MODEL AND ROW
-ndut vdd vddh 0 in hold row adars
-.model adars adars_model {parameters}
-rrow row far {row_ohms}
-crow far 0 {row_farads}
-
-.tran 20p 600n
-
-"""
+# Start-up lines as in signoff's own runs. Without ng_nomodcheck the slow corner's long-channel
+# pfet_01v8 bin stops ngspice on a negative Pclm.
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to open|undefined parameter|too (few|many) parameters", re.I)
+PARAM = r"^\.param\s+{name}\s*=\s*(\S+)[ \t]*$"
 
 
 class FitError(Exception):
     pass
+
+
+# DECKS
+def deck_values(text, names):
+    """Numbers that a deck sets on lines of its own, .param NAME=VALUE."""
+    values = {}
+    for name in names:
+        found = re.findall(PARAM.format(name=re.escape(name)), text, re.M | re.I)
+        if len(found) != 1:
+            raise FitError(f"no single line .param {name}=VALUE in the deck")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise FitError(f".param {name}={found[0]} is not a plain number") from None
+    return values
+
+
+def fill(text, values):
+    """The deck with each .param NAME=VALUE line set to the given value."""
+    deck_values(text, values)
+    for name, value in values.items():
+        text = re.sub(PARAM.format(name=re.escape(name)), f".param {name}={value:.6g}", text,
+                      flags=re.M | re.I)
+    return text
 
 
 # WAVEFORMS
@@ -164,6 +102,17 @@ def crossing(times, values, level, rising, after=0.0):
     raise FitError(f"no {edge} crossing of {level:g} V after {after * 1e9:g} ns")
 
 
+def crossings(times, values, level):
+    """Every crossing of level as (time, rising), in order."""
+    found = []
+    for index in range(1, len(times)):
+        before, now = values[index - 1], values[index]
+        if (before < level <= now) or (before > level >= now):
+            start = times[index - 1]
+            found.append((start + (level - before) / (now - before) * (times[index] - start), now > before))
+    return found
+
+
 def value_at(times, values, when):
     for index in range(1, len(times)):
         if times[index] >= when:
@@ -184,7 +133,7 @@ def propagation(waves, vdd, vddh):
 
 # LEVEL SHIFTER FIT
 def fit_shifter(waves, vdd, vddh):
-    """Gating, latch and OUT parameters, and the driver threshold, from block run A."""
+    """Gating, latch and OUT parameters, and the driver threshold, from the level shifter run."""
     times, source, out = trace(waves, "time"), trace(waves, "v(in)"), trace(waves, "v(out)")
     parameters = {}
 
@@ -216,13 +165,8 @@ def fit_shifter(waves, vdd, vddh):
 
 # DRIVER FIT
 def driver_ramp(vddh, slew_rise, slew_fall):
-    """PWL source for the driver's IN with OUT's fitted slews, and the time the run must last."""
-    rise_end = RAMP_START + vddh / slew_rise
-    fall_start = rise_end + RAMP_SETTLE
-    fall_end = fall_start + vddh / slew_fall
-    points = [(0.0, "0"), (RAMP_START, "0"), (rise_end, "{vddh}"), (fall_start, "{vddh}"), (fall_end, "0")]
-    ramp = "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
-    return ramp, fall_end + RAMP_SETTLE
+    """Edge times of the driver run's ramp, so that it moves at OUT's fitted slews."""
+    return {"rise_time": vddh / slew_rise, "fall_time": vddh / slew_fall}
 
 
 def least_squares(rows, targets):
@@ -243,8 +187,8 @@ def least_squares(rows, targets):
     return x, y, residual
 
 
-def fit_driver(waves, threshold, vddh, loads=DRIVER_LOADS, levels=DRIVER_LEVELS):
-    """Chain lag and output resistance per edge, by least squares over the loads of block run B.
+def fit_driver(waves, threshold, vddh, loads, levels=DRIVER_LEVELS):
+    """Chain lag and output resistance per edge, by least squares over the loads of the driver run.
 
     The model's far node, behind a chain lag L and an output resistance R, crosses a part f of its
     swing at t = L + (R + R_load) C_load ln(1 / (1 - f)) after IN passes the driver threshold,
@@ -271,16 +215,61 @@ def fit_driver(waves, threshold, vddh, loads=DRIVER_LOADS, levels=DRIVER_LEVELS)
     return parameters, max(residuals)
 
 
-def driver_stages(loads):
-    lines = []
-    for index, (ohms, farads) in enumerate(loads, 1):
-        lines.append(f"xdriver{index} vddh 0 in row{index} driver")
-        lines.append(f"rload{index} row{index} far{index} {ohms:g}")
-        lines.append(f"cload{index} far{index} 0 {farads:g}")
-    return "\n".join(lines) + "\n"
+def driver_loads(text):
+    values = deck_values(text, ("r_load1", "c_load1", "r_load2", "c_load2"))
+    return tuple((values[f"r_load{index}"], values[f"c_load{index}"]) for index in (1, 2))
 
 
-# COMPARISON
+# DETECTOR FIT
+# CLAMP through VDDH/2 in the detector run: PD rising and falling, the slow falling and rising
+# trips, the quick drop, the fast rising trip and the collapse.
+CLAMP_EDGES = (True, False, True, False, True, False, True)
+
+
+def fit_detector(waves, vdd, vddh, rate_slow, rate_fast):
+    """Trips, comparator lags and CLAMP lags from the detector run.
+
+    The model's rail state and CLAMP are first-order lags behind steps, so on a ramp of VDD at rate r
+    the clamp lets go at trip_rise + r (tau_rail_rise + tau_clamp_fall) ln 2. Two rising rates give
+    the trip and the lag. The falling trip is taken on the slow ramp, where the lag moves it by
+    well under a millivolt, and the falling lag on the collapse.
+    """
+    times, supply = trace(waves, "time"), trace(waves, "v(vdd)")
+    pd, clamp = trace(waves, "v(pd)"), trace(waves, "v(clamp)")
+    edges = crossings(times, clamp, vddh / 2)
+    if [rising for _, rising in edges] != list(CLAMP_EDGES):
+        pattern = " ".join("up" if rising else "down" for _, rising in edges)
+        raise FitError(f"CLAMP crossed VDDH/2 as [{pattern}], not once for each PD edge and trip")
+    (clamp_on, _), (clamp_off, _), (fall_slow, _), (rise_slow, _), _, (rise_fast, _), (lost, _) = edges
+    parameters = {}
+
+    # PD PATH
+    pd_on = crossing(times, pd, vdd / 2, True)
+    pd_off = crossing(times, pd, vdd / 2, False, pd_on)
+    if not pd_on < clamp_on < pd_off < clamp_off:
+        raise FitError("CLAMP does not follow PD")
+    parameters["tau_clamp_rise"] = (clamp_on - pd_on) / LN2
+    parameters["tau_clamp_fall"] = (clamp_off - pd_off) / LN2
+
+    # TRIPS
+    trip_fall = value_at(times, supply, fall_slow)
+    slow, fast = value_at(times, supply, rise_slow), value_at(times, supply, rise_fast)
+    lag = (fast - slow) / (rate_fast - rate_slow)
+    parameters["trip_fall"] = trip_fall
+    parameters["trip_rise"] = slow - rate_slow * lag
+    parameters["tau_rail_rise"] = lag / LN2 - parameters["tau_clamp_fall"]
+    if not parameters["trip_rise"] > trip_fall:
+        raise FitError(f"rising trip {parameters['trip_rise']:.3f} V is not above the falling {trip_fall:.3f} V")
+
+    # COLLAPSE
+    passed = crossing(times, supply, trip_fall, False, rise_fast)
+    parameters["tau_rail_fall"] = (lost - passed) / LN2 - parameters["tau_clamp_rise"]
+
+    check_positive(parameters)
+    return parameters
+
+
+# MODEL FIGURES
 def delay_error(model, transistor):
     """Larger of the two edges' |model - transistor| / transistor, in percent."""
     errors = []
@@ -289,6 +278,20 @@ def delay_error(model, transistor):
             raise FitError(f"transistor {edge} is {transistor[edge]:g}")
         errors.append(abs(model[edge] - transistor[edge]) / transistor[edge] * 100)
     return max(errors)
+
+
+def hold_delays(waves, vdd, vddh, collapse):
+    """PD rising to the row falling, and the start of the collapse to the row falling, in the hold run."""
+    times, far = trace(waves, "time"), trace(waves, "v(far)")
+    if not value_at(times, far, 0.0) > 0.9 * vddh:
+        raise FitError("the model's row is not high before PD rises")
+    pd_on = crossing(times, trace(waves, "v(pd)"), vdd / 2, True)
+    pd_off = crossing(times, trace(waves, "v(pd)"), vdd / 2, False, pd_on)
+    held = crossing(times, far, vddh / 2, False, pd_on)
+    if not held < pd_off:
+        raise FitError("the model's row stays up while PD is high")
+    crossing(times, far, vddh / 2, True, pd_off)
+    return {"pd": held - pd_on, "collapse": crossing(times, far, vddh / 2, False, collapse) - collapse}
 
 
 def check_positive(parameters):
@@ -324,11 +327,17 @@ def log_errors(text):
     return [line.strip() for line in text.split("\n") if ERROR.search(line)]
 
 
-def simulate(folder, name, deck, vectors):
-    result = f"{name}.txt"
-    deck += CONTROL.format(vectors=" ".join(vectors), result=result)
-    (folder / f"{name}.sp").write_text(deck)
-    (folder / result).unlink(missing_ok=True)
+def place(source, target):
+    if not target.exists() or not target.samefile(source):
+        shutil.copyfile(source, target)
+
+
+def simulate(folder, name, values=None):
+    """Runs model/NAME.sp in the run folder with the given .param values; the deck writes NAME.txt."""
+    text = (MODEL / f"{name}.sp").read_text()
+    (folder / f"{name}.sp").write_text(fill(text, values) if values else text)
+    result = folder / f"{name}.txt"
+    result.unlink(missing_ok=True)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -337,11 +346,7 @@ def simulate(folder, name, deck, vectors):
     if done.returncode != 0 or found:
         reason = found[0] if found else f"exit code {done.returncode}"
         raise FitError(f"{name} simulation failed ({reason}); see {folder / name}.log")
-    return read_waveforms(folder / result)
-
-
-def model_card(parameters):
-    return " ".join(f"{name}={value:.6g}" for name, value in sorted(parameters.items()))
+    return read_waveforms(result)
 
 
 def main():
@@ -352,45 +357,54 @@ def main():
     supplies = read_supplies(header)
     vdd, vddh = supplies["vdd"], supplies["vddh"]
 
+    # RUN FOLDER
     # Each run compiles its own copy of the model, so corners run side by side never share a file.
-    osdi = folder / "adars.osdi"
-    compiled = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)],
+    compiled = subprocess.run(["openvaf", str(SOURCE), "-o", str(folder / "adars.osdi")],
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if compiled.returncode != 0 or not osdi.exists():
+    if compiled.returncode != 0 or not (folder / "adars.osdi").exists():
         raise FitError(f"openvaf failed:\n{compiled.stdout}")
-    # Same start-up lines as signoff's own runs. Without ng_nomodcheck the slow corner's long-channel
-    # pfet_01v8 bin stops ngspice on a negative Pclm.
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
-            f"osdi '{osdi}'"]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    place(header, folder / "header.spice")
+    place(netlist, folder / "cells.spice")
+    for name in INCLUDES:
+        shutil.copyfile(MODEL / name, folder / name)
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     kit_cells(folder)
-    inputs = INPUTS.format(pattern=PATTERN)
-    real_row = {"row_ohms": ROW[0], "row_farads": ROW[1]}
 
-    # BLOCK RUN A
-    deck = SHIFTER_DECK.format(header=header, netlist=netlist, inputs=inputs, row_farads=SHIFTER_ROW_FARADS)
-    waves = simulate(folder, "shifter", deck, ["v(in)", "v(out)", "v(xdriver.s1)"])
-    parameters = fit_shifter(waves, vdd, vddh)
+    # LEVEL SHIFTER
+    parameters = fit_shifter(simulate(folder, "shifter"), vdd, vddh)
 
-    # BLOCK RUN B
-    ramp, stop = driver_ramp(vddh, parameters["out_slew_rise"], parameters["out_slew_fall"])
-    deck = DRIVER_DECK.format(header=header, netlist=netlist, ramp=ramp, stop=stop,
-                              drivers=driver_stages(DRIVER_LOADS))
-    vectors = ["v(in)"] + [f"v(far{index})" for index in range(1, len(DRIVER_LOADS) + 1)]
-    driver, residual = fit_driver(simulate(folder, "driver", deck, vectors), parameters["driver_threshold"], vddh)
+    # DRIVER
+    deck = (MODEL / "driver.sp").read_text()
+    ramp = driver_ramp(vddh, parameters["out_slew_rise"], parameters["out_slew_fall"])
+    driver, residual = fit_driver(simulate(folder, "driver", ramp), parameters["driver_threshold"], vddh,
+                                  driver_loads(deck))
     parameters.update(driver)
 
+    # DETECTOR
+    rates = deck_values((MODEL / "detector.sp").read_text(), ("rate_slow", "rate_fast"))
+    parameters.update(fit_detector(simulate(folder, "detector"), vdd, vddh, rates["rate_slow"], rates["rate_fast"]))
+
+    # MODEL CARD
+    card = folder / "card.spice"
+    card.write_text(fill(card.read_text(), parameters))
+
     # COMPARISON ON THE REAL ROW
-    deck = TRANSISTOR_DECK.format(header=header, netlist=netlist, inputs=inputs, **real_row)
-    transistor = propagation(simulate(folder, "transistor", deck, ["v(in)", "v(far)"]), vdd, vddh)
-    deck = MODEL_DECK.format(header=header, inputs=inputs, parameters=model_card(parameters),
-                             **real_row)
-    model = propagation(simulate(folder, "model", deck, ["v(in)", "v(far)"]), vdd, vddh)
+    transistor = propagation(simulate(folder, "transistor"), vdd, vddh)
+    model = propagation(simulate(folder, "model"), vdd, vddh)
+
+    # HOLD
+    collapse = deck_values((MODEL / "hold.sp").read_text(), ("t_collapse",))["t_collapse"]
+    hold = hold_delays(simulate(folder, "hold"), vdd, vddh, collapse)
+    railloss = max(trace(simulate(folder, "railloss"), "v(far)"))
 
     print(f"delay_error_pct = {delay_error(model, transistor):.3f}")
+    print(f"model_pwd_ns = {abs(model['tplh'] - model['tphl']) * 1e9:.4f}")
     for edge in ("tplh", "tphl"):
         print(f"model_{edge}_ns = {model[edge] * 1e9:.4f}")
         print(f"transistor_{edge}_ns = {transistor[edge] * 1e9:.4f}")
+    print(f"model_pd_row_ns = {hold['pd'] * 1e9:.3f}")
+    print(f"model_collapse_row_ns = {hold['collapse'] * 1e9:.2f}")
+    print(f"model_railloss_row_max_v = {railloss:.4g}")
     for edge in ("rise", "fall"):
         print(f"tau_shift_{edge}_ns = {parameters[f'tau_shift_{edge}'] * 1e9:.4f}")
         print(f"out_slew_{edge}_v_per_ns = {parameters[f'out_slew_{edge}'] * 1e-9:.4f}")
@@ -399,6 +413,12 @@ def main():
     print(f"r_pullup_ohm = {parameters['r_pullup']:.2f}")
     print(f"r_pulldown_ohm = {parameters['r_pulldown']:.2f}")
     print(f"driver_fit_residual_ps = {residual * 1e12:.2f}")
+    print(f"trip_fall_v = {parameters['trip_fall']:.4f}")
+    print(f"trip_rise_v = {parameters['trip_rise']:.4f}")
+    for edge in ("rise", "fall"):
+        print(f"tau_clamp_{edge}_ns = {parameters[f'tau_clamp_{edge}'] * 1e9:.3f}")
+    print(f"tau_rail_fall_ns = {parameters['tau_rail_fall'] * 1e9:.2f}")
+    print(f"tau_rail_rise_us = {parameters['tau_rail_rise'] * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -116,13 +116,8 @@ def test_shifter_fit_fails_without_a_vector():
 
 # DRIVER FIT
 def test_driver_ramp_follows_the_fitted_slews():
-    ramp, stop = fit.driver_ramp(VDDH, 5e9, 20e9)
-    values = ramp.removeprefix("pwl(").removesuffix(")").split()
-    times = [float(value) for value in values[0::2]]
-    assert values[1::2] == ["0", "0", "{vddh}", "{vddh}", "0"]
-    assert times[2] - times[1] == pytest.approx(1.0 * NS)
-    assert times[4] - times[3] == pytest.approx(0.25 * NS)
-    assert stop > times[4]
+    ramp = fit.driver_ramp(VDDH, 5e9, 20e9)
+    assert ramp == {"rise_time": pytest.approx(1.0 * NS), "fall_time": pytest.approx(0.25 * NS)}
 
 
 def test_least_squares_of_a_known_line():
@@ -199,11 +194,136 @@ def test_driver_fit_fails_without_a_load():
         fit.fit_driver(columns, 0.5, VDDH, LOADS)
 
 
-def test_driver_stages_name_each_load():
-    lines = fit.driver_stages(LOADS).split("\n")
-    assert "xdriver1 vddh 0 in row1 driver" in lines
-    assert "rload2 row2 far2 1000" in lines
-    assert "cload2 far2 0 1e-12" in lines
+def test_driver_loads_come_from_the_deck():
+    assert fit.driver_loads((fit.MODEL / "driver.sp").read_text()) == LOADS
+
+
+# DETECTOR FIT
+RATES = (10e3, 40e3)
+
+
+def detector_waves(trip_fall=1.19, trip_rise=1.25, lag_rise=5e-6, lag_fall=60e-9, pd_rise=5e-9, pd_fall=2e-9):
+    """The detector run of a detector that is exactly the model: trips, then lags after each crossing."""
+    slow, fast = RATES
+    low, end_down = 0.9, 3e-6 + (VDD - 0.9) / slow
+    end_up = end_down + (VDD - low) / slow
+    drop, fast_low = end_up + 2e-6, end_up + 3e-6
+    fast_up = fast_low + (VDD - low) / fast
+    loss, lost = fast_up + 2e-6, fast_up + 2e-6 + VDD / 1.8e6
+    supply = [(0, VDD), (3e-6, VDD), (end_down, low), (end_up, VDD), (drop, VDD), (fast_low, low),
+              (fast_up, VDD), (loss, VDD), (lost, 0), (lost + 1e-6, 0)]
+    pd = [(0, 0), (1e-6, 0), (1e-6 + 1e-10, VDD), (2e-6, VDD), (2e-6 + 1e-10, 0), (lost + 1e-6, 0)]
+
+    def after_ramp(start, level, top, rate):
+        return start + abs(top - level) / rate
+
+    clamp_edges = [
+        (1e-6 + 5e-11 + pd_rise, VDDH), (2e-6 + 5e-11 + pd_fall, 0.0),
+        (after_ramp(3e-6, trip_fall, VDD, slow), VDDH),
+        (after_ramp(end_down, trip_rise, low, slow) + lag_rise, 0.0),
+        (after_ramp(drop, trip_fall, VDD, (VDD - low) / 1e-6), VDDH),
+        (after_ramp(fast_low, trip_rise, low, fast) + lag_rise, 0.0),
+        (after_ramp(loss, trip_fall, VDD, 1.8e6) + lag_fall, VDDH),
+    ]
+    clamp, level = [(0, 0.0)], 0.0
+    for when, new in clamp_edges:
+        clamp += [(when - 1e-10, level), (when + 1e-10, new)]
+        level = new
+    clamp.append((lost + 1e-6, level))
+    times = sorted({time for points in (supply, pd, clamp) for time, _ in points}
+                   | {step * 1e-8 for step in range(int((lost + 1e-6) / 1e-8))})
+
+    def linear(points):
+        return sample([(time / NS, value) for time, value in points], times)
+
+    return {"time": times, "v(vdd)": linear(supply), "v(pd)": linear(pd), "v(clamp)": linear(clamp)}
+
+
+def test_detector_fit_of_a_known_detector():
+    parameters = fit.fit_detector(detector_waves(), VDD, VDDH, *RATES)
+    ln2 = math.log(2)
+    assert parameters["trip_fall"] == pytest.approx(1.19, abs=1e-4)
+    assert parameters["trip_rise"] == pytest.approx(1.25, abs=1e-4)
+    assert parameters["tau_clamp_rise"] == pytest.approx(5 * NS / ln2, rel=1e-3)
+    assert parameters["tau_clamp_fall"] == pytest.approx(2 * NS / ln2, rel=1e-3)
+    assert parameters["tau_rail_rise"] == pytest.approx((5e-6 - 2 * NS) / ln2, rel=1e-3)
+    assert parameters["tau_rail_fall"] == pytest.approx((60 - 5) * NS / ln2, rel=1e-3)
+
+
+def test_detector_fit_refuses_a_chattering_clamp():
+    waves = detector_waves()
+    clamp = waves["v(clamp)"]
+    index = len(clamp) // 2
+    clamp[index] = VDDH - clamp[index]
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(waves, VDD, VDDH, *RATES)
+
+
+def test_detector_fit_refuses_a_rising_trip_under_the_falling_one():
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(detector_waves(trip_rise=1.15), VDD, VDDH, *RATES)
+
+
+def test_detector_fit_refuses_a_rail_clamp_faster_than_pd():
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(detector_waves(lag_fall=3e-9), VDD, VDDH, *RATES)
+
+
+# HOLD
+HOLD_PD = [(0, 0), (100.0, 0), (100.1, VDD), (200.0, VDD), (200.1, 0), (1900, 0)]
+
+
+def test_hold_delays_of_known_edges():
+    far = [(0, 5), (105.0, 5), (107.0, 0), (205.0, 0), (207.0, 5), (700.0, 5), (702.0, 0), (1900, 0)]
+    delays = fit.hold_delays(waves({"v(pd)": HOLD_PD, "v(far)": far}), VDD, VDDH, 400 * NS)
+    assert delays["pd"] == pytest.approx(5.95 * NS, abs=1e-14)
+    assert delays["collapse"] == pytest.approx(301.0 * NS, abs=1e-14)
+
+
+@pytest.mark.parametrize("far", [
+    [(0, 0), (1900, 0)],
+    [(0, 5), (250.0, 5), (252.0, 0), (1900, 0)],
+    [(0, 5), (105.0, 5), (107.0, 0), (1900, 0)],
+])
+def test_hold_delays_refuse_a_row_that_is_not_held_or_not_back(far):
+    with pytest.raises(fit.FitError):
+        fit.hold_delays(waves({"v(pd)": HOLD_PD, "v(far)": far}), VDD, VDDH, 400 * NS)
+
+
+# DECKS
+def test_deck_values_and_fill():
+    deck = "title\n.param rise_time=1e-9\n.param r_load1=250  \n.param t_start=5n t_settle=20n\n"
+    assert fit.deck_values(deck, ("rise_time", "r_load1")) == {"rise_time": 1e-9, "r_load1": 250.0}
+    filled = fit.fill(deck, {"rise_time": 2.5e-10})
+    assert ".param rise_time=2.5e-10\n" in filled
+    assert ".param r_load1=250  \n" in filled
+    for names in (("t_start",), ("fall_time",)):
+        with pytest.raises(fit.FitError):
+            fit.deck_values(deck, names)
+    with pytest.raises(fit.FitError):
+        fit.fill(deck, {"fall_time": 1e-9})
+
+
+def test_card_passes_every_fitted_parameter_to_the_model():
+    card = (fit.MODEL / "card.spice").read_text()
+    source = (fit.MODEL / "adars.va").read_text()
+    names = ["trip_fall", "trip_rise", "tau_rail_fall", "tau_rail_rise", "tau_clamp_rise", "tau_clamp_fall",
+             "tau_shift_rise", "tau_shift_fall", "out_slew_rise", "out_slew_fall", "driver_threshold",
+             "tau_chain_rise", "tau_chain_fall", "r_pullup", "r_pulldown"]
+    fit.deck_values(card, names)
+    model_line = card[card.index(".model adars adars_model"):]
+    for name in names:
+        assert f"{name}={{{name}}}" in model_line
+        assert f"parameter real {name} " in source
+
+
+def test_decks_write_what_the_fit_reads():
+    for name, vectors in (("shifter", "v(in) v(out) v(xdriver.s1)"), ("driver", "v(in) v(far1) v(far2)"),
+                          ("detector", "v(vdd) v(pd) v(clamp)"), ("transistor", "v(in) v(far)"),
+                          ("model", "v(in) v(far)"), ("hold", "v(pd) v(far)"), ("railloss", "v(vdd) v(far)")):
+        deck = (fit.MODEL / f"{name}.sp").read_text()
+        assert f"wrdata {name}.txt {vectors}\n" in deck
+        assert "set num_threads=1" in deck
 
 
 # FILES AND LOGS
