@@ -98,10 +98,23 @@ flow:
 	@python3 flow/run_flow.py
 
 # DATASHEET PLOTS
-.PHONY: plots
-plots: netlists layout rtl
-	python3 bench/plots/top_waves.py tt
-	python3 bench/plots/layout_png.py
+# The sweeps run outside CI, one simulation at a time, into build/plots. The
+# machine's Python has no Matplotlib, so it goes into the project's environment.
+.PHONY: plots datasheet-plots plot-sweeps
+
+build/.setup-plots: build/.setup-venv
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	@touch $@
+
+plot-sweeps: netlists layout rtl
+	python3 bench/plots/sweeps.py
+
+plots: build/.setup-plots layout
+	$(VENV_PYTHON) bench/plots/datasheet.py
+	$(VENV_PYTHON) bench/plots/layout_png.py
+
+datasheet-plots: plot-sweeps
+	$(MAKE) plots
 
 # BEHAVIOURAL MODEL
 MODEL_OSDI := build/model/adars.osdi
