@@ -1,6 +1,9 @@
 * detector trips of both rails, short enough for a mismatch run
 * Both rails come up together from 0 with PD low. VDD then falls to 1.0 V and
-* returns at 20 mV/us, and VDDH falls to 2.5 V and returns at 60 mV/us.
+* returns, 100 us each way, and VDDH falls to 2.5 V and returns in the same times.
+* Gear integration: with the trapezoidal rule at 20 ns steps the rising VDD trip
+* of bench detector_trip read 5 to 6 mV low.
+.option method=gear
 .param t_settle=15u t_ramp=100u
 .param t_vdd_low={t_settle + t_ramp} t_vdd_back={t_settle + 2*t_ramp + 3u}
 .param t_h_start={t_vdd_back + 5u}

@@ -10,6 +10,11 @@
 .csparam t_loss={t_end_ramp + 50u}
 .csparam t_stop={trips > 0.5 ? t_end_ramp + 53u : 70u}
 
+* Gear integration, so that the ramps can take 20 ns steps. With the trapezoidal
+* rule at 20 ns steps the rising trip read 5 to 6 mV low against 2 ns steps.
+* Gear at 20 ns gave the 2 ns figures within 0.5 mV at tt and ff_hot.
+.option method=gear
+
 * SUPPLIES
 vvddh vddh 0 pwl 0 0 10u {vddh}
 vvdd vdd 0 pwl 0 0 10u 0 20u {vdd} {t_down} {vdd} {t_up} 1.0 {t_end_ramp} {vdd}
@@ -46,7 +51,7 @@ rout vddh outnode 100k
 .control
 set num_threads=1
 save v(vdd) v(vddh) v(half) v(pd) v(clamp) v(rail_ok) i(vsense_vddh) i(vsense_vdd)
-tran 2n $&t_stop uic
+tran 2n $&t_stop 0 20n uic
 
 * A failed measure keeps the value it had, so every figure starts at a marker and is
 * printed only if its measures moved off it.

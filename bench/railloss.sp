@@ -6,6 +6,11 @@ ADARS with the core rail absent
 .param vddh_ramp_s=10u
 .param t_float={vddh_ramp_s + 20u}
 .param t_stop={t_float + 30u}
+* Nothing switches fast here, so the step may grow with the ramp, 100 ns at 1 ms.
+* With Gear integration the 1 ms ramp at tt gave the row's highest voltage of the
+* trapezoidal rule at 20 ns steps (11.66 mV) in a quarter of the time.
+.param t_max={max(20n, vddh_ramp_s / 10000)}
+.option method=gear
 
 * SUPPLIES
 vvddh vddh 0 pwl(0 0 {vddh_ramp_s} {vddh})
@@ -34,7 +39,7 @@ xdut vdd vddh 0 in pd clk count count count count count count row adars
 rrow row far 500
 crow far 0 2p
 
-.tran 10n {t_stop} 0 20n uic
+.tran 10n {t_stop} 0 {t_max} uic
 
 .control
 set num_threads=1

@@ -41,8 +41,9 @@ xbcount count_src 0 0 vdd vdd count sky130_fd_sc_hd__buf_2
 * STEP CONTROL
 * The sequencer's flops need a tight truncation error. With the default trtol
 * and 1 ns steps, HOLD's master latch flipped when its set was released during
-* the clock's high phase, and the counter skipped counts.
-.option trtol=1
+* the clock's high phase, and the counter skipped counts. trtol=3 gave the same
+* figures as trtol=1 on bench vddh_dip at tt with a fifth fewer time points.
+.option trtol=3
 
 * CIRCUIT AND ROW
 .include ../spice/adars.spice

@@ -33,7 +33,7 @@ xbcount count_src 0 0 vdd vdd count sky130_fd_sc_hd__buf_2
 
 * STEP CONTROL
 * The sequencer's flops need a tight truncation error (see bench supply_order).
-.option trtol=1
+.option trtol=3
 
 * CIRCUIT AND ROW
 .include ../spice/adars.spice
