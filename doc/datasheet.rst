@@ -10,7 +10,7 @@ Awake, IN passes through the gating to the level shifter. Its thin pull-downs si
 
 When PD is asserted the reference stops, so the latch loses its pull-up, the sequencer sets HOLD, which pulls OUT low from the core side, and the detector raises CLAMP, which pulls OUT low from the 5 V side. Each of these alone holds the row low.
 
-When PD falls the reference restarts and settles within about 70 ns. The sequencer drops HOLD exactly N + 2 rising CLK edges after the first edge that samples the released reset, so the first edge reaches the row 701 to 713 ns after PD falls at the default count of 32 and 50 MHz, depending on the phase of PD against CLK and on the 6 to 17 ns that RAIL_OK takes to follow PD.
+When PD falls the reference restarts and settles within about 70 ns. The sequencer drops HOLD exactly N + 2 rising CLK edges after the first edge that samples the released reset, so the first edge reaches the row 712 to 773 ns after PD falls at the default count of 32 and 50 MHz, depending on the phase of PD against CLK and on the 23 to 74 ns that RAIL_OK takes to follow PD.
 
 With VDDH present and VDD absent the detector keeps CLAMP high. When the core rail sags while awake, the detector's fast comparator clamps the row before the level shifter loses control, and RAIL_OK resets the sequencer, so the row comes back N + 2 cycles after the rail does.
 
@@ -60,7 +60,7 @@ Pins
 Wake time against WAKE_COUNT
 ----------------------------
 
-HOLD falls N + 2 edges after the first edge that samples the released reset, and that edge comes within one period of PD falling. At 50 MHz the first row edge therefore comes between (N + 2) x 20 ns and (N + 3) x 20 ns after PD falls, plus the propagation delay.
+The sequencer's reset ends when RAIL_OK rises, 23 to 74 ns after PD falls (bench top at the four corners), because the detector sends its good signal only while PD is low. HOLD falls N + 2 edges after the first edge that samples the released reset, and that edge comes within one period. At 50 MHz the first row edge therefore comes (N + 2) x 20 ns to (N + 3) x 20 ns after RAIL_OK rises, plus about 2 ns of propagation delay.
 
 .. list-table::
    :header-rows: 1
@@ -70,18 +70,18 @@ HOLD falls N + 2 edges after the first edge that samples the released reset, and
      - Wake time at 50 MHz (ns)
    * - 0
      - 32
-     - 680 to 700
+     - 705 to 776
    * - 1 to 25
      - 26
-     - 560 to 580
-   * - 26 to 46
+     - 585 to 656
+   * - 26 to 43
      - WAKE_COUNT
-     - 560 to 980
-   * - 47 to 63
+     - 585 to 996
+   * - 44 to 63
      - WAKE_COUNT
-     - 980 to 1320, over the 1 us wake limit
+     - 945 to 1336, over the 1 us wake limit at some PD phases from 44 on
 
-The default count was simulated on transistors at every corner (701 to 713 ns over two PD phases), and WAKE_COUNT = 1, read as 26, at ss_cold (593 ns, bench top). The other rows of this table follow from the count, which the Icarus bench checks edge by edge.
+The default count was simulated on transistors at every corner (712 to 773 ns over two PD phases, bench top), and WAKE_COUNT = 1, read as 26, at ss_cold (653 ns). The other rows of this table follow from the count, which the Icarus bench checks edge by edge on the RTL and on the synthesised gates.
 
 Power-up and brown-out
 ----------------------
@@ -99,70 +99,83 @@ Because RAIL_OK follows PD through the detector, and the VDDH comparator restart
 
 A VDDH dip while awake forces a fresh count. A second reader of the VDDH comparator's node on the core rail sees a fall at 1.1 V/us to 0 V before VDDH passes 2.6 V at every corner (row vddh_dip_detect), the row stays low while VDDH is out, and HOLD falls 681 to 689 ns after RAIL_OK returns (bench vddh_dip).
 
-Electrical characteristics
---------------------------
-
-The results table of the README holds every figure at the four corners, from the latest ``signoff run signoff/adars.toml``, with the level shifter and the detector extracted from their layout. The table below was made from the schematic netlists before the level shifter was drawn, except the wake, which is from an earlier run (the README holds the latest); the README's figures differ from it by the drawn level shifter (0.06 to 0.18 ns of delay, doc/layout.rst).
+Operating range
+---------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Typical (tt)
-     - Worst over corners
-     - Limit
-   * - Propagation delay, IN to 50% at the far node
-     - 1.94 ns
-     - 2.29 ns (ss_hot)
-     - 5.0 ns
-   * - Row rise and fall, 10 to 90%
-     - 2.55 / 2.42 ns
-     - 2.63 ns (ss_hot)
-     - 5.0 ns
-   * - Wake at the default count
-     - 701 ns
-     - 713 ns (ss_cold, ss_hot)
-     - 1000 ns
-   * - Pulse-width distortion, worst of 20 samples
-     - 0.29 ns
-     - 0.44 ns (ss_cold)
-     - 1.5 ns
-   * - Power-down current, both rails
-     - 
-     - 0.29 uA (ff_hot)
-     - 1.0 uA
-   * - Active static current, both rails
-     - 13.3 uA
-     - 
-     - 40 uA
-   * - Energy per row cycle at 100 ns, CLK running
-     - 69.5 pJ
-     - 
-     - 70 pJ (stretch)
-   * - Detector falling / rising trip
-     - 1.19 / 1.28 V
-     - 1.19 to 1.45 V
-     - 1.10 V or more / 1.55 V
-   * - Rail loss to CLAMP, VDD falling in 1 us
-     - 49 ns
-     - 60 ns (ss_cold)
-     - 100 ns
+   * - Quantity
+     - Range
+   * - VDD
+     - 1.62 to 1.98 V
+   * - VDDH
+     - 4.5 to 5.5 V
+   * - Temperature
+     - -40 to 85 C
+   * - CLK
+     - 50 MHz while waking, may stop in power-down
+   * - Row load
+     - 500 ohm in series with 2 pF, edges and delays taken at the far node
+   * - VDDH in range before PD is released
+     - 6 us, for the wake to stay within 1 us
+   * - WAKE_COUNT
+     - 0 (32), 1 to 25 (26) or 26 to 43 for a wake within 1 us
+
+Electrical characteristics
+--------------------------
+
+Every figure below is the worst of its corner in one run of ``signoff run signoff/adars.toml``, over the mismatch samples and swept conditions that a row has. The level shifter and the detector are drawn and simulated from their extraction (capacitance only), while the bias, the driver and the sequencer's standard cells are simulated from their netlists. The source column says which: "extracted core" is the whole circuit or a part of it with both drawn cells, "extracted detector" a bench of the drawn detector alone, and "model" a figure of the Verilog-A model fitted at that corner on the extracted cells. The corners are tt (1.8 V, 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C), ss_hot (1.62 V, 4.5 V, 85 C) and ff_hot (1.98 V, 5.5 V, 85 C), with the passives moved with the process.
+
+.. include:: results.rst
+
+Behavioural model
+-----------------
+
+``model/adars.va`` models the signal path from IN to ROW and the hold that the detector applies when VDD is lost or PD is asserted, with parameters fitted at each corner from block runs of the extracted level shifter and detector (the model notes give the equations and the fit). Its delay is within 1% of the transistors' at every corner (row model_delay, limit 15%), and it predicts 0.25 to 0.29 ns of pulse-width distortion without mismatch (row model_pwd, limit 0.7 ns, the systematic part of the budget). On bench railloss at tt its row stays at 0.06 to 0.12 mV, against 12 to 18 mV on the transistors, because the model has no leakage or capacitance from VDDH to ROW. The model leaves out the wake sequencer, so a system simulation drives HOLD itself.
 
 Curves
 ------
 
-.. figure:: plots/row_edges.png
-
-   Row edges at the far node at tt. Bench top, schematic, made by ``make plots``.
+The curves are drawn by ``bench/plots/datasheet.py`` from the runs that ``bench/plots/sweeps.py`` makes with ``signoff sim``, one at a time, into ``build/plots`` (``make datasheet-plots``). They run at tt, except the power-down current, which is taken at ff_hot. Each figure prints the command that made it, and all come from the extracted core.
 
 .. figure:: plots/wake.png
 
-   Wake at the default count with IN held high at tt: CLAMP releases within a nanosecond of PD, and the row rises 692 ns after PD falls. Bench top, schematic, made by ``make plots`` before the RAIL_OK stage was changed; the wake at tt is now 732 ns (CI run of commit 126c2d5, extracted core).
+   PD, CLAMP and the far row node over two wakes at the default count and the short pattern at tt. The wakes take 732 and 721 ns. Run top_tt, extracted core.
 
-Limits of this release
-----------------------
+.. figure:: plots/row_edges.png
 
-- The level shifter and the detector are drawn and simulated extracted (capacitance only). The bias and the driver are schematics with estimated wire loads.
-- The detector's VDD trips spread with a sigma of about 70 to 100 mV over mismatch, so at ff_hot some samples rise above 1.55 V (row detector_mismatch_rise, 1.579 V, open).
-- At the crossings of process, passives and supplies (run before the detector was drawn into every bench) the detector's trips leave their window, and at ss, 85 C, low-resistance passives, VDD 1.62 V and VDDH 5.5 V the rail is never called good, so the circuit does not wake there (doc/crossings.rst).
-- The Verilog-A model covers the signal path (IN to ROW with HOLD). Power-down, the clamp and the wake count are not modelled. Its equations and fit are in the model notes.
+   Row rising and falling edges at the far node (500 ohm, 2 pF) at tt. Run top_tt, extracted core.
+
+.. figure:: plots/delay.png
+
+   Delay of both edges, rise and fall time at tt against VDD and temperature. Runs top_vdd and top_temp, extracted core. The point at -40 C is drawn open because that run is voided by its second wake (see below).
+
+.. figure:: plots/pulse_width.png
+
+   Pulse-width distortion without mismatch at tt against VDD and temperature. Runs pwd_vdd and pwd_temp, extracted level shifter (bench pwd has no detector).
+
+.. figure:: plots/current.png
+
+   Power-down current at ff_hot and active current at tt against temperature, both rails and each rail alone. Runs powerdown_temp and idle_temp, extracted core.
+
+.. figure:: plots/pwd_mismatch.png
+
+   Pulse-width distortion of 20 fixed-seed mismatch samples at each corner. Runs pwd_mismatch_tt, pwd_mismatch_ss_cold, pwd_mismatch_ss_hot and pwd_mismatch_ff_hot, extracted level shifter.
+
+.. figure:: plots/layout_level_shifter.png
+
+   Drawn level shifter, from ``layout/core.py`` (``bench/plots/layout_png.py``).
+
+.. figure:: plots/layout_detector.png
+
+   Drawn detector, from ``layout/core.py`` (``bench/plots/layout_png.py``).
+
+Open items
+----------
+
+Each of these stands in ``signoff/pending`` with its reason, and the attempts at each are in the design failure notes.
+
+- The detector's rising VDD trip spreads with a sigma of about 70 to 100 mV over mismatch, and its highest sample at ff_hot lies above 1.55 V (row detector_mismatch_rise). The falling trip stays above 1.10 V in every sample. A part whose rail is called good late wakes late, and never lifts the row early.
+- At the crossings of process, passives and supplies (run once before the detector was drawn into every bench) the detector's trips leave their window, and at ss, 85 C, low-resistance passives, VDD 1.62 V and VDDH 5.5 V the rail is never called good, so the circuit does not wake there (the crossing notes).
+- Energy per row cycle is 70.5 pJ at tt against the 70 pJ stretch goal, which gates nothing.
