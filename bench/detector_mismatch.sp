@@ -2,7 +2,8 @@
 * Both rails come up together from 0 with PD low. VDD then falls to 1.0 V and
 * returns, 100 us each way, and VDDH falls to 2.5 V and returns in the same times.
 * Gear integration: with the trapezoidal rule at 20 ns steps the rising VDD trip
-* of bench detector_trip read 5 to 6 mV low.
+* read 3 to 13 mV low. Gear at 20 ns gave the trips of 10 ns steps within 1 mV
+* (three samples at ff_hot).
 .option method=gear
 .param t_settle=15u t_ramp=100u
 .param t_vdd_low={t_settle + t_ramp} t_vdd_back={t_settle + 2*t_ramp + 3u}

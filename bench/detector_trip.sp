@@ -30,12 +30,12 @@ vsense_vdd vdd vdd_dut 0
 vpdin pdin 0 pwl 0 0 40u 0 40.001u {vdd} 60u {vdd} 60.001u 0
 xpdbuf pdin 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 
-* The run's 2 ns step would swallow the PD to CLAMP edges. Each pulse edge is a
+* The run's 20 ns steps would swallow the PD to CLAMP edges. Each pulse edge is a
 * breakpoint, so these trains hold the step near 10 ps for 10 ns after each PD edge,
-* and near 50 ps for the first microsecond of the rail loss.
+* and near 250 ps for the first microsecond of the rail loss.
 vstep_rise step_rise 0 pulse(0 1 40u 5p 5p 5p 20p 500)
 vstep_fall step_fall 0 pulse(0 1 60u 5p 5p 5p 20p 500)
-vstep_loss step_loss 0 pulse(0 1 {t_loss} 25p 25p 25p 100p 10000)
+vstep_loss step_loss 0 pulse(0 1 {t_loss} 100p 100p 100p 500p 2000)
 rstep_rise step_rise 0 1k
 rstep_fall step_fall 0 1k
 rstep_loss step_loss 0 1k

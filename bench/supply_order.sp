@@ -2,10 +2,10 @@
 * VDD rises first and VDDH ramps in vddh_ramp_s, with IN toggling every 100 ns.
 * The row must stay low until HOLD falls, HOLD must fall N + 2 to N + 3 clock
 * periods after RAIL_OK rises, and the row must then follow IN with full edges.
-* The clock starts once VDDH passes 2.9 V, below the rising VDDH trip at every
-* corner (3.1 V at the lowest, ff_hot). Before that the sequencer is held in reset by
-* RAIL_OK in any case, and a RAIL_OK that rises before the clock shows up as a
-* late HOLD.
+* The clock starts once VDDH passes 3.1 V, 0.2 V below the lowest rising VDDH
+* trip of any corner and mismatch sample (3.32 V at ss_hot, bench
+* detector_mismatch). Before that the sequencer is held in reset by RAIL_OK in
+* any case, and a RAIL_OK that rises before the clock shows up as a late HOLD.
 * While VDDH ramps and the clock is stopped, IN toggles with a period of a
 * fiftieth of the ramp (200 ns at the least), so that it is high and low in turn
 * at every 2% of VDDH's ramp; from the first period boundary after the clock
@@ -13,7 +13,7 @@
 * cost most of the run's time and visited each 5 mV of VDDH in both states.
 .param vddh_ramp_s=1u
 .param t_vddh=3u
-.param t_clock={t_vddh + vddh_ramp_s * 2.9 / vddh}
+.param t_clock={t_vddh + vddh_ramp_s * 3.1 / vddh}
 .param in_slow={max(200n, vddh_ramp_s / 50)}
 .param t_in_fast={t_vddh + in_slow * ceil((t_clock - t_vddh) / in_slow)}
 .csparam t_clock={t_clock}

@@ -112,4 +112,4 @@ Benches
 - **Benches that missed a case.** Bench top released PD at one clock phase, 10 ns before the sampling edge, and no check caught a HOLD edge one period late; it now also releases PD 1 ns after an edge and holds each row edge to within one period. Bench sag judged only the IN-low halves; every half is now judged against CLAMP. Bench top_long stopped checking about 190 ns before its second wake's edge. The bias benches loaded IBN with MREF alone; they now drive the level shifter, and no figure moved.
 - **Sag bench too slow with the sequencer.** The 100 us sag with the sequencer's 52 cells in transistors would have taken about 20 minutes a corner. The sag bench now holds HOLD low itself and keeps only the four analog blocks, which is the harder case for the row, and takes about 45 s.
 - **CI over its 30 minutes.** With the drawn detector in every bench a clean-clone `.ci/run` took 37.9 minutes on 8 cores. The whole-circuit benches spend about 2,900 time points per microsecond while the clock runs, against about 225 while it is stopped (a hand run of bench supply_order at tt with `rusage`). IN now toggles once per fiftieth of a VDDH ramp until the clock starts (supply_order) or stays low until it starts (vddh_dip), the sequencer's benches take trtol = 3 (a fifth fewer time points than trtol = 1, with HOLD's timing within 0.3 ns at tt, ss_cold and ff_hot), the 5.5 V PD-latch run of detector_trip ends after its PD edges, and the slow ramps of detector_trip and railloss take longer steps with Gear integration.
-- **Rising trip read low with the trapezoidal rule.** Bench detector_trip at 20 ns steps read the rising VDD trip 5 to 6 mV lower and the hysteresis 4 to 6 mV smaller than at 2 ns steps (tt and ff_hot). Gear integration at 20 ns steps gives the 2 ns figures within 0.5 mV. Bench detector_mismatch, which had run at 20 ns steps with the trapezoidal rule, now uses Gear too, and its rising trips read 3 to 13 mV higher (three samples at ff_hot).
+- **Rising trip read low with the trapezoidal rule.** Bench detector_trip at 20 ns steps read the rising VDD trip 5 to 6 mV lower and the hysteresis 4 to 6 mV smaller than at 2 ns steps (tt and ff_hot). Gear integration at 20 ns steps gives the 2 ns figures within 0.5 mV. Bench detector_mismatch, which had run at 20 ns steps with the trapezoidal rule, now uses Gear too, and its rising trips read 3 to 13 mV higher (three samples at ff_hot), within 1 mV of Gear at 10 ns steps. Gear at 50 ns moved one sample by 10 mV, so the steps stay at 20 ns.

@@ -124,6 +124,6 @@ On 8 cores `.ci/run` took 37.5 minutes of wall time on a clean clone with an emp
 | `model/` | the Verilog-A model and its fitting bench |
 | `flow/` | the sequencer's synthesis and OpenROAD flow |
 | `signoff/` | `adars.toml`, the locked limits copy, and `pending` |
-| `tests/` | our own tests, planted faults (`faults/`), inputs (`cases/`, `fixtures/`) |
+| `tests/` | our own tests, planted faults (`faults/`) and the test inputs that we write (`cases/`); no test input is taken from elsewhere, so there is no `fixtures/` yet |
 | `layout/` | `core.py`, the drawn core (level shifter and detector) |
 | `doc/` | datasheet, sizing sheet, design review, design failures, layout notes, crossings, plots |
