@@ -39,8 +39,18 @@ xbcount5 count5_src 0 0 vdd vdd count5 sky130_fd_sc_hd__buf_2
 * HOLD drops on the edge N + 2 periods after the
 * first rising CLK edge past that release. The row must stay low until 10 ns
 * before that edge and be up 15 ns after it, 5 ns before a drop one period late
-* would come.
+* would come. A release within 1 ns of an edge may be taken by that edge or the
+* next, so the low window ends before the earlier drop and the high sample
+* follows the later one. At tt and VDDH 5.5 V, RAIL_OK rises 19 ns after PD,
+* and the second release reaches the flops with the edge at 1730 ns.
 .csparam wake_cycles_run={wake_cycles}
+
+* STEP CONTROL
+* The sequencer's flops need a tight truncation error. With the default trtol
+* at tt and -40 C, RESET_B rising 4 ns into the clock's high phase flipped two
+* of the counter's master latches in one 0.5 ns step, and the count restarted
+* at its value before power-down.
+.option trtol=1
 
 * CIRCUIT AND ROW
 .include ../spice/adars.spice
@@ -70,14 +80,15 @@ meas tran ok_first when v(xdut.rail_ok)=$&half rise=1 from=$&pd_off_first
 meas tran ok_again when v(xdut.rail_ok)=$&half rise=1 from=$&pd_off_again
 let release_first = max(pd_off_first, ok_first)
 let release_again = max(pd_off_again, ok_again)
-let edge_first = 10n + 20n * ceil((release_first - 10n) / 20n)
-let edge_again = 10n + 20n * ceil((release_again - 10n) / 20n)
-let hold_edge = edge_first + (wake_cycles_run + 2) * 20n
-let hold_edge_again = edge_again + (wake_cycles_run + 2) * 20n
-let early_end = hold_edge - 10n
-let early_again_end = hold_edge_again - 10n
-let up_at = hold_edge + 15n
-let up_again_at = hold_edge_again + 15n
+let edge_first_soon = 10n + 20n * ceil((release_first - 11n) / 20n)
+let edge_first_late = 10n + 20n * ceil((release_first - 9n) / 20n)
+let edge_again_soon = 10n + 20n * ceil((release_again - 11n) / 20n)
+let edge_again_late = 10n + 20n * ceil((release_again - 9n) / 20n)
+let wake_wait = (wake_cycles_run + 2) * 20n
+let early_end = edge_first_soon + wake_wait - 10n
+let early_again_end = edge_again_soon + wake_wait - 10n
+let up_at = edge_first_late + wake_wait + 15n
+let up_again_at = edge_again_late + wake_wait + 15n
 meas tran early max v(far) from=0 to=$&early_end
 meas tran early_again max v(far) from=1600n to=$&early_again_end
 meas tran up find v(far) at=$&up_at
