@@ -21,6 +21,10 @@ xbin in_src 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
 vcount_src count_src 0 0
 xbcount count_src 0 0 vdd vdd count sky130_fd_sc_hd__buf_2
 
+* STEP CONTROL
+* Two wakes, so the sequencer's flops need the tight truncation error of bench top.
+.option trtol=1
+
 * CIRCUIT AND ROW
 .include ../spice/adars.spice
 .include ../build/rtl/wake_sequencer.spice

@@ -96,6 +96,7 @@ Wake sequencer
 
 - **HOLD reported undriven after mapping.** The kit cells were unknown black boxes, so Yosys had no pin directions. The synthesis script reads the Liberty file first.
 - **Liberty leakage is pessimistic.** The Liberty averages at ff_100C_1v95 sum to about 0.30 uA, over the 0.20 uA budget, while ngspice at the same conditions gives 14 nA. The power-down figure comes from ngspice.
+- **Second wake miscounted at tt, -40 C.** In a sweep outside CI (`signoff sim signoff/adars.toml top --corner tt --at temp=-40 -j 1`), the second wake of bench top never came at the default count, and came after 261 ns with WAKE_COUNT = 1. RESET_B rose 4 ns into the clock's high phase, and in one 0.5 ns step count0's and count5's latches jumped to their other state, so the count restarted at 33 and wrapped. The masters held their reset value throughout power-down and the counter's inputs were 0. The nodes rang by about 10 mV from step to step, and with trtol = 1 or Gear integration the count is exact, so the flip is numerical. Benches top and top_long now set trtol = 1, and row function_cold keeps the case at tt and -40 C. Bench top also accepts either clock edge for a release within 1 ns of it, since at tt and VDDH 5.5 V the release reaches the flops with the 1730 ns edge and the wake came one period before the bench's exact edge.
 
 Model
 -----
@@ -111,5 +112,5 @@ Benches
 - **Stopped clock still cost time.** In the 100 us ramp the clock source had zero amplitude, but its edges still forced time points, and the run took 10 minutes. The stopped clock now starts after the end of the run, and the run takes under a minute.
 - **Benches that missed a case.** Bench top released PD at one clock phase, 10 ns before the sampling edge, and no check caught a HOLD edge one period late; it now also releases PD 1 ns after an edge and holds each row edge to within one period. Bench sag judged only the IN-low halves; every half is now judged against CLAMP. Bench top_long stopped checking about 190 ns before its second wake's edge. The bias benches loaded IBN with MREF alone; they now drive the level shifter, and no figure moved.
 - **Sag bench too slow with the sequencer.** The 100 us sag with the sequencer's 52 cells in transistors would have taken about 20 minutes a corner. The sag bench now holds HOLD low itself and keeps only the four analog blocks, which is the harder case for the row, and takes about 45 s.
-- **CI over its 30 minutes.** With the drawn detector in every bench a clean-clone `.ci/run` took 37.9 minutes on 8 cores. The whole-circuit benches spend about 2,900 time points per microsecond while the clock runs, against about 225 while it is stopped (a hand run of bench supply_order at tt with `rusage`). IN now toggles once per fiftieth of a VDDH ramp until the clock starts (supply_order) or stays low until it starts (vddh_dip), the sequencer's benches take trtol = 3 (a fifth fewer time points than trtol = 1, with HOLD's timing within 0.3 ns at tt, ss_cold and ff_hot), the 5.5 V PD-latch run of detector_trip ends after its PD edges, and the slow ramps of detector_trip and railloss take longer steps with Gear integration.
+- **CI over its 30 minutes.** With the drawn detector in every bench a clean-clone `.ci/run` took 37.9 minutes on 8 cores. The whole-circuit benches spend about 2,900 time points per microsecond while the clock runs, against about 225 while it is stopped (a hand run of bench supply_order at tt with `rusage`). IN now toggles once per fiftieth of a VDDH ramp until the clock starts (supply_order) or stays low until it starts (vddh_dip), the 5.5 V PD-latch run of detector_trip ends after its PD edges, and the slow ramps of detector_trip and railloss take longer steps with Gear integration.
 - **Rising trip read low with the trapezoidal rule.** Bench detector_trip at 20 ns steps read the rising VDD trip 5 to 6 mV lower and the hysteresis 4 to 6 mV smaller than at 2 ns steps (tt and ff_hot). Gear integration at 20 ns steps gives the 2 ns figures within 0.5 mV. Bench detector_mismatch, which had run at 20 ns steps with the trapezoidal rule, now uses Gear too, and its rising trips read 3 to 13 mV higher (three samples at ff_hot), within 1 mV of Gear at 10 ns steps. Gear at 50 ns moved one sample by 10 mV, so the steps stay at 20 ns.
