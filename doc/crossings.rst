@@ -120,9 +120,13 @@ Three rows belong to the crossings alone:
      - at most 5.0 ns
      - propagation delay of the falling edge at the far row node
 
-The level shifter is simulated from its extracted layout (capacitance only),
-and the bias, detector and driver from their schematics, since they are not
-drawn yet.
+The bias, level shifter and driver rows below come from the first run, with the
+level shifter simulated from its extracted layout (capacitance only) and the
+bias, detector and driver from their schematics. The detector's rows come from
+a second run of its two benches once the detector was drawn and extracted
+(``python3 bench/crossings.py --bench detector_trip --bench detector_startup``
+on commit cb384e9, whose working tree differed only in benches top and top_long
+and in documents), with Gear integration in detector_trip.
 
 Results
 -------
@@ -268,7 +272,7 @@ PD release and the 100 us core ramp.
      - 2.04
      - 2.03
 
-**Detector trips** (bench detector_trip).
+**Detector trips** (bench detector_trip), drawn detector.
 
 .. list-table::
    :header-rows: 1
@@ -279,52 +283,52 @@ PD release and the 100 us core ramp.
      - Hysteresis (mV), at least 30
      - VDD less falling trip (mV), at least 50
    * - ss_cold_high_supply
-     - 1.240
-     - 1.330
-     - 89.8
-     - 740
+     - 1.212
+     - 1.269
+     - 56.4
+     - 767
    * - ff_hot_low_supply
-     - 1.170
-     - 1.286
-     - 116
-     - 450
+     - 1.199
+     - 1.274
+     - 75.7
+     - 421
    * - ss_hot_low_passives
-     - 1.381
-     - 1.531
-     - 149
-     - 239
-   * - ss_cold_low_passives
-     - 1.260
-     - 1.357
-     - 96.8
-     - 360
-   * - ff_hot_high_passives
-     - 1.205
      - 1.333
-     - 128
-     - 775
+     - 1.409
+     - 76.6
+     - 287
+   * - ss_cold_low_passives
+     - 1.228
+     - 1.290
+     - 62.6
+     - 392
+   * - ff_hot_high_passives
+     - 1.234
+     - 1.327
+     - 92.3
+     - 746
    * - ff_cold_high_passives
-     - **1.098, missed**
-     - 1.181
-     - 83.0
-     - 882
+     - 1.120
+     - 1.187
+     - 66.9
+     - 860
    * - ff_cold_high_passives_low_supply
-     - **1.059, missed**
-     - 1.122
-     - 63.2
-     - 561
+     - **1.069, missed**
+     - 1.137
+     - 68.7
+     - 551
    * - ss_hot_low_passives_high_supply
-     - 1.488
-     - **1.646, missed**
-     - 158
-     - 492
+     - 1.426
+     - 1.499
+     - 73.0
+     - 554
    * - ss_hot_low_passives_high_vddh
-     - **--, CLAMP never released**
-     - **--**
-     - **--**
-     - **--**
+     - 1.426
+     - 1.499
+     - 73.0
+     - 194
 
-**Detector timing and start-up** (benches detector_trip and detector_startup).
+**Detector timing and start-up** (benches detector_trip and detector_startup), drawn detector.
 
 .. list-table::
    :header-rows: 1
@@ -335,50 +339,50 @@ PD release and the 100 us core ramp.
      - Bias settling (us), at most 20
      - Lowest CLAMP over VDDH, at least 0.5
    * - ss_cold_high_supply
-     - 2.22 / 0.99
-     - 49.0
-     - 3.26
-     - 0.925
+     - 4.68 / 1.70
+     - 59.0
+     - 6.28
+     - 0.849
    * - ff_hot_low_supply
-     - 2.79 / 1.06
-     - 45.3
-     - 2.03
+     - 6.06 / 1.94
+     - 55.9
+     - 4.07
      - 1.000
    * - ss_hot_low_passives
-     - 3.54 / 1.30
-     - 47.1
-     - 1.96
-     - 1.000
+     - 7.80 / 2.46
+     - 56.9
+     - 3.49
+     - 0.826
    * - ss_cold_low_passives
-     - 2.59 / 1.10
-     - 53.2
-     - 2.34
-     - 0.905
+     - 5.64 / 2.10
+     - 60.7
+     - 4.11
+     - 0.816
    * - ff_hot_high_passives
-     - 2.43 / 1.02
-     - 43.0
-     - 2.44
+     - 5.14 / 1.72
+     - 55.0
+     - 5.13
      - 1.000
    * - ff_cold_high_passives
-     - 1.82 / 0.85
-     - 55.0
-     - 3.82
-     - 0.925
+     - 3.76 / 1.42
+     - 64.0
+     - 8.99
+     - 0.847
    * - ff_cold_high_passives_low_supply
-     - 2.16 / 0.99
-     - 70.0
-     - 3.89
-     - 0.943
+     - 4.51 / 1.74
+     - 72.7
+     - 8.08
+     - 0.847
    * - ss_hot_low_passives_high_supply
-     - 2.90 / 1.07
-     - 45.0
-     - 2.08
-     - 1.000
+     - 6.37 / 1.94
+     - 55.0
+     - 3.91
+     - 0.824
    * - ss_hot_low_passives_high_vddh
-     - **--**
-     - **--**
-     - **--, CLAMP never released**
-     - **--**
+     - 6.62 / 2.55
+     - 53.8
+     - 3.91
+     - 0.824
 
 What moved
 ----------
@@ -395,49 +399,38 @@ What moved
   floor and 231 mV under that crossing's own falling trip.
 - The driver's delays stay between 1.44 and 2.21 ns and the nominal pulse-width
   distortion below 0.37 ns.
-- The detector's trips move far more than at the corners. Its replica (a thick
-  and a thin NMOS, both gated by VDD) must sink a mirror of the detector's own
-  bias, which is a PTAT current over res_high_po. Low-resistance passives raise
-  both trips (the falling trip goes from 1.269 V at ss_hot to 1.381 V with low
-  passives), high ones lower them (1.303 V at ff_hot, 1.205 V with high
-  passives), cold lowers them by about 0.1 V in ff, and one volt more of VDDH
-  raises them by 40 to 130 mV. The last is most likely the output conductance
-  of the load mirrors, which the design failure notes already record at ff_hot.
-  Over all
-  crossings the falling trip spans 1.059 to 1.488 V and the rising trip 1.122 to
-  1.646 V.
+- The drawn detector's trips move far less than those of the schematic first
+  run here. Besides its wiring, it has since gained a fast replica cascode (M31)
+  and a mirror (M11) twice as wide, and the VDDH comparator. Low-resistance
+  passives still raise both trips (the falling trip goes from 1.236 V at ss_hot
+  to 1.333 V with low passives), and cold fast devices with high passives lower
+  them. Over all crossings the falling trip spans 1.069 to 1.426 V and the
+  rising trip 1.138 to 1.499 V.
 
 Misses
 ------
 
-- **Falling trip below 1.10 V** at ff, -40 C with high passives: 1.098 V at
-  1.98 V and 5.5 V, and 1.059 V at 1.62 V and 4.5 V. The trip is still 0.19 V
-  above the level shifter's control-loss VDD at the same crossing (0.872 V), so
-  the clamp still comes before control is lost, but the row is missed.
-- **Rising trip above 1.55 V** at ss, 85 C with low passives and VDDH at 5.5 V:
-  1.646 V. With VDD at 1.98 V the detector still calls the rail good.
-- **No wake at ss, 85 C, low passives, VDD 1.62 V and VDDH 5.5 V.** The rising
-  trip lies above the core rail, so the detector never calls the rail good.
-  CLAMP falls with PD and rises again 0.9 us later, RAIL_OK stays low, and
-  neither detector bench gives its figures. The whole circuit was run
-  once at this crossing with bench top, and bench detector_powerup was run once
-  as well (``signoff sim build/crossings/crossings.toml top --corner
-  ss_hot_low_passives_high_vddh``, and the same for detector_powerup). The row
-  never rose (top prints ``errors = 7``), and RAIL_OK was still low at the end
-  of the power-up run.
+- **Falling trip below 1.10 V** at ff, -40 C, high passives, VDD 1.62 V and
+  VDDH 4.5 V: 1.069 V (the schematic detector gave 1.059 V there, and 1.098 V at
+  1.98 V and 5.5 V, which the drawn one now meets at 1.120 V). The level
+  shifter's control-loss VDD at that crossing is 0.872 V, so the clamp still
+  comes 0.2 V before control is lost, but the row is missed.
 
-The three are the same fault seen from both ends. The two trips together span
-0.59 V over the crossings, against the 0.45 V between the 1.10 V floor and the
-1.55 V ceiling, so neither a shift of the trips nor a smaller hysteresis can
-mend it. The replica's load must
-depend less on the passives and on VDDH. Until that is done these cases are
-listed as open.
+The schematic detector also missed the rising trip (1.646 V at ss, 85 C, low
+passives, 1.98 V and 5.5 V) and never called the rail good at ss, 85 C, low
+passives, VDD 1.62 V and VDDH 5.5 V. The drawn detector's rising trip is at most
+1.499 V at both, below the lowest VDD.
+With the drawn detector the whole circuit wakes at the second of these
+(``signoff sim build/crossings/crossings.toml top --corner
+ss_hot_low_passives_high_vddh -j 1``): no wrong row level, a wake of 732 ns and
+2.11 ns of delay, with RAIL_OK 33 ns after PD.
 
 Not run
 -------
 
-Only the six benches above were run at the crossings, except for the one run
-each of top and detector_powerup at ss_hot_low_passives_high_vddh. No crossing
+Only the six benches above were run at the crossings, except for runs of top
+and detector_powerup at ss_hot_low_passives_high_vddh with the schematic
+detector, and of top there with the drawn one. No crossing
 had mismatch samples, and the detector's mismatch spreads its trips further.
 The other benches (railloss, ramp, sag, brownout, powerdown and the rest) were
 not run at any crossing.

@@ -174,8 +174,8 @@ The curves are drawn by ``bench/plots/datasheet.py`` from the runs that ``bench/
 Open items
 ----------
 
-Each of these stands in ``signoff/pending`` with its reason, and the attempts at each are in the design failure notes.
+The first two stand in ``signoff/pending`` with their reasons, and the attempts at each are in the design failure notes.
 
 - The detector's rising VDD trip spreads with a sigma of about 70 to 100 mV over mismatch, and its highest sample at ff_hot lies above 1.55 V (row detector_mismatch_rise). The falling trip stays above 1.10 V in every sample. A part whose rail is called good late wakes late, and never lifts the row early.
-- At the crossings of process, passives and supplies (run once before the detector was drawn into every bench) the detector's trips leave their window, and at ss, 85 C, low-resistance passives, VDD 1.62 V and VDDH 5.5 V the rail is never called good, so the circuit does not wake there (the crossing notes).
+- At one crossing of process, passives and supplies (ff, -40 C, high-resistance passives, VDD 1.62 V, VDDH 4.5 V) the detector's falling trip is 1.069 V, below the 1.10 V row, though still 0.2 V above the VDD at which the level shifter loses control there (the crossing notes). Every other detector row holds at the nine crossings, and the whole circuit wakes at the crossing where the schematic detector never called the rail good.
 - Energy per row cycle is 70.5 pJ at tt against the 70 pJ stretch goal, which gates nothing.

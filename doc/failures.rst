@@ -66,7 +66,7 @@ Detector
   2. A wider fast replica (M31 at 0.84 and 1.26 um) to lower its overdrive: the crossings then follow the slow replica (falling 1.05 to 1.20 V, rising 1.14 to 1.35 V), which sits 0.1 V too low, and the fast trip at tt fell to 1.02 to 1.08 V, too late for sag_fast_clamp.
   3. A 2 to 4 Mohm strip under the slow replica and a fourth and fifth stacked segment to lift the slow trip: the strip lifted it by only 12 to 23 mV, and five segments lifted it by 0.1 V but raised its sigma from 25 to 35 mV and its rising trip to 1.52 V at a crossing.
 
-  With attempts 6 to 8 of the mismatch note, these show the same cause. Listed as open.
+  With attempts 6 to 8 of the mismatch note, these show the same cause. A second run with the drawn detector (which by then had a wider M31 and M11 and the VDDH comparator) left one miss: the falling trip is 1.069 V at ff, -40 C, high passives, 1.62 V and 4.5 V. The rising trip stays at or below 1.499 V, so the rail is called good at every crossing. Listed as open.
 
 Layout
 ------
@@ -112,5 +112,5 @@ Benches
 - **Stopped clock still cost time.** In the 100 us ramp the clock source had zero amplitude, but its edges still forced time points, and the run took 10 minutes. The stopped clock now starts after the end of the run, and the run takes under a minute.
 - **Benches that missed a case.** Bench top released PD at one clock phase, 10 ns before the sampling edge, and no check caught a HOLD edge one period late; it now also releases PD 1 ns after an edge and holds each row edge to within one period. Bench sag judged only the IN-low halves; every half is now judged against CLAMP. Bench top_long stopped checking about 190 ns before its second wake's edge. The bias benches loaded IBN with MREF alone; they now drive the level shifter, and no figure moved.
 - **Sag bench too slow with the sequencer.** The 100 us sag with the sequencer's 52 cells in transistors would have taken about 20 minutes a corner. The sag bench now holds HOLD low itself and keeps only the four analog blocks, which is the harder case for the row, and takes about 45 s.
-- **CI over its 30 minutes.** With the drawn detector in every bench a clean-clone `.ci/run` took 37.9 minutes on 8 cores. The whole-circuit benches spend about 2,900 time points per microsecond while the clock runs, against about 225 while it is stopped (a hand run of bench supply_order at tt with `rusage`). IN now toggles once per fiftieth of a VDDH ramp until the clock starts (supply_order) or stays low until it starts (vddh_dip), the 5.5 V PD-latch run of detector_trip ends after its PD edges, and the slow ramps of detector_trip and railloss take longer steps with Gear integration.
+- **CI over its 30 minutes.** With the drawn detector in every bench a clean-clone `.ci/run` took 37.9 minutes on 8 cores. The whole-circuit benches spend about 2,900 time points per microsecond while the clock runs, against about 225 while it is stopped (a hand run of bench supply_order at tt with `rusage`). IN now toggles once per fiftieth of a VDDH ramp until the clock starts (supply_order) or stays low until it starts (vddh_dip), supply_order's clock starts at 3.1 V of VDDH instead of 2.9 V, the 5.5 V PD-latch run of detector_trip ends after its PD edges, detector_trip's slow ramps take 20 ns steps with Gear integration and a coarser step train over the rail loss, railloss's 1 ms ramp takes 100 ns steps, and the rows of the longest benches come first so that their runs start first. trtol = 3 in the sequencer's benches gave a fifth fewer time points, but we kept trtol = 1 once a looser step was found to flip the counter's flops (see the wake sequencer's notes). The clean-clone run then took 34.6 minutes, with 14,500 s of CPU in the runs of signoff/adars.toml. Listed as open (ci_time).
 - **Rising trip read low with the trapezoidal rule.** Bench detector_trip at 20 ns steps read the rising VDD trip 5 to 6 mV lower and the hysteresis 4 to 6 mV smaller than at 2 ns steps (tt and ff_hot). Gear integration at 20 ns steps gives the 2 ns figures within 0.5 mV. Bench detector_mismatch, which had run at 20 ns steps with the trapezoidal rule, now uses Gear too, and its rising trips read 3 to 13 mV higher (three samples at ff_hot), within 1 mV of Gear at 10 ns steps. Gear at 50 ns moved one sample by 10 mV, so the steps stay at 20 ns.
