@@ -73,6 +73,10 @@ let low10 = 0.1 * v(vddh)[0]
 let high90 = 0.9 * v(vddh)[0]
 
 * WAKES
+* A wake that never comes leaves its measure failed (both are in the bench's
+* may_fail), counts as an error and leaves wake_ns unprinted.
+let wake_first = -1
+let wake_again = -1
 meas tran wake_first trig v(pd) val=$&half fall=1 targ v(far) val=$&halfh rise=1
 meas tran wake_again trig v(pd) val=$&half fall=2 targ v(far) val=$&halfh rise=1 td=1700n
 meas tran pd_off_first when v(pd)=$&half fall=1
@@ -139,6 +143,9 @@ end
 if up_again < high90
   let errors = errors + 1
 end
+if (wake_first < 0) | (wake_again < 0)
+  let errors = errors + 1
+end
 
 let wake = max(wake_first, wake_again)
 let clamp_off = max(clamp_off_first, clamp_off_again)
@@ -152,7 +159,11 @@ let pd_clamp_fall_ns = clamp_off * 1e9
 let pd_clamp_rise_ns = clamp_on * 1e9
 let pd_rail_ok_ns = max(ok_first - pd_off_first, ok_again - pd_off_again) * 1e9
 echo "errors = $&errors"
-echo "wake_ns = $&wake_ns"
+if (wake_first > 0) & (wake_again > 0)
+  echo "wake_ns = $&wake_ns"
+else
+  echo "wake_ns not measured: a wake never came"
+end
 echo "tpd_ns = $&tpd_ns"
 echo "tplh_ns = $&tplh_ns"
 echo "tphl_ns = $&tphl_ns"

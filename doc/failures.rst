@@ -96,7 +96,7 @@ Wake sequencer
 
 - **HOLD reported undriven after mapping.** The kit cells were unknown black boxes, so Yosys had no pin directions. The synthesis script reads the Liberty file first.
 - **Liberty leakage is pessimistic.** The Liberty averages at ff_100C_1v95 sum to about 0.30 uA, over the 0.20 uA budget, while ngspice at the same conditions gives 14 nA. The power-down figure comes from ngspice.
-- **Second wake miscounted at tt, -40 C.** In a sweep outside CI (`signoff sim signoff/adars.toml top --corner tt --at temp=-40 -j 1`), the second wake of bench top never came at the default count, and came after 261 ns with WAKE_COUNT = 1. RESET_B rose 4 ns into the clock's high phase, and in one 0.5 ns step count0's and count5's latches jumped to their other state, so the count restarted at 33 and wrapped. The masters held their reset value throughout power-down and the counter's inputs were 0. The nodes rang by about 10 mV from step to step, and with trtol = 1 or Gear integration the count is exact, so the flip is numerical. Benches top and top_long now set trtol = 1, and row function_cold keeps the case at tt and -40 C. Bench top also accepts either clock edge for a release within 1 ns of it, since at tt and VDDH 5.5 V the release reaches the flops with the 1730 ns edge and the wake came one period before the bench's exact edge.
+- **Second wake miscounted at tt, -40 C.** In a sweep outside CI (`signoff sim signoff/adars.toml top --corner tt --at temp=-40 -j 1`), the second wake of bench top never came at the default count, and came after 261 ns with WAKE_COUNT = 1. RESET_B rose 4 ns into the clock's high phase, and in one 0.5 ns step count0's and count5's latches jumped to their other state, so the count restarted at 33 and wrapped. The masters held their reset value throughout power-down and the counter's inputs were 0. The nodes rang by about 10 mV from step to step, and with trtol = 1 or Gear integration the count is exact, so the flip is numerical. Benches top and top_long now set trtol = 1, and row function_cold keeps the case at tt and -40 C. A wake that never comes now counts as an error in bench top (its measure may fail), where it had voided the run, so that the planted fault top_loose_step fails row function_cold with two errors. Bench top also accepts either clock edge for a release within 1 ns of it, since at tt and VDDH 5.5 V the release reaches the flops with the 1730 ns edge and the wake came one period before the bench's exact edge.
 
 Model
 -----
