@@ -149,7 +149,7 @@ The curves are drawn by ``bench/plots/datasheet.py`` from the runs that ``bench/
 
 .. figure:: plots/delay.png
 
-   Delay of both edges, rise and fall time at tt against VDD and temperature. Runs top_vdd and top_temp, extracted core. The point at -40 C is drawn open because that run is voided by its second wake (see below).
+   Delay of both edges, rise and fall time at tt against VDD and temperature. Runs top_vdd and top_temp, extracted core.
 
 .. figure:: plots/pulse_width.png
 

@@ -14,8 +14,9 @@ The driver's pull-up current is starved by an on-chip reference. A small thick N
  WAKE_COUNT[5:0]  ^ reset = PD or not RAIL_OK                         |
  IN --------------------------> gating in the level shifter           |
  VDD ---(sensed)-----------------------------------|--> detector -----+
- PD  ----------------------------------------------|--> (replica comparator with hysteresis,
-                     <----------- RAIL_OK ---------|     own nA bias, fast PD path)
+ PD  ----------------------------------------------|--> (VDD replica comparator and VDDH
+                     <----------- RAIL_OK ---------|     comparator with hysteresis, own nA
+                                                   |     bias, fast PD path)
 ```
 
 ## Results
@@ -111,7 +112,11 @@ Two commands do all the set-up on a fresh machine:
 
 Our own tests run in a virtual environment, `build/venv`, which `make setup` makes with pytest in it and with the system's packages visible. On a Debian machine without `python3-venv`, `.ci/run` installs that package first.
 
-On 8 cores `.ci/run` took 37.5 minutes of wall time on a clean clone with an empty HOME, against the 30 minutes we aim at. The long benches are the VDDH ramps and dips of the whole circuit, where the sequencer runs clocked for tens of microseconds. It ends `SIGNOFF OPEN`: the rows and parts listed in `signoff/pending` are still open.
+On 8 cores a clean clone's `.ci/run`, with an empty HOME, took 34.6 minutes of wall time at commit 261aee0, and 37.6 minutes at commit fdf06e8 while plot sweeps ran on two more cores for its first 14 minutes, against the 30 minutes we aim at (open, `ci_time` in `signoff/pending`). The long benches are the VDDH ramps and dips, the brown-out and the wakes of the whole circuit, where the sequencer's standard cells run as transistors, clocked at 50 MHz. It ends `SIGNOFF PASS` for the level shifter and the detector, and `SIGNOFF OPEN` for `signoff/adars.toml`: the rows and parts listed in `signoff/pending` are still open.
+
+`signoff run --release` on `signoff/level_shifter.toml` and `signoff/detector.toml` ends `SIGNOFF PASS`. On `signoff/adars.toml` it cannot pass while a row is open without three recorded attempts accepted in the locked specification, and its result is given below the results tables.
+
+The datasheet's curves are remade outside CI with `make datasheet-plots` (the sweeps, one simulation at a time, then the plots).
 
 ## Layout of the project
 
