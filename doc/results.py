@@ -64,6 +64,8 @@ OWN = [
     ("Detector current settling, both rails up together (us)", "20", "detector_powerup", "max", 1, "detector_powerup", DETECTOR),
     ("RAIL_OK after both rails come up together (us)", "10", "detector_powerup_rail_ok", "max", 1, "detector_powerup", DETECTOR),
     ("Wrong row levels with WAKE_COUNT = 1 (read as 26)", "0", "wake_count_1", "max", 0, "top", WHOLE),
+    ("Wrong row levels after two wakes, tt at -40 C", "0", "function_cold", "max", 0, "top", WHOLE),
+    ("Pulse-width distortion that the fitted model predicts, no mismatch (ns)", "0.7", "model_pwd", "max", 2, "model", MODEL),
     ("Falling VDD trip, lowest of 20 mismatch samples (V)", "1.10 or more", "detector_mismatch_fall", "min", 3, "detector_mismatch", DETECTOR),
     ("Rising VDD trip, highest of 20 mismatch samples (V)", "1.55", "detector_mismatch_rise", "max", 3, "detector_mismatch", DETECTOR),
     ("VDD trip hysteresis, lowest of 20 samples (mV)", "30 or more", "detector_mismatch_hysteresis", "min", 0, "detector_mismatch", DETECTOR),
