@@ -116,7 +116,7 @@ Our own tests run in a virtual environment, `build/venv`, which `make setup` mak
 
 On 8 cores a clean clone's `.ci/run`, with an empty HOME, took 34.6 minutes of wall time at commit 261aee0, and 37.6 minutes at commit fdf06e8 while plot sweeps ran on two more cores for its first 14 minutes, against the 30 minutes we aim at (open, `ci_time` in `signoff/pending`). The long benches are the VDDH ramps and dips, the brown-out and the wakes of the whole circuit, where the sequencer's standard cells run as transistors, clocked at 50 MHz. It ends `SIGNOFF PASS` for the level shifter and the detector, and `SIGNOFF OPEN` for `signoff/adars.toml`: the rows and parts listed in `signoff/pending` are still open.
 
-`signoff run --release` on `signoff/level_shifter.toml` and `signoff/detector.toml` ends `SIGNOFF PASS`. On `signoff/adars.toml` it cannot pass while a row is open without three recorded attempts accepted in the locked specification, and its result is given below the results tables.
+`signoff run --release` on `signoff/level_shifter.toml` and `signoff/detector.toml` ends `SIGNOFF PASS`. On `signoff/adars.toml` (commit fdf06e8, the commit of the last clean-clone CI run) it ends `SIGNOFF FAIL`: 60 of 61 spec items pass, the faults all pass, and the one failing item is row detector_mismatch_rise (highest sample 1.587 V at ff_hot against 1.55 V), which the pending list may not excuse at a release and which has no `out_of_reach` entry in the locked specification. No release can be cut until that row is mended or accepted as out of reach.
 
 The datasheet's curves are remade outside CI with `make datasheet-plots` (the sweeps, one simulation at a time, then the plots).
 
