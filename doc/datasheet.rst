@@ -6,6 +6,8 @@ ADARS drives one transfer-gate row of a CMOS image sensor. A 1.8 V command on IN
 Operation
 ---------
 
+The figures in the text come from the run ``signoff run signoff/adars.toml --release`` of commit fdf06e8, with the level shifter and the detector extracted, unless a run is named beside them.
+
 Awake, IN passes through the gating to the level shifter. Its thin pull-downs sit behind thick cascodes gated from VDD and overpower a PMOS latch whose pull-up current is a 12:1 mirror of the reference (42 uA at tt in bench ratio). The latch's output drives a four-stage tapered inverter chain on VDDH, whose final stage has a split, non-overlapping predrive.
 
 When PD is asserted the reference stops, so the latch loses its pull-up, the sequencer sets HOLD, which pulls OUT low from the core side, and the detector raises CLAMP, which pulls OUT low from the 5 V side. Each of these alone holds the row low.
@@ -86,12 +88,12 @@ The default count was simulated on transistors at every corner (712 to 773 ns ov
 Power-up and brown-out
 ----------------------
 
-RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, extracted core, every corner), the row stays low until RAIL_OK has risen for the last time, and its first edge comes 685 to 702 ns later, both after power-up and after the brown-out. RAIL_OK rises 2.9 us (ff_hot) to 5.7 us (ss_hot) after the rails come up (bench detector_powerup) and 1.1 to 2.0 us after VDD returns from the brown-out (bench brownout). A first wake after power-up can be late by that time; a wake after PD release from the settled state takes 712 to 773 ns at every corner (bench top).
+RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, extracted core, every corner), the row stays low until RAIL_OK has risen for the last time, and its first edge comes 685 to 701 ns later, both after power-up and after the brown-out. RAIL_OK rises 2.9 us (ff_hot) to 5.7 us (ss_hot) after the rails come up (bench detector_powerup) and 1.1 to 2.0 us after VDD returns from the brown-out (bench brownout). A first wake after power-up can be late by that time; a wake after PD release from the settled state takes 712 to 773 ns at every corner (bench top).
 
 Supply order
 ------------
 
-The detector also watches VDDH. RAIL_OK reads low by default on the core side and rises only when the 5 V side reports that VDD and VDDH are both good and PD is low, so the sequencer holds the row while VDDH is absent, ramping or dipping. The VDDH trip lies at 3.09 to 3.62 V falling and 3.32 to 3.78 V rising over the corners and 20 mismatch samples (bench detector_mismatch). With VDD up and PD low, a VDDH ramp of 1, 10 or 100 us leaves the row below 0.3 V until HOLD falls, 684 to 700 ns after RAIL_OK (bench supply_order, whole circuit, every corner).
+The detector also watches VDDH. RAIL_OK reads low by default on the core side and rises only when the 5 V side reports that VDD and VDDH are both good and PD is low, so the sequencer holds the row while VDDH is absent, ramping or dipping. The VDDH trip lies at 3.09 to 3.62 V falling and 3.32 to 3.78 V rising over the corners and 20 mismatch samples (bench detector_mismatch). With VDD up and PD low, a VDDH ramp of 1, 10 or 100 us leaves the row below 0.3 V until HOLD falls, 683 to 697 ns after RAIL_OK (bench supply_order, whole circuit, every corner).
 
 After VDDH enters its range with VDD present, RAIL_OK needs up to 5.7 us (ss_hot) for the detector's bias to start (bench detector_vddh_start). VDDH must therefore be in range for 6 us before PD is released for the 1 us wake to hold. A slower VDDH ramp passes the trip after the bias has started, and then RAIL_OK is already high when VDDH reaches 4.5 V.
 
@@ -132,7 +134,7 @@ Every figure below is the worst of its corner in one run of ``signoff run signof
 Behavioural model
 -----------------
 
-``model/adars.va`` models the signal path from IN to ROW and the hold that the detector applies when VDD is lost or PD is asserted, with parameters fitted at each corner from block runs of the extracted level shifter and detector (the model notes give the equations and the fit). Its delay is within 1% of the transistors' at every corner (row model_delay, limit 15%), and it predicts 0.25 to 0.29 ns of pulse-width distortion without mismatch (row model_pwd, limit 0.7 ns, the systematic part of the budget). On bench railloss at tt its row stays at 0.06 to 0.12 mV, against 12 to 18 mV on the transistors, because the model has no leakage or capacitance from VDDH to ROW. The model leaves out the wake sequencer, so a system simulation drives HOLD itself.
+``model/adars.va`` models the signal path from IN to ROW and the hold that the detector applies when VDD is lost or PD is asserted, with parameters fitted at each corner from block runs of the extracted level shifter and detector (the model notes give the equations and the fit). Its delay is within 1% of the transistors' at every corner (row model_delay, limit 15%), and it predicts 0.25 to 0.29 ns of pulse-width distortion without mismatch (row model_pwd, limit 0.7 ns, the systematic part of the budget). On bench railloss at tt its row stays at 0.06 to 0.12 mV, against 12 to 18 mV on the transistors (runs named in the model notes), because the model has no leakage or capacitance from VDDH to ROW. The model leaves out the wake sequencer, so a system simulation drives HOLD itself.
 
 Curves
 ------

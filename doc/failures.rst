@@ -60,7 +60,7 @@ Detector
 
   The fast path must carry microamps to clamp a 1 us collapse in time, so its replica runs in strong inversion, and its trip follows the bias current (PTAT over res_high_po) and the mirrors' errors, while the slow replica sits near its zero-temperature point. The fix needs a fast comparator whose trip does not depend on its own current, or a fast path that acts only while VDD falls quickly, so that the slow replica alone sets the trips at DC (with five stacked segments it sits at 1.19 V at tt). With the detector drawn into every bench and M11 and M31 twice as wide (see Layout), the CI run of commit 126c2d5 meets the falling trip under mismatch at every corner (lowest sample 1.109 V at tt), and the rising trip misses only at ff_hot (1.579 V), which stays open.
 
-- **Trips outside their window at the crossings.** Bench detector_trip run once at nine crossings outside CI (doc/crossings.rst) gave a falling trip of 1.059 V at ff, -40 C, high passives, 1.62 V and 4.5 V, and a rising trip of 1.646 V at ss, 85 C, low passives, 1.98 V and 5.5 V. At ss, 85 C, low passives, 1.62 V and 5.5 V the rising trip lies above VDD, so RAIL_OK never rises and the whole circuit never wakes (bench top there: 7 wrong levels). Paired crossings show the cause: the replica's load is the detector's PTAT current over res_high_po, so low-resistance passives raise both trips, high ones lower them, and a volt more of VDDH raises them by 40 to 130 mV. The trips span 0.59 V where the rows allow 0.45 V, so no shift of the trips can close them. Attempts, runs of the detector alone at the four corners and the crossings, outside CI:
+- **Trips outside their window at the crossings.** Bench detector_trip run once at nine crossings outside CI (the corner crossing notes) gave a falling trip of 1.059 V at ff, -40 C, high passives, 1.62 V and 4.5 V, and a rising trip of 1.646 V at ss, 85 C, low passives, 1.98 V and 5.5 V. At ss, 85 C, low passives, 1.62 V and 5.5 V the rising trip lies above VDD, so RAIL_OK never rises and the whole circuit never wakes (bench top there: 7 wrong levels). Paired crossings show the cause: the replica's load is the detector's PTAT current over res_high_po, so low-resistance passives raise both trips, high ones lower them, and a volt more of VDDH raises them by 40 to 130 mV. The trips span 0.59 V where the rows allow 0.45 V, so no shift of the trips can close them. Attempts, runs of the detector alone at the four corners and the crossings, outside CI:
 
   1. A res_high_po strip under a wider fast replica (M31 at 1.68 um, strip 80 to 354 um), so that its drop, a PTAT current times a resistor ratioed to the bias resistor, lifts the trip without more overdrive. The trip rose only 40 mV with 80 um, and with 354 um the spread grew and the fast comparator never read good at ff_hot.
   2. A wider fast replica (M31 at 0.84 and 1.26 um) to lower its overdrive: the crossings then follow the slow replica (falling 1.05 to 1.20 V, rising 1.14 to 1.35 V), which sits 0.1 V too low, and the fast trip at tt fell to 1.02 to 1.08 V, too late for sag_fast_clamp.

@@ -263,4 +263,4 @@ The whole circuit's configuration simulates the drawn detector and level shifter
      - 2.42 (ss_hot)
      - +0.00
 
-Every row in the table is met. The closest are the row's fall after a 1 us rail collapse, 397 ns at tt against 400 ns, and the rail-loss clamp, 68 ns at ss_cold against 100 ns. Benches vddh_dip and brownout now start their events after the latest RAIL_OK that the detector's own rows allow (doc/failures.rst), and both are met at every corner with the drawn detector.
+Every row in the table is met. The closest are the row's fall after a 1 us rail collapse, 397 ns at tt against 400 ns, and the rail-loss clamp, 68 ns at ss_cold against 100 ns. Benches vddh_dip and brownout now start their events after the latest RAIL_OK that the detector's own rows allow (the design failure notes), and both are met at every corner with the drawn detector.
