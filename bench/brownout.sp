@@ -32,6 +32,12 @@ xdut vdd vddh 0 in pd clk count count count count count count row adars
 rrow row far 500
 crow far 0 2p
 
+* STEP CONTROL
+* The sequencer's flops need a tight truncation error (see bench supply_order). With the
+* default trtol, the counter jumped from 0 to 16 when RAIL_OK released the reset in the
+* clock's high phase after the brown-out at ss_cold.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(far) v(vdd) v(vddh) v(xdut.rail_ok)

@@ -134,6 +134,10 @@ if sag_s < 10u
   else
     let row_down_ns = (row_down - t_sag) * 1e9
     echo "row_down_ns = $&row_down_ns"
+    if clamp_at < t_end
+      let clamp_row_ns = (row_down - clamp_at) * 1e9
+      echo "clamp_row_ns = $&clamp_row_ns"
+    end
   end
 end
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They computed cases R1 to R11 from the plan and from the kit's model and Liberty files, with no simulation, and reported only faults they could show. A second reading of the plan added two cases (S1, S2). After the first cut had been simulated with VDDH absent and then ramped in, one reviewer read the requirements and the changed plan, with no simulation, and added R12 to R15. The table keeps each case and its fix, and the last column says how the project covers it now: simulated, and in which bench, or read from a netlist.
+The plan was reviewed before design work by reviewers who had no part in it. They computed cases R1 to R11 from the plan and from the kit's model and Liberty files, with no simulation, and reported only faults they could show. A second reading of the plan added two cases (S1, S2). After the first cut had been simulated with VDDH absent and then ramped in, one reviewer read the requirements and the changed plan, with no simulation, and added R12 to R15. When the replica comparators' trips were found to spread too far over mismatch (R16), the architecture moved to a PNP bandgap reference, and one reviewer read the changed plan, with no simulation, and added R17 to R19. The table keeps each case and its fix, and the last column says how the project covers it now: simulated, and in which bench, or read from a netlist.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R2
      - The detector's falling trip could sit below the VDD where the level shifter loses control, so a sagging rail at ss_hot leaves the row high with CLAMP low.
      - serious
-     - Falling trip above the control-loss VDD at every corner, rising trip 1.55 V or less, comparator input a replica of the pull-down path.
+     - Falling trip above the control-loss VDD at every corner, rising trip 1.55 V or less. The first design compared VDD with a replica of the pull-down path; since R16 the trips are set by a PNP bandgap reference.
      - Simulated at every corner in bench sag (rows sag_slow, sag_fast and sag_fast_clamp), in bench detector_trip (the detector's trips) and in bench ratio (the control-loss VDD, loss_vdd_v).
    * - R3
      - With VDD absent the hold rested on a self-biased nA source with a stable zero state, so during a VDDH ramp OUT could settle near 2.2 V and lift the row.
@@ -97,3 +97,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - The datasheet gives the time that VDDH must be in range before PD is released.
      - Simulated: row detector_vddh_start (bench detector_vddh_start, VDDH ramps of 1 us and 1 ms with the core rail present, every corner).
+   * - R16
+     - The replica's trips follow the PTAT current over res_high_po and its mirrors' errors: in a clean-clone CI run the rising trip at ff_hot had a sigma of 60 mV over the 20 fixed-seed samples, with 2 of 20 samples above 1.55 V, and another draw of 100 samples gave a sigma of 85 mV with 7 samples above 1.62 V. Over the crossings the trips spanned 0.59 V against a 0.45 V window.
+     - serious
+     - VDD drives a comparator gate and is compared with a tap of a PNP delta-VBE reference (48 to 1 cells, every strip res_high_po of one size). The accurate and the fast comparator take the same two inputs, and the hysteresis moves the tap.
+     - Simulated: rows detector_mismatch_fall, detector_mismatch_rise and the sigma and three-sigma rows of both trips (bench detector_mismatch, 20 samples a corner); rows detector_trip_fall, detector_trip_rise and detector_hysteresis (bench detector_trip, every corner); the crossings rerun outside CI (the corner crossing notes).
+   * - R17
+     - A falling trip near 1.30 V is crossed 343 ns into a 1 us collapse from 1.98 V at ff_hot, so with a trip-to-row path of 47 to 68 ns the row falls at about 390 ns, and past 400 ns for a sample three sigma low.
+     - serious
+     - The falling trip rises about 0.5 mV/K, so it is highest where the collapse is fastest, about 1.38 V at ff_hot, with a sigma near 11 mV. The fast comparator shares the accurate one's tap.
+     - Simulated: the 1 us collapse from the corner's VDD on 20 mismatch samples, detector with its next stage (bench detector_collapse), and row sag_fast_clamp (bench sag, whole circuit).
+   * - R18
+     - At nA currents the reference settles slowly, and a reference that settles from below reads a low VDD as good for several microseconds after the bias starts, with the falling trip in the level shifter's control-loss band.
+     - serious
+     - The reference settles from above: while the start-up kick lasts, M116 ties the tap to VDD and M128 holds GOOD low, and the kick leaves the core above its final current, so RAIL_OK rises only once the tap has come down below VDD. With VDD absent during the kick the tap rises from below, so the datasheet asks for PD to be held, or VDD applied first, while VDDH comes up.
+     - Simulated: a 1 us collapse starting when RAIL_OK first rises after both rails come up and when it returns after a VDDH dip to 0 V and to 2.5 V, whole circuit (bench rail_ok_collapse, every corner); the reference's undershoot after the kick, VDD absent and present (bench reference_startup, every corner).
+   * - R19
+     - A PTAT resistor on res_high_po (TC1 +0.51e-3/K) beside an output resistor on res_xhigh_po (-1.47e-3/K) drift apart by 2e-3/K, about 7% of the trip over temperature, and ngspice drops res_xhigh_po's coefficient, so simulation would not show it.
+     - moderate
+     - Every strip of the reference is res_high_po of 0.35 by 200 um; the reference's current goes into the detector's power-down budget.
+     - Simulated: the trips at -40 C and 85 C (bench detector_trip at every corner), row detector_powerdown_current at ff_hot, and a .noise run that shows the strips making noise (bench reference_noise).

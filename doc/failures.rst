@@ -68,6 +68,26 @@ Detector
 
   With attempts 6 to 8 of the mismatch note, these show the same cause. A second run with the drawn detector (which by then had a wider M31 and M11 and the VDDH comparator) left one miss: the falling trip is 1.069 V at ff, -40 C, high passives, 1.62 V and 4.5 V. The rising trip stays at or below 1.499 V, so the rail is called good at every crossing. Listed as open.
 
+- **Replica replaced by a bandgap reference.** The notes above record eleven attempts on the replica comparators. Their trips follow the PTAT current over res_high_po and the mirrors' errors, and no sizing of the replica held a 1.10 to 1.55 V window over mismatch, supplies and crossings. The detector now compares VDD on a gate with a tap of a PNP delta-VBE reference (Detector reference, below).
+
+Detector reference
+------------------
+
+The notes below are runs of the detector alone with the kit's corner files (ngspice, outside CI) while the reference was designed, unless a bench is named.
+
+- **Mirror matching against settling time.** The first reference used PMOS mirror stacks of 2 / 200 um at about 35 nA, for a 0.5% mirror error. The 7 pF that they hung on PB gave the loop a time constant of about 20 us, and the reference was still 40 mV off 60 us after VDDH came up. The stacks are now 0.42 / 80 um at about 58 nA. The 48 to 1 PNP ratio (a 100 mV delta-VBE) lowers the weight of the mirror and pair errors, so the trips keep a sigma of 10 to 12 mV over 20 samples.
+- **String precharged to VDDH.** Pulling the top of the string to VDDH during the start-up kick made the reference settle from above, but the string then took about 10 us to come down, and RAIL_OK rose 14 to 16 us after VDDH. M116 now lifts RH through STARTB, and two diodes (M128a, M128b, enabled by M129) hold it near 2 V while the kick lasts.
+- **Tap dragged down by a collapsing VDD.** With each comparator's load diode on the VDD side, the tail followed VDD, and the gate capacitance of the device on VSEL pulled the high-impedance tap down with it. In a 1 us collapse the tap fell from 1.32 to 1.06 V and the trip-to-CLAMP delay was 250 ns. The load diodes are now on the reference side, so the tails follow VSEL, and the trip-to-CLAMP delay is 50 to 81 ns over the corners (bench detector_trip, row detector_rail_clamp).
+- **Tap switch unable to pass a high tap.** M118 was gated from SENSE, whose high level is only 2.5 to 3 V. An NMOS with that gate could not carry VSEL down from its precharge, and RAIL_OK waited for RH to fall below about 1.6 V. GOODB, a full-swing inverter of GOOD (M119, M127), now drives M118.
+- **NB late after start-up.** NB was fed with a quarter unit through a 0.42 / 320 um stack, and took about 10 us to reach its level. Until then the fast comparator (PBF is fed from NB) and BAD's sink were starved, and RAIL_OK was late. M108 kicks NB while START is low, and the feed is half a unit.
+- **Reference below its value after the kick.** With a weak kick (M5 at L = 8 um or more) the core current was still below its final value when START rose, and the reference rose from below for more than 20 us, reading a low VDD as good. With M5 at 4 um and STARTB falling only after the kick (M107 weak), the reference settles from above at every corner, and RAIL_OK rises 1.4 to 8.9 us after VDDH enters its range (benches detector_vddh_start and detector_powerup on the schematic).
+- **Power-down current over budget.** A core at about 66 nA with a two-unit output mirror and a one-unit accurate tail drew 580 nA at ff_hot in power-down. The output mirror is now 1.5 units, the tail and GOOD's pull-up hang on PBF, and the PD inverter M50, M51 is 0.5 um long, which cut the current from VDD at ff_hot from 37 nA to 0.3 nA. Bench detector_trip gives 370 nA at ff_hot on the schematic.
+
+- **Drawn FAST node too slow.** With the detector drawn, the trip-to-CLAMP delay of a 1 us collapse was 113 to 137 ns at tt, ss_cold and ss_hot (bench detector_trip with the extracted detector, runs outside CI), against 100 ns. The fast tail carried 0.32 uA at tt, because the narrow diode M71 conducts about six times more per square than the tail's wide fingers, so each fF of FAST's 12.8 fF of wiring cost about 4 ns. M130 with 24 fingers instead of 8 gives 0.9 uA and 73 to 82 ns at tt and ss_cold.
+- **Drawn accurate path too slow at ss_cold.** With 27 fF of wiring on SENSE and 26 fF on GOOD, the accurate comparator's 5 to 13 nA took more than 20 us to call a 1.62 V rail good at ss_cold, and bench detector_trip found RAIL_OK still low 20 us after VDD came up. M125 adds four PBF units to its tail while PD is low, and GOOD's pull-up M40 is four units, which leaves the power-down current unchanged.
+- **Start-up clamp too slow with the drawn core.** With two diodes holding RH near 2 V during the kick, RAIL_OK rose 15.5 us after VDDH entered its range at ss_cold (bench detector_vddh_start, extracted detector, outside CI), against 10 us, because the tap had to come down from the clamp with the core's slow tail. Attempts, each a run of that bench at ss_cold with the extracted detector: M5 at L = 8 um gave 14.2 us, C3 at 3 x 3 um 11.4 us, both 10.6 us, and C3 at 2 x 2 um 9.4 us, but with the short kick the reference fell 190 to 235 mV below its value afterwards at tt, ss_hot and ff_hot (bench reference_startup). The clamp is gone: while the kick lasts, M116 ties RH to VDD and M128 holds GOOD low. RAIL_OK then rises 3.0 to 3.1 us after VDDH at ss_cold, and with C3 at 4 x 4 um the reference stays within 4.8 mV of its value after the kick with VDD present (ss_hot) and the detector's current settles in 18.9 us at ss_cold (bench detector_powerup). With VDD absent the tap is tied to 0 V and rises from below, which the datasheet's power-up condition covers.
+- **Wake counted short after a brown-out at ss_cold.** With the new detector, bench brownout gave 368 ns from RAIL_OK to the row at ss_cold after the brown-out, against 670 to 720 ns. The counter jumped from 0 to 16 when RAIL_OK released the reset during the clock's high phase, the numerical flop flip that bench top met before (section Benches). Bench brownout was the one sequencer bench without ``trtol = 1``; with it the wake is 683 and 691 ns.
+
 Layout
 ------
 

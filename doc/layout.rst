@@ -117,20 +117,17 @@ Detector
 
 .. image:: plots/layout_detector.png
 
-The detector is a second cell of the same script, 83.3 um wide and 136.6 um tall (11,385 um2). The devices stand in rows, each in its own guard ring, from the bottom up:
+The detector is a second cell of the same script, 211.7 um wide and 142.1 um tall (30,086 um2). The reference's resistor spans the top, the PNP array stands under it at the right, and the devices stand in three rows to its left and below it, each group in its own guard ring. From the bottom up:
 
-- The thin devices (M30, M32, M50, M51, M55, M57, M96a to M96d, M99, M100), outside the thick-oxide marker. The NMOS sit in a p-tap ring on VSS, and M50 and M100 in their own n-well with an n-tap ring on VDD.
-- The comparators' 5 V NMOS in a p-tap ring on VSS, in the same order as the PMOS above them: the slow comparator, the VDDH-good comparator, the RAIL_OK gates, the PD latch and the CLAMP OR. The NAND pull-down M44 and its sink M45 stand at the end nearest the fast comparator, and the VDDH comparator's sinks M84 and M85 and the core-side reader's M98 close the row. The reader's PMOS M97, a 5 V device whose body is VDD, stands beside them in a ring and n-well of its own, inside the thick-oxide marker.
-- The comparators' 5 V PMOS in an n-tap ring on VDDH, with BAD's and FAST_GOOD's devices side by side at the end. The fast comparator's NMOS (M31, M34, M37, M39) stand in a small p-tap ring beside them.
-- The mirror units on PB, each cascode (M10, M19, M26) beside its unit, then M11, M12 and their diode M71, in a second n-tap ring on VDDH. Both PMOS rings share one n-well.
-- The slow replica M20 to M22 with the HS reader's hysteresis leg M101, M102, and the hysteresis leg M8a, M8b, each group upright in a ring of its own, and beside them the bias NMOS (M1, M2, M70) in a p-tap ring on VSS.
-- The resistor R1 to R45 on top, 45 res_high_po strips of 0.35 x 59 um at a 0.83 um pitch, joined at alternate ends in met1.
+- The logic row. M97, a 5 V PMOS whose body is VDD, sits in a ring and n-well of its own. The thin devices follow, outside the thick-oxide marker (M96, M99, M105, M51, M55 and M57 in a p-tap ring on VSS, M50, M100 and M104 in an n-well on VDD). Then come the 5 V NMOS of HS, RAIL_OK, GOOD's inverter, the tap switches, BAD, the CLAMP OR and the PD latch, their PMOS in the mirrored order in an n-tap ring on VDDH, and the bias NMOS M1, M70, M128a, M128b and M129.
+- The comparator row. The accurate pair and the fast pair have a ring each, with their loads (M123 and M124, M133 and M134) in p-tap rings beside them. FAST's pull-down M34 and its inverter NMOS M37 share M134's ring. The last PMOS ring holds M36, M35, the tails M120 and M130 with M15, PBF's diode M71 and the start-up PMOS M5, M106 and M108.
+- The mirror row. The PMOS stacks M110 to M113 with M6, the pair M114 and M115, and the long NMOS M101, M102, M107 and M116, all upright.
 
-Devices of L = 8 um or more in the 5 V rows stand upright, with the gate across the diffusion's length and the gate contact at its foot, so that the mirror row is 56 um long instead of 147 um. M20 and M8b stand drain down, so that SENSE and NH1 leave towards the comparators. The thin M96a to M96d lie flat, since the thin row is short anyway. The MIM capacitors C17 (VDDH over CLAMP, 7 x 7 um), C3 (START over VSS, 5 x 5 um) and C18 (VDDH over HS, 5.5 x 5.5 um, about 60 fF) stand at the right, beside the PMOS rows, and reach their nets in met4. The thick-oxide marker covers the thick rows.
+Devices of L = 8 um or more in the 5 V rows stand upright, with the gate across the diffusion's length and the gate contact at its foot. M101 stands drain down, so that HS leaves towards the logic row. The MIM capacitors C3 (START over VSS), C18 (VDDH over HS) and C17 (VDDH over CLAMP) stand right of the logic row under the PNP array and reach their nets in met4. Every thick ring carries its own thick-oxide marker, and the PNP array and the resistor lie outside it.
 
-Every row has a channel of met2 tracks below it for the gates, and one above it for sources, drains and the ring's tap. Rings of one row whose heights differ by 5 um or more get a strap channel each, the taller one's above the other's, so that a short device never climbs a tall ring's height. A net in more than one channel is joined by a met3 spine. The script draws the cell twice. A draft with one track a net places the spines, as near the middle of each net's terminals as the others allow, and the final pass puts nets whose spans, spine included, lie apart on one track. The comparators' nets take the tracks nearest their rows.
+Every row has a channel of met2 tracks below it for the gates, and one above it for sources, drains and the ring's tap. Rings of one row whose heights differ by 5 um or more get a strap channel each, the taller one's above the other's. A net in more than one channel is joined by a met3 spine. The script draws the cell twice. A draft with one track a net places the spines, as near the middle of each net's terminals as the others allow, and the final pass puts nets whose spans, spine included, lie apart on one track. No spine is placed over or right of the PNP array at the array's height, because the array's E2 rows are met2. FAST, PDH and CLAMP take the tracks nearest their rows, then the comparators' nets.
 
-The resistor strips were shortened from 177 to 59 um, so the schematic now holds 45 segments of 59 um in place of 15 of 177 um, with the same total length. The wire estimates C1, C2 and C4 to C16 are gone from the schematic, since every bench simulates the extracted detector.
+The resistor's named nodes (R1T, E2, RH, RL, E3) and the dummy strips' ends leave the array sideways and drop in met1 to a channel under it, which the PNP array's emitters and VSS strap also join.
 
 Matching
 ~~~~~~~~
@@ -140,127 +137,107 @@ Matching
 
    * - Devices
      - Arrangement
-   * - M1, M2
-     - M2 is drawn as two halves of four fingers (W = 4 um, L = 2 um each) on either side of M1, with a dummy of the same finger at each side, so the pair shares one centroid. M70 follows in the same row, closed by a dummy.
-   * - M3, M4, M6, M7, M35, M40, M88
-     - One row of upright L = 8 um units on PB between dummies with every terminal on VDDH. The cascodes M10, M19 and M26 stand in the same row beside their units.
-   * - M84, M85, M45
-     - Side by side at the end of the comparators' NMOS row. They mirror M1 from a row away, so only their ratio to each other is matched.
-   * - M8a, M8b and the hysteresis switches
-     - M8a and M8b stand upright in their own ring. Each comparator's hysteresis leg (M9 with M41, M13 with M36, M86 with M87) stands next to its load.
-   * - M20 to M22
-     - Upright in one ring, of one length and width.
-   * - R1 to R45
-     - Parallel strips of one length and width in one implant and one rpm window.
-
-Extracted wiring
-~~~~~~~~~~~~~~~~
-
-The extracted netlist carries 762 fF of wiring capacitance in all, against 1,163 fF for the previous floorplan (182 x 141 um), and 647 fF for this floorplan before the core-side HS reader, its hysteresis leg and C18 were added. The wiring of the slow nodes, from ``signoff extract`` (all its capacitors to and from each node, in fF):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - Previous floorplan
-     - This floorplan
-   * - NB, PB, PC
-     - 39, 53, 33
-     - 58, 35, 34
-   * - PBF, START
-     - 40, 23
-     - 35, 17
-   * - SENSE, GOOD, BAD
-     - 25, 16, 20
-     - 13, 15, 12
-   * - FAST, FAST_GOOD, NK
-     - 8, 9, 13
-     - 10, 10, 16
-   * - HS, HSB, GOODH
-     - 21, 26, 18
-     - 44, 12, 12
-   * - PDH, PDHB, CLAMPB
-     - 19, 19, 12
-     - 21, 13, 13
-   * - NX
-     - 
-     - 29
-
-HS carries the bottom plate of C18. The power-up runs through the fast comparator and the NAND into BAD, whose pull-downs are starved. With one bias unit on each of M35 and M45, removing one node's wiring at a time from the extracted netlist of bench detector_powerup at ss_hot moved RAIL_OK earlier by 1.0 us for FAST_GOOD, 0.8 us for BAD, 0.75 us for PBF, 0.5 us for PC, 0.35 us each for FAST and CLAMPB, and 0.1 us or less for SENSE and GOOD. With no wiring at all it rises after 5.1 us. The rail-loss clamp costs about 3 ns per fF on FAST.
+   * - Q1, Q2_1 to Q2_48, Q3
+     - The kit's fixed cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40, read from the PDK's GDS when the script runs, nine by nine at a 6.7 um pitch. Q1 is in the middle and the 48 Q2 cells fill the 7 x 7 block round it, so both share its centroid. The outer ring holds 31 dummies with emitter, base and collector on VSS, and Q3 at its top middle. The collector taps are merged into one grid inside a p-tap guard ring on VSS, and each base is tied to the collector grid in li. E2 runs on met2 over every block row, and E1 and E3 leave upwards in met1.
+   * - RP1 to RP9, RH1 to RH3, RL1 to RL45
+     - 57 res_high_po strips of 0.35 x 200 um at a 0.83 um pitch, with a dummy strip on VSS at each end. The RP strips take places 4, 10, 16, 23, 29, 35, 42, 48 and 54, so their centroid is the array's. Strips that are neighbours in a chain are joined in met1 at their ends, and the others in met2 on a column of their chain.
+   * - M114a, M114b, M115a, M115b
+     - D A B B A D, upright (W = 10 um, L = 20 um), A being M114. The dummies have the same size and every terminal on VSS.
+   * - M121a, M121b, M122a, M122b
+     - D A B B A D in an n-tap ring of their own (W = 2.5 um, L = 5 um), A being M121, with dummies on VDDH.
+   * - M131a, M131b, M132a, M132b
+     - D A B B A D in an n-tap ring of their own (W = 5 um, L = 2.5 um). Here A is M132, so that the two FAST drains stand side by side.
+   * - M110, M111, M112
+     - Their four segments run A B C C B A A B C C B A (A being M110) in the mirror row. The order is symmetric, so each stack's centroid is the row's centre although M112 is wider. M113's eight segments and M6 follow, and a dummy on VDDH closes each end.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/detector.toml`` ends in SIGNOFF PASS: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, and the row below. Density and antenna rules are not run. The configuration's own row holds the delay from PD at the pin to CLAMP through VDDH/2, on the slower edge, in bench ``detector_pd``. Its loads are the level shifter's clamp NMOS and the B_N inputs of the sequencer's nine reset gates, and its bound is the 20 ns of the architecture's budget.
+``signoff run signoff/detector.toml`` ends in SIGNOFF PASS: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, and the row below. Density and antenna rules are not run. The row holds the delay from PD at the pin to CLAMP through VDDH/2, on the slower edge, in bench ``detector_pd``, against the 20 ns of the architecture's budget.
 
-.. list-table:: PD to CLAMP on the slower edge (ns), bench detector_pd, extracted, CI run of commit 126c2d5
+.. list-table:: PD to CLAMP on the slower edge (ns), bench detector_pd
    :header-rows: 1
 
-   * - tt
+   * - Netlist
+     - tt
      - ss_cold
      - ss_hot
      - ff_hot
-   * - 5.41
-     - 5.79
-     - 7.96
-     - 5.04
+   * - Extracted
+     - 4.74
+     - 5.06
+     - 6.93
+     - 4.43
+   * - Schematic
+     - 2.02
+     - 2.22
+     - 2.98
+     - 1.85
 
-The whole circuit's configuration simulates the drawn detector and level shifter in every bench. The table below sets the worst corner of each detector-related row in the CI run of commit ae5901f, where the detector was a schematic with 3 fF wire estimates, against the CI run of commit 126c2d5 with the detector drawn and extracted. The circuit changed in between, so the shift is not the layout's alone: M11 and M31 are twice as wide and M35 and M45 four times, to win back the rail-loss clamp and the power-up time that the drawn wiring cost, and the core-side HS reader (M97 to M103, C18) was added, which holds RAIL_OK low until the VDDH comparator has restarted after PD falls (20 to 60 ns, which the wake now includes).
+The extracted netlist carries 1,388 fF of wiring capacitance in all. The nodes that set the detector's timing carry the following (all capacitors to and from each node, from ``signoff extract``):
 
-.. list-table:: Worst of the four corners, schematic detector against drawn detector
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes
+     - Wiring (fF)
+   * - PB, NB, N1, PBF, START
+     - 99, 74, 67, 38, 36
+   * - E1, E2, E3, R1T, RH, RL
+     - 27, 69, 14, 24, 60, 26
+   * - SENSE, GOOD, NTA, NAD, VSEL
+     - 27, 26, 21, 12, 20
+   * - FAST, NTF, NFD, FAST_GOOD, BAD
+     - 13, 27, 14, 16, 18
+   * - PDH, PDHB, CLAMPB, CLAMP
+     - 16, 9, 16, 37
+   * - HS, HSB, GOODH, NX
+     - 60, 41, 39, 43
+
+Bench ``detector_trip`` was run at each corner with the schematic and again with the extracted detector put in its place, outside CI. The trips hold, but the rail-loss clamp does not:
+
+.. list-table:: Bench detector_trip, schematic against extracted detector
    :header-rows: 1
 
    * - Figure
-     - Schematic (ae5901f)
-     - Extracted (this run)
-     - Shift
-   * - Detector falling trip (V)
-     - 1.187
-     - 1.175 (ss_cold)
-     - -0.012
-   * - Detector rising trip (V)
-     - 1.446
-     - 1.426 (ff_hot)
-     - -0.020
-   * - Detector hysteresis (mV)
-     - 87
-     - 58 (tt)
-     - -29
-   * - Rail loss to CLAMP, VDD falling in 1 us (ns)
-     - 60
-     - 68 (ss_cold)
-     - +8
-   * - Row down after a 1 us rail collapse (ns)
-     - 387
-     - 397 (tt)
-     - +10
-   * - Detector power-down current (nA)
-     - 279
-     - 280 (ff_hot)
-     - +1
-   * - RAIL_OK after both rails come up together (us)
-     - 5.7
-     - 5.7 (ss_hot)
-     - +0.0
-   * - VDDH in range to RAIL_OK, core rail present, ramps of 1 us and 1 ms (us)
-     - 5.7
-     - 5.7 (ss_hot)
-     - +0.0
-   * - PD to CLAMP, assert (ns)
-     - 3.85
-     - 8.02 (ss_hot)
-     - +4.17
-   * - PD to CLAMP, release (ns)
-     - 1.56
-     - 2.77 (ss_hot)
-     - +1.21
-   * - Wake, PD release to first row edge, default count, worse of two PD phases (ns)
-     - 713
-     - 773 (ss_hot)
-     - +60
-   * - Propagation delay, IN to 50% at the far row node (ns)
-     - 2.42
-     - 2.42 (ss_hot)
-     - +0.00
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Rail loss to CLAMP, schematic (ns)
+     - 69.9
+     - 82.2
+     - 71.5
+     - 54.0
+   * - Rail loss to CLAMP, extracted (ns)
+     - 112.9
+     - 136.7
+     - 116.7
+     - 81.0
+   * - Falling trip, schematic (V)
+     - 1.342
+     - 1.323
+     - 1.378
+     - 1.388
+   * - Falling trip, extracted (V)
+     - 1.340
+     - 1.321
+     - 1.376
+     - 1.387
+   * - Rising trip, schematic (V)
+     - 1.400
+     - 1.372
+     - 1.448
+     - 1.454
+   * - Rising trip, extracted (V)
+     - 1.440
+     - 1.417
+     - 1.489
+     - 1.485
+   * - Power-down current, extracted (nA)
+     - 252
+     - 182
+     - 262
+     - 370
 
-Every row in the table is met. The closest are the row's fall after a 1 us rail collapse, 397 ns at tt against 400 ns, and the rail-loss clamp, 68 ns at ss_cold against 100 ns. Benches vddh_dip and brownout now start their events after the latest RAIL_OK that the detector's own rows allow (the design failure notes), and both are met at every corner with the drawn detector.
+The fast comparator's tail carries about 0.3 uA, so FAST's wiring costs about 4 ns per fF. With FAST's 12.8 fF of wiring removed from the extracted netlist, the rail-loss clamp at ss_cold falls from 136.7 ns to 87.3 ns. The row's 100 ns then leaves FAST about 3 fF of wiring at ss_cold, less than its drains, pull-downs and inverter gates can be joined with, although they already stand within about 30 um of each other. The rising trip rises by 30 to 45 mV, because the accurate comparator's starved stages are slower with their wiring and the bench ramps VDD at 2 mV/us. Removing the wiring of SENSE, NTA, NAD, GOOD and GOODB alone brings it back to 1.374 V at ss_cold. The falling trip and the power-down current do not move.

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -22,7 +23,7 @@ TAP = 0.29
 SPINE = 0.4       # met3
 PITCH = 0.7        # met2 tracks in a channel, spaced out against coupling
 LONG = 8           # devices of this length or more stand upright, in 5 V rows
-RESISTOR_X = 2.1
+RESISTOR_X = 5.5
 
 
 class Sheet:
@@ -400,18 +401,109 @@ def mim(sheet, x, y, width, length):
     sheet.box("met4", x + width + 1.16, y - 0.14, x + width + 1.64, y + length + 0.14)
 
 
-def resistor_chain(sheet, x, y, count=45, length=59, pitch=0.83):
-    """Strips from y up, joined at alternate ends in met1 into one chain; returns where
-    the chain starts (left end of the lowest strip) and ends (beyond the top strip's far end)."""
-    ends = [resistor(sheet, x, y + pitch * i, length) for i in range(count)]
-    for i in range(count - 1):
-        end = ends[i][1 - i % 2]
-        sheet.box("met1", end - 1.055, y + pitch * i - 0.125, end + 1.055, y + pitch * (i + 1) + 0.125)
-    sheet.box("psdm", x - 2.19, y - 0.285, x + length + 2.19, y + pitch * (count - 1) + 0.285)
-    sheet.box("rpm", x - 2.54, y - 0.375, x + length + 2.54, y + pitch * (count - 1) + 0.375)
-    top, side = y + pitch * (count - 1), ends[-1][count % 2] + 1.3
-    wire(sheet, "met1", ends[-1][count % 2], top, side, top, 0.25)
-    return (ends[0][0], y), (side, top)
+def resistor_array(sheet, x, y, order, chains, length=200, pitch=0.83):
+    """Strips from y up, one for each chain named in order, between two dummy strips on VSS.
+    chains gives each chain's first side (0 left, 1 right) and the nets of its named nodes,
+    node 0 being its start; a chain turns at alternate ends. Neighbouring strips join in
+    met1, strips further apart in met2 on a column of their chain's own. Every named node
+    and dummy end leaves sideways and runs down beside the array in met1; returns them as
+    (net, x, y) under the array."""
+    names = ["dummy"] + order + ["dummy"]
+    ends = [resistor(sheet, x, y + pitch * i, length) for i in range(len(names))]
+    top = len(names) - 1
+    leaving = [(0, 0, "VSS"), (0, 1, "VSS"), (top, 0, "VSS"), (top, 1, "VSS")]
+    for column, (chain, (start, nets)) in enumerate(chains.items()):
+        strips = [i for i, name in enumerate(names) if name == chain]
+        for node in range(len(strips) + 1):
+            side = (start + node) % 2
+            joined = strips[max(node - 1, 0):node + 1]
+            if node in nets:
+                leaving.append((joined[0], side, nets[node]))
+            if len(joined) < 2:
+                continue
+            centre = ends[joined[0]][side]
+            low, high = (y + pitch * strip for strip in joined)
+            if joined[1] == joined[0] + 1:
+                sheet.box("met1", centre - 1.055, low - 0.125, centre + 1.055, high + 0.125)
+                continue
+            column_x = centre + (column - 0.5) * (1 if side else -1)
+            via(sheet, column_x, low)
+            via(sheet, column_x, high)
+            wire(sheet, "met2", column_x, low, column_x, high, TRACK)
+    sheet.box("psdm", x - 2.19, y - 0.285, x + length + 2.19, y + pitch * top + 0.285)
+    sheet.box("rpm", x - 2.54, y - 0.375, x + length + 2.54, y + pitch * top + 0.375)
+
+    # Exits: the lowest strip of a side takes the column nearest the array, so that no exit crosses another.
+    foot = y - 1.0
+    terminals = []
+    for side in (0, 1):
+        for i, (strip, _, net) in enumerate(sorted(exit for exit in leaving if exit[1] == side)):
+            pad, level = ends[strip][side], y + pitch * strip
+            column_x = pad + (1.6 + 0.7 * i) * (1 if side else -1)
+            wire(sheet, "met1", pad, level, column_x, level)
+            wire(sheet, "met1", column_x, level, column_x, foot)
+            terminals.append((net, column_x, foot))
+    return terminals
+
+
+PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
+PNP_PITCH = 6.7
+
+
+def pnp_array(sheet, x, y):
+    """The kit's PNP cell nine by nine from (x, y) in a guard ring on VSS: Q1 in the middle, the
+    48 Q2 cells round it, and dummies in the outer ring, where the middle one at the top is Q3.
+    Returns the emitter leads above the ring as (net, x, y), with the ring's VSS strap."""
+    layout = sheet.layout
+    if not layout.has_cell(PNP):
+        kit = db.Layout()
+        kit.read(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_pr/gds",
+                              "sky130_fd_pr.gds"))
+        layout.create_cell(PNP).copy_tree(kit.cell(PNP))
+    cell = layout.cell(PNP).cell_index()
+    size = 9 * PNP_PITCH
+    centre = PNP_PITCH / 2
+    holes, tap_holes = db.Region(), db.Region()
+    for row in range(9):
+        for column in range(9):
+            left, bottom = x + PNP_PITCH * column, y + PNP_PITCH * row
+            sheet.cell.insert(db.DCellInstArray(cell, db.DTrans(left, bottom)))
+            holes.insert(db.DBox(left + 0.625, bottom + 0.625, left + 6.075, bottom + 6.075).to_itype(0.001))
+            tap_holes.insert(db.DBox(left + 0.635, bottom + 0.635, left + 6.065, bottom + 6.065).to_itype(0.001))
+            dummy = row in (0, 8) or column in (0, 8)
+            if (row, column) == (8, 4):
+                dummy = False
+            # base on the collector in li; a dummy's emitter too
+            sheet.box("li", left + 0.13, bottom + 3.2, left + (1.7 if dummy else 1.305), bottom + 3.5)
+            if 0 < row < 8 and 0 < column < 8 and (row, column) != (4, 4):
+                via(sheet, left + centre, bottom + centre)
+
+    # The collectors' taps are merged into one grid, since abutting cells leave them 0.26 um apart.
+    outline = db.DBox(x, y, x + size, y + size)
+    sheet.region("tap", db.Region(outline.to_itype(0.001)) - tap_holes)
+    sheet.region("li", db.Region(outline.enlarged(TAP - 0.06, TAP - 0.06).to_itype(0.001)) - holes)
+    outer = ring(sheet, x, y, x + size, y + size, False, ("left", "right"))
+    rail(sheet, x + 0.15, y + size, x + 1.15, y + size + TAP)
+
+    # E2 rows and their two risers
+    exit_y = y + size + TAP + 0.3
+    for row in range(1, 8):
+        level = y + PNP_PITCH * row + centre
+        wire(sheet, "met2", x + centre, level, x + size - centre, level, TRACK)
+    leads = [("VSS", x + 0.65, y + size + TAP / 2)]
+    for column_x in (x + centre, x + size - centre):
+        wire(sheet, "met2", column_x, y + PNP_PITCH + centre, column_x, exit_y, TRACK)
+        via(sheet, column_x, exit_y)
+        leads.append(("E2", column_x, exit_y))
+
+    # E1 out between the middle columns, E3 straight up
+    middle = y + 4 * PNP_PITCH + centre
+    gap = x + 5 * PNP_PITCH
+    wire(sheet, "met1", x + 4 * PNP_PITCH + centre, middle, gap, middle)
+    wire(sheet, "met1", gap, middle, gap, exit_y)
+    wire(sheet, "met1", x + 4 * PNP_PITCH + centre, y + 8 * PNP_PITCH + centre, x + 4 * PNP_PITCH + centre, exit_y)
+    leads += [("E1", gap, exit_y), ("E3", x + 4 * PNP_PITCH + centre, exit_y)]
+    return leads, outer
 
 
 # ROWS AND BUSES
@@ -456,9 +548,9 @@ def device_row(sheet, kind, devices, x, y, foot=(), stand=True):
     outer = ring(sheet, x, y - 1.0, left, top, ntype)
     rail(sheet, x + 0.15, top, x + 1.15, top + TAP)
     straps.append((body, x + 0.65, top + TAP / 2))
-    if kind in ("p18", "p5v"):
+    if kind in ("p5", "p18", "p5v"):
         sheet.box("nwell", outer.left - 0.33, outer.bottom - 0.33, outer.right + 0.33, outer.top + 0.33)
-    if kind == "p5v":
+    if kind in ("p5", "n5", "p5v"):
         sheet.box("hvi", outer.left - 0.33, outer.bottom - 0.33, outer.right + 0.33, outer.top + 0.33)
     return gates, straps, outer
 
@@ -478,6 +570,7 @@ class Bus:
         self.levels = {}     # channel of each track
         self.bounds = []     # bottom and top of each channel
         self.plan = {}       # spine x of each net, from the draft
+        self.blocks = []     # left edge, bottom and top of areas that no spine may reach
 
     def order(self, nets):
         return sorted(nets, key=lambda net: self.urgent.index(net) if net in self.urgent else len(self.urgent))
@@ -535,13 +628,15 @@ class Bus:
             return sum(1 for _, top in self.bounds if top <= y) - 0.5
 
         taken = []
+        blocks = [(left, level(bottom), level(top)) for left, bottom, top in self.blocks]
         for net, xs in sorted(wanted.items(), key=lambda item: -len(item[1])):
             levels = [self.levels[(net, y)] for y, _ in per_net[net]] + [level(y) for y in self.leads.get(net, [])]
             low, high = min(levels), max(levels)
             middle = round(xs[len(xs) // 2] / 0.7)
             for step in range(400):
                 x = snap(0.7 * (middle + (step + 1) // 2 * (1 if step % 2 else -1)))
-                if all(abs(x - other) > 0.65 or high < bottom or low > top for other, bottom, top in taken):
+                if all(x < left - 0.5 or high < bottom or low > top for left, bottom, top in blocks) and all(
+                        abs(x - other) > 0.65 or high < bottom or low > top for other, bottom, top in taken):
                     break
             self.plan[net] = x
             taken.append((x, low, high))
@@ -589,71 +684,93 @@ def draw_detector(layout, draft):
     # Each entry is name, drain, gate, source, W, L and fingers. Dummies have
     # every terminal on the body net, so LVS drops them.
     thin_n = [
-        ("M32", "NT2", "VDD", "NT3", 0.42, 0.15, 1), ("M96d", "ND3", "VDD", "VSS", 0.42, 8, 1),
-        ("M96c", "ND2", "VDD", "ND3", 0.42, 8, 1), ("M96b", "ND1", "VDD", "ND2", 0.42, 8, 1),
-        ("M96a", "RAIL_OK", "VDD", "ND1", 0.42, 8, 1), ("M30", "NT1", "VDD", "VSS", 0.42, 0.15, 1),
-        ("M51", "PDB", "PD", "VSS", 0.42, 0.15, 1), ("M57", "NL2", "PDB", "VSS", 2, 0.15, 1),
-        ("M55", "NL1", "PD", "VSS", 2, 0.15, 1), ("M99", "RAIL_OK", "NX", "VSS", 0.42, 0.15, 1)]
-    thin_p = [("M50", "PDB", "PD", "VDD", 0.84, 0.15, 1), ("M100", "ND46", "NX", "VDD", 1, 0.15, 1)]
-    n_logic = [  # BAD's devices under their partners; HS and NH4's sinks at the end
-        ("M42", "GOOD", "SENSE", "NC", 0.42, 1, 1), ("M48", "NC", "NC", "VSS", 0.42, 1, 1),
+        ("M96", "RAIL_OK", "ROKB", "VSS", 0.42, 2, 1), ("M105", "ROKB", "RAIL_OK", "VSS", 0.42, 0.15, 1),
+        ("M99", "RAIL_OK", "NX", "VSS", 0.42, 0.15, 1), ("M51", "PDB", "PD", "VSS", 0.42, 0.5, 1),
+        ("M57", "NL2", "PDB", "VSS", 2, 0.15, 1), ("M55", "NL1", "PD", "VSS", 2, 0.15, 1)]
+    thin_p = [("M104", "ROKB", "RAIL_OK", "VDD", 0.42, 0.15, 1), ("M50", "PDB", "PD", "VDD", 0.84, 0.5, 1),
+              ("M100", "ND46", "NX", "VDD", 1, 0.15, 1)]
+    n_logic = [  # HS and RAIL_OK, then GOOD's inverter, the tap switches, BAD, the CLAMP OR and the PD latch
         ("M81", "NV0", "NV0", "NV1", 0.42, 2, 1), ("M82", "NV1", "NV1", "HS", 0.42, 2, 1),
         ("M86", "HS", "HSB", "NH4", 0.42, 0.5, 1), ("M87", "HSB", "HS", "VSS", 0.42, 1, 1),
         ("M93", "GOODH", "HSB", "VSS", 0.42, 0.5, 1), ("M92", "GOODH", "CLAMP", "VSS", 0.42, 0.5, 1),
         ("M95", "GOODHB", "GOODH", "VSS", 0.42, 0.5, 1), ("M46", "ND46", "GOODH", "RAIL_OK", 1, 0.5, 1),
-        ("M47", "RAIL_OK", "GOODHB", "VSS", 0.42, 0.5, 1), ("M56", "PDH", "VDD", "NL2", 2, 0.5, 1),
-        ("M54", "PDHB", "VDD", "NL1", 2, 0.5, 1), ("M33", "NT3", "PDHB", "VSS", 1, 0.5, 1),
-        ("M62", "CLAMPB", "PDH", "VSS", 0.42, 0.5, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
-        ("M63", "CLAMPB", "BAD", "VSS", 0.42, 0.5, 1), ("M65", "CLAMP", "CLAMPB", "VSS", 1, 0.5, 1),
+        ("M47", "RAIL_OK", "GOODHB", "VSS", 0.42, 0.5, 1), ("M98", "NX", "HS", "VSS", 0.42, 0.5, 1),
         ("M45", "ND", "NB", "VSS", 16, 2, 4), ("M84", "HS", "NB", "VSS", 12, 2, 3),
-        ("M85", "NH4", "NB", "VSS", 8, 2, 2), ("M98", "NX", "HS", "VSS", 0.42, 0.5, 1),
-        ("M103", "HS", "PDH", "VSS", 0.42, 0.5, 1)]
+        ("M85", "NH4", "NB", "VSS", 8, 2, 2), ("M48", "NC", "NC", "VSS", 0.42, 1, 1),
+        ("M42", "GOOD", "SENSE", "NC", 0.42, 1, 1), ("M127", "GOODB", "GOOD", "VSS", 0.42, 1, 1),
+        ("M117", "VSEL", "GOOD", "RL", 0.42, 1, 1), ("M118", "VSEL", "GOODB", "RH", 0.42, 1, 1),
+        ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
+        ("M63", "CLAMPB", "BAD", "VSS", 0.42, 0.5, 1), ("M65", "CLAMP", "CLAMPB", "VSS", 1, 0.5, 1),
+        ("M62", "CLAMPB", "PDH", "VSS", 0.42, 0.5, 1), ("M103", "HS", "PDH", "VSS", 0.42, 0.5, 1),
+        ("M56", "PDH", "VDD", "NL2", 2, 0.5, 1), ("M54", "PDHB", "VDD", "NL1", 2, 0.5, 1)]
     p_core = [("M97", "NX", "HS", "VDD", 0.42, 0.5, 1)]  # thick, in its own well on VDD
-    n_fast = [  # beside the fast comparator's PMOS, to keep FAST and FAST_GOOD short
-        ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1), ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1),
-        ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1), ("M31", "FAST", "VDD", "NT2", 0.84, 5, 1)]
-    n_dummy = ("dummy", "VSS", "VSS", "VSS", 4, 2, 1)
-    m2_half = ("M2", "PC", "NB", "NR0", 16, 2, 4)
-    n_bias = [  # M2 in two halves about M1
-        n_dummy, m2_half, ("M1", "NB", "NB", "VSS", 4, 2, 1), m2_half, n_dummy,
-        ("M70", "PBF", "NB", "VSS", 4, 2, 1), n_dummy]
-    n_long = [  # the slow replica, SENSE at M20's foot; the HS reader's hysteresis leg
-        ("M20", "SENSE", "VDD", "NS1", 0.42, 20, 1), ("M21", "NS1", "VDD", "NS2", 0.42, 20, 1),
-        ("M22", "NS2", "VDD", "NT1", 0.42, 20, 1),
-        ("M101", "HS", "NX", "NH5", 0.42, 20, 1), ("M102", "NH5", "NX", "VSS", 0.42, 20, 1)]
-    p_long = [("M8b", "NH1", "PB", "NH01", 0.42, 20, 1), ("M8a", "NH01", "PB", "VDDH", 0.42, 20, 1)]
-    p_logic = [  # BAD's and FAST_GOOD's devices side by side, next to the fast comparator's NMOS
-        ("M5", "NB", "START", "VDDH", 0.42, 1, 1), ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1),
-        ("M9", "SENSE", "GOOD", "NH1", 0.42, 0.5, 1), ("M80", "NV0", "PDH", "VDDH", 0.42, 0.5, 1),
-        ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1), ("M90", "NG1", "CLAMP", "VDDH", 0.84, 0.5, 1),
-        ("M94", "GOODHB", "GOODH", "VDDH", 0.42, 0.5, 1), ("M53", "PDH", "PDHB", "VDDH", 0.42, 2.5, 1),
-        ("M52", "PDHB", "PDH", "VDDH", 0.42, 2.5, 1), ("M60", "NO", "PDH", "VDDH", 1, 0.5, 1),
+    p_logic = [  # the PD latch and CLAMP OR next to their NMOS, then BAD's NAND and GOOD's inverter
+        ("M53", "PDH", "PDHB", "VDDH", 0.42, 2.5, 1), ("M52", "PDHB", "PDH", "VDDH", 0.42, 2.5, 1),
+        ("M80", "NV0", "PDH", "VDDH", 0.42, 0.5, 1), ("M60", "NO", "PDH", "VDDH", 1, 0.5, 1),
         ("M61", "CLAMPB", "BAD", "NO", 1, 0.5, 1), ("M64", "CLAMP", "CLAMPB", "VDDH", 2, 0.5, 1),
         ("M43", "BAD", "GOOD", "VDDH", 0.42, 0.5, 1), ("M49", "BAD", "FAST_GOOD", "VDDH", 0.42, 0.5, 1),
-        ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1), ("M13", "FAST", "FAST_GOOD", "NH2", 0.42, 0.5, 1),
-        ("M27", "FAST", "PC", "NK", 2.1, 0.5, 1), ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1)]
-    p_dummy = ("dummy", "VDDH", "VDDH", "VDDH", 0.42, 8, 1)
-    p_mirror = [  # each cascode beside its unit; the fast comparator's M11, M12 and M71 too
-        p_dummy, ("M10", "PC", "PC", "PB", 0.42, 8, 1), ("M3", "PB", "PB", "VDDH", 0.42, 8, 1),
-        ("M4", "NA", "PB", "VDDH", 0.42, 8, 1), ("M19", "NB", "PC", "NA", 0.42, 8, 1),
-        ("M6", "START", "PB", "VDDH", 0.42, 8, 1), ("M26", "SENSE", "PC", "NL", 0.42, 8, 1),
-        ("M7", "NL", "PB", "VDDH", 0.42, 8, 1),
-        ("M40", "NG", "PB", "VDDH", 0.42, 8, 1), ("M88", "HSB", "PB", "VDDH", 1.68, 8, 1),
-        ("M35", "NF", "PB", "VDDH", 1.68, 8, 1), p_dummy,
-        ("M11", "NK", "PBF", "NW", 67.2, 2, 8), ("M12", "NH2", "PBF", "NW", 10.08, 2, 3),
-        ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1)]
-    foot = ("M20", "M8b")
-    # The comparators' nodes carry nA, so their wires are kept shortest.
-    bus = Bus(sheet, ["FAST", "NK", "FAST_GOOD", "BAD", "CLAMPB", "PDH", "PDHB", "NH2", "NW", "CLAMP",
-                      "GOOD", "SENSE", "GOODH", "GOODHB", "HS", "HSB"], draft)
+        ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1), ("M40", "NG", "PBF", "VDDH", 1.68, 2, 1),
+        ("M119", "GOODB", "GOOD", "VDDH", 0.42, 1, 1), ("M88", "HSB", "PBF", "VDDH", 2.94, 2, 1),
+        ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1), ("M90", "NG1", "CLAMP", "VDDH", 0.84, 0.5, 1),
+        ("M94", "GOODHB", "GOODH", "VDDH", 0.42, 0.5, 1)]
+    n_bias = [  # the bias diode, PBF's unit and the start-up ties of RH and GOOD
+        ("M1", "NB", "NB", "VSS", 3.9, 2, 1), ("M70", "PBF", "NB", "VSS", 1.5, 2, 1),
+        ("M116", "RH", "STARTB", "VDD", 0.42, 1, 1), ("M128", "GOOD", "STARTB", "VSS", 0.42, 1, 1)]
+
+    # Each pair runs D A B B A D in its own ring, the dummies with every terminal on the body.
+    accurate = [("dummy", "VDDH", "VDDH", "VDDH", 2.5, 5, 1), ("M121a", "SENSE", "VDD", "NTA", 2.5, 5, 1),
+                ("M122a", "NAD", "VSEL", "NTA", 2.5, 5, 1), ("M122b", "NAD", "VSEL", "NTA", 2.5, 5, 1),
+                ("M121b", "SENSE", "VDD", "NTA", 2.5, 5, 1), ("dummy", "VDDH", "VDDH", "VDDH", 2.5, 5, 1)]
+    accurate_load = [("M123", "NAD", "NAD", "VSS", 1, 4, 1), ("M124", "SENSE", "NAD", "VSS", 1, 4, 1)]
+    fast = [("dummy", "VDDH", "VDDH", "VDDH", 5, 2.5, 1), ("M132a", "NFD", "VSEL", "NTF", 5, 2.5, 1),
+            ("M131a", "FAST", "VDD", "NTF", 5, 2.5, 1), ("M131b", "FAST", "VDD", "NTF", 5, 2.5, 1),
+            ("M132b", "NFD", "VSEL", "NTF", 5, 2.5, 1), ("dummy", "VDDH", "VDDH", "VDDH", 5, 2.5, 1)]
+    fast_load = [  # with FAST's own pull-down and inverter, to keep FAST short
+        ("M134", "FAST", "NFD", "VSS", 2, 1, 1), ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1),
+        ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1), ("M133", "NFD", "NFD", "VSS", 2, 1, 1)]
+    p_bias = [  # FAST's inverter, the comparators' tails and the start-up
+        ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1), ("M35", "NF", "PBF", "VDDH", 1.68, 2, 1),
+        ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M120", "NTA", "PBF", "VDDH", 0.42, 2, 1),
+        ("M125", "NTA", "PBF", "NW", 1.68, 2, 1),
+        ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1), ("M130", "NTF", "PBF", "NW", 201.6, 2, 24),
+        ("M106", "STARTB", "START", "VDDH", 0.42, 1, 1), ("M5", "N1", "START", "VDDH", 0.42, 4, 1),
+        ("M108", "NB", "START", "VDDH", 0.42, 8, 1)]
+
+    # The mirror stacks on PB stand upright. M110, M111 and M112 run A B C C B A twice, so that
+    # each stack's four segments share one centroid; M113 and M6 follow.
+    stacks = {"M110": ("PB", 0.42), "M111": ("N1", 0.42), "M112": ("RH", 0.63), "M113": ("NB", 0.42)}
+
+    def segment(stack, index, count):
+        output, width = stacks[stack]
+        drain = output if index == 0 else f"{stack}_{index}"
+        source = "VDDH" if index == count - 1 else f"{stack}_{index + 1}"
+        return (stack + "abcdefgh"[index], drain, "PB", source, width, 20, 1)
+
+    p_dummy = ("dummy", "VDDH", "VDDH", "VDDH", 0.42, 20, 1)
+    columns = [("M110", "M111", "M112")[i] for i in (0, 1, 2, 2, 1, 0) * 2]
+    p_mirror = [p_dummy] + [segment(stack, columns[:i].count(stack), 4) for i, stack in enumerate(columns)]
+    p_mirror += [segment("M113", i, 8) for i in range(8)]
+    p_mirror += [("M6", "START", "PB", "VDDH", 0.42, 20, 1), p_dummy]
+    n_dummy = ("dummy", "VSS", "VSS", "VSS", 10, 20, 1)
+    n_pair = [n_dummy, ("M114a", "N1", "N1", "E1", 10, 20, 1), ("M115a", "PB", "N1", "R1T", 10, 20, 1),
+              ("M115b", "PB", "N1", "R1T", 10, 20, 1), ("M114b", "N1", "N1", "E1", 10, 20, 1), n_dummy]
+    n_long = [  # the HS reader's hysteresis leg and the start-up's own long devices
+        ("M101", "HS", "NX", "NH5", 0.42, 20, 1), ("M102", "NH5", "NX", "VSS", 0.42, 20, 1),
+        ("M107", "STARTB", "START", "VSS", 0.42, 8, 1)]
+    foot = ("M101",)
+    # The comparators' nodes carry nA and PDH rises through a long PMOS, so their wires are kept shortest.
+    bus = Bus(sheet, ["FAST", "PDH", "CLAMP", "NFD", "NTF", "NW", "FAST_GOOD", "BAD", "CLAMPB", "PDHB",
+                      "SENSE", "NAD", "NTA", "VSEL", "GOOD", "GOODB", "GOODH", "GOODHB", "HS", "HSB"], draft)
 
     # DEVICE ROWS
     # Every row has its gate channel below it. Rings within 5 um of one height share a
     # strap channel above them, and a taller ring's channel lies above the lower one's.
-    rings, y = {}, 0.0
-    for name, parts in (("thin", (("n18", thin_n), ("p18", thin_p))), ("n_logic", (("n5", n_logic), ("p5v", p_core))),
-                        ("p_logic", (("p5", p_logic), ("n5", n_fast))), ("p_mirror", (("p5", p_mirror),)),
-                        ("n_bias", (("n5", n_long), ("p5", p_long), ("n5", n_bias)))):
+    groups = (("logic", (("p5v", p_core), ("n18", thin_n), ("p18", thin_p), ("n5", n_logic), ("p5", p_logic),
+                         ("n5", n_bias))),
+              ("compare", (("p5", accurate), ("n5", accurate_load), ("p5", fast), ("n5", fast_load), ("p5", p_bias))),
+              ("mirror", (("p5", p_mirror), ("n5", n_pair), ("n5", n_long))))
+    rings, tops, y = {}, {}, 0.0
+    for name, parts in groups:
         devices = [device for _, row in parts for device in row]
         gate_nets = [device[2] for device in devices] + [device[1] for device in devices if device[0] in foot]
         bottom = y + 0.6
@@ -662,9 +779,6 @@ def draw_detector(layout, draft):
         for kind, row in parts:
             row_gates, row_straps, outer = device_row(sheet, kind, row, x, y, foot, kind in ("p5", "n5", "p5v"))
             gates += row_gates
-            if row is n_bias:
-                x_nr0 = outer.left + TAP + 1.1
-                row_straps.append(("NR0", x_nr0, outer.top + 0.6))
             straps.append((outer.top, row_straps))
             x = outer.right + 2.5
             rings.setdefault(name, []).append(outer)
@@ -676,40 +790,42 @@ def draw_detector(layout, draft):
         y = 0.0
         for top in sorted(levels):
             y = bus.channel(levels[top], max(top + 0.6, y))
+        tops[name] = y
+
+    # PNP ARRAY
+    # Right of the upper rows and over the logic row's channel, with its emitters rising
+    # into the resistor's channel.
+    right = max(outer.right for name in ("compare", "mirror") for outer in rings[name])
+    emitters, pnp_ring = pnp_array(sheet, right + 3.0, tops["logic"] + 0.6 + TAP)
+    bus.blocks.append((pnp_ring.left, pnp_ring.bottom, pnp_ring.top))
 
     # RESISTOR
-    # R1 to R45 fold into one block over the bias row. NR0 drops to the bias ring's
-    # channel just under the block, and the VSS end reaches its spine in met2.
-    first, last = resistor_chain(sheet, RESISTOR_X, y + 1.0)
-    (nr0,) = [net_y for net, net_y in bus.tracks if net == "NR0"]
-    wire(sheet, "met1", first[0], first[1], first[0], y + 0.2)
-    wire(sheet, "met1", first[0], y + 0.2, x_nr0, y + 0.2)
-    wire(sheet, "met1", x_nr0, y + 0.2, x_nr0, nr0)
-    bus.leads.setdefault("VSS", []).append(last[1])
-
-    # WELLS
-    thick = [outer for name in ("n_bias", "n_logic", "p_mirror", "p_logic") for outer in rings[name]]
-    left, right = -TAP - 0.33, max(outer.right for outer in thick) + 0.33
-    p_logic, p_mirror, p_long = rings["p_logic"][0], rings["p_mirror"][0], rings["n_bias"][1]
-    top = p_mirror.top
-    for outer in (p_logic, p_mirror, p_long):
-        sheet.box("nwell", outer.left - 0.33, outer.bottom - 0.33, outer.right + 0.33, outer.top + 0.33)
-    sheet.box("nwell", left, p_logic.bottom - 0.33, min(p_logic.right, p_mirror.right) + 0.33, top + 0.33)
-    sheet.box("hvi", left, rings["n_logic"][0].bottom - 0.185, right,
-              max(outer.top for outer in rings["n_bias"]) + 0.33)
+    # The nine RP strips, which carry the delta VBE from R1T to E2, lie evenly among the 48 of
+    # RH and RL, so that both share one centroid. R1T leaves on the left and E2 on the right,
+    # next to the PNP array, and E3 leaves there too.
+    order = []
+    for index in range(9):
+        order += ["RL"] * (int((index + 0.5) * 57 / 9) - len(order)) + ["RP"]
+    order += ["RL"] * (57 - len(order))
+    chains = {"RL": (1, {0: "RH", 3: "RL", 48: "E3"}), "RP": (0, {0: "R1T", 9: "E2"})}
+    bottom = max(y, pnp_ring.top) + 0.6
+    y_array = bottom + bus.height({net: [0.0] for net in ("VSS", "RH", "RL", "E3", "R1T", "E2", "E1")}) + 1.0
+    leads = resistor_array(sheet, RESISTOR_X, y_array, order, chains)
+    bus.channel(leads + emitters, bottom, below=True)
 
     # MIM CAPACITORS
-    # C17 (VDDH over CLAMP), C3 (START over VSS) and C18 (VDDH over HS) stand right of the spines, and
-    # reach them in met4; the bottom plate's lead rises over its capacitor.
-    caps = [("VDDH", "CLAMP", 7, top - 8), ("START", "VSS", 5, top - 18), ("VDDH", "HS", 5.5, top - 27)]
-    for top_net, bottom_net, size, y_cap in caps:
+    # C3 (START over VSS), C18 (VDDH over HS) and C17 (VDDH over CLAMP) stand right of the
+    # logic row, under the PNP array, and reach the spines in met4; the bottom plate's lead
+    # rises over its capacitor. Every lead lies level with the logic row or its strap channel,
+    # so that the draft places the spines for leads at the same levels as the final pass.
+    caps, y_cap = [], bus.bounds[0][1] - 2.2
+    for top_net, bottom_net, size in (("START", "VSS", 4), ("VDDH", "HS", 5.5), ("VDDH", "CLAMP", 7)):
+        caps.append((top_net, bottom_net, size, y_cap))
         bus.leads.setdefault(top_net, []).append(y_cap + size / 2)
         bus.leads.setdefault(bottom_net, []).append(y_cap + size + 0.8)
+        y_cap += size + 1.8
     spines = bus.spines(["VDDH", "VSS", "VDD", "PD", "CLAMP", "RAIL_OK"])
-    via(sheet, *last)
-    wire(sheet, "met2", last[0], last[1], spines["VSS"], last[1], TRACK)
-    via2(sheet, spines["VSS"], last[1])
-    x_cap = max(list(spines.values()) + [outer.right for outer in thick]) + 2.0
+    x_cap = max(list(spines.values()) + [outer.right for outer in rings["logic"]]) + 2.0
     for top_net, bottom_net, size, y_cap in caps:
         mim(sheet, x_cap, y_cap, size, size)
         wire(sheet, "met4", spines[top_net], y_cap + size / 2, x_cap + 1, y_cap + size / 2, SPINE)

@@ -14,9 +14,9 @@ The driver's pull-up current is starved by an on-chip reference. A small thick N
  WAKE_COUNT[5:0]  ^ reset = PD or not RAIL_OK                         |
  IN --------------------------> gating in the level shifter           |
  VDD ---(sensed)-----------------------------------|--> detector -----+
- PD  ----------------------------------------------|--> (VDD replica comparator and VDDH
-                     <----------- RAIL_OK ---------|     comparator with hysteresis, own nA
-                                                   |     bias, fast PD path)
+ PD  ----------------------------------------------|--> (VDD against a PNP bandgap tap, an
+                     <----------- RAIL_OK ---------|     accurate and a fast comparator, VDDH
+                                                   |     comparator, own nA bias, fast PD path)
 ```
 
 ## Results
