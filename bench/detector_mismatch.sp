@@ -47,37 +47,39 @@ set num_threads=1
 save v(vdd) v(vddh) v(half) v(clamp) v(rail_ok)
 tran 10n $&t_stop 0 20n uic
 
-* A failed measure keeps the value it had, so each starts from a marker.
+* A failed measure keeps the value it had, so each starts from a marker. The
+* measures have names of their own, because ngspice prints every measure and a
+* statistic row needs one value of each figure per sample.
 let unset = -1e9
-let trip_fall_v = unset
-let trip_rise_v = unset
+let clamp_fall_v = unset
+let clamp_rise_v = unset
 let ok_rise_v = unset
-let vddh_fall_v = unset
-let vddh_rise_v = unset
+let h_fall_v = unset
+let h_rise_v = unset
 
 * CORE RAIL TRIPS
-meas tran trip_fall_v find v(vdd) when v(clamp)=vddh_half rise=1 from=$&t_settle to=$&t_vdd_low
-meas tran trip_rise_v find v(vdd) when v(clamp)=vddh_half fall=1 from=$&t_vdd_low to=$&t_h_start
+meas tran clamp_fall_v find v(vdd) when v(clamp)=vddh_half rise=1 from=$&t_settle to=$&t_vdd_low
+meas tran clamp_rise_v find v(vdd) when v(clamp)=vddh_half fall=1 from=$&t_vdd_low to=$&t_h_start
 meas tran ok_rise_v find v(vdd) when v(rail_ok)=v(half) rise=1 from=$&t_vdd_low to=$&t_h_start
 
 * VDDH TRIPS
-meas tran vddh_fall_v find v(vddh) when v(rail_ok)=v(half) fall=1 from=$&t_h_start to=$&t_h_low
-meas tran vddh_rise_v find v(vddh) when v(rail_ok)=v(half) rise=1 from=$&t_h_low
+meas tran h_fall_v find v(vddh) when v(rail_ok)=v(half) fall=1 from=$&t_h_start to=$&t_h_low
+meas tran h_rise_v find v(vddh) when v(rail_ok)=v(half) rise=1 from=$&t_h_low
 
 * FIGURES
-if (trip_fall_v > 0) & (trip_rise_v > 0) & (ok_rise_v > 0)
-  let hysteresis_mv = (trip_rise_v - trip_fall_v) * 1000
-  let rail_ok_rise_v = max(trip_rise_v, ok_rise_v)
-  echo "trip_fall_v = $&trip_fall_v"
-  echo "trip_rise_v = $&rail_ok_rise_v"
+if (clamp_fall_v > 0) & (clamp_rise_v > 0) & (ok_rise_v > 0)
+  let hysteresis_mv = (clamp_rise_v - clamp_fall_v) * 1000
+  let trip_rise_v = max(clamp_rise_v, ok_rise_v)
+  echo "trip_fall_v = $&clamp_fall_v"
+  echo "trip_rise_v = $&trip_rise_v"
   echo "hysteresis_mv = $&hysteresis_mv"
 else
   echo "core rail trips not measured: CLAMP or RAIL_OK missed a crossing"
 end
-if (vddh_fall_v > 0) & (vddh_rise_v > 0)
-  let vddh_hysteresis_mv = (vddh_rise_v - vddh_fall_v) * 1000
-  echo "vddh_fall_v = $&vddh_fall_v"
-  echo "vddh_rise_v = $&vddh_rise_v"
+if (h_fall_v > 0) & (h_rise_v > 0)
+  let vddh_hysteresis_mv = (h_rise_v - h_fall_v) * 1000
+  echo "vddh_fall_v = $&h_fall_v"
+  echo "vddh_rise_v = $&h_rise_v"
   echo "vddh_hysteresis_mv = $&vddh_hysteresis_mv"
 else
   echo "VDDH trips not measured: RAIL_OK missed a crossing"

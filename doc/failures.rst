@@ -76,7 +76,7 @@ Detector reference
 The notes below are runs of the detector alone with the kit's corner files (ngspice, outside CI) while the reference was designed, unless a bench is named.
 
 - **Mirror matching against settling time.** The first reference used PMOS mirror stacks of 2 / 200 um at about 35 nA, for a 0.5% mirror error. The 7 pF that they hung on PB gave the loop a time constant of about 20 us, and the reference was still 40 mV off 60 us after VDDH came up. The stacks are now 0.42 / 80 um at about 58 nA. The 48 to 1 PNP ratio (a 100 mV delta-VBE) lowers the weight of the mirror and pair errors, so the trips keep a sigma of 10 to 12 mV over 20 samples.
-- **String precharged to VDDH.** Pulling the top of the string to VDDH during the start-up kick made the reference settle from above, but the string then took about 10 us to come down, and RAIL_OK rose 14 to 16 us after VDDH. M116 now lifts RH through STARTB, and two diodes (M128a, M128b, enabled by M129) hold it near 2 V while the kick lasts.
+- **String precharged to VDDH.** Pulling the top of the string to VDDH during the start-up kick made the reference settle from above, but the string then took about 10 us to come down, and RAIL_OK rose 14 to 16 us after VDDH. Two diodes then held RH near 2 V while the kick lasted, which the drawn detector showed to be too slow as well (below).
 - **Tap dragged down by a collapsing VDD.** With each comparator's load diode on the VDD side, the tail followed VDD, and the gate capacitance of the device on VSEL pulled the high-impedance tap down with it. In a 1 us collapse the tap fell from 1.32 to 1.06 V and the trip-to-CLAMP delay was 250 ns. The load diodes are now on the reference side, so the tails follow VSEL, and the trip-to-CLAMP delay is 50 to 81 ns over the corners (bench detector_trip, row detector_rail_clamp).
 - **Tap switch unable to pass a high tap.** M118 was gated from SENSE, whose high level is only 2.5 to 3 V. An NMOS with that gate could not carry VSEL down from its precharge, and RAIL_OK waited for RH to fall below about 1.6 V. GOODB, a full-swing inverter of GOOD (M119, M127), now drives M118.
 - **NB late after start-up.** NB was fed with a quarter unit through a 0.42 / 320 um stack, and took about 10 us to reach its level. Until then the fast comparator (PBF is fed from NB) and BAD's sink were starved, and RAIL_OK was late. M108 kicks NB while START is low, and the feed is half a unit.
@@ -87,6 +87,10 @@ The notes below are runs of the detector alone with the kit's corner files (ngsp
 - **Drawn accurate path too slow at ss_cold.** With 27 fF of wiring on SENSE and 26 fF on GOOD, the accurate comparator's 5 to 13 nA took more than 20 us to call a 1.62 V rail good at ss_cold, and bench detector_trip found RAIL_OK still low 20 us after VDD came up. M125 adds four PBF units to its tail while PD is low, and GOOD's pull-up M40 is four units, which leaves the power-down current unchanged.
 - **Start-up clamp too slow with the drawn core.** With two diodes holding RH near 2 V during the kick, RAIL_OK rose 15.5 us after VDDH entered its range at ss_cold (bench detector_vddh_start, extracted detector, outside CI), against 10 us, because the tap had to come down from the clamp with the core's slow tail. Attempts, each a run of that bench at ss_cold with the extracted detector: M5 at L = 8 um gave 14.2 us, C3 at 3 x 3 um 11.4 us, both 10.6 us, and C3 at 2 x 2 um 9.4 us, but with the short kick the reference fell 190 to 235 mV below its value afterwards at tt, ss_hot and ff_hot (bench reference_startup). The clamp is gone: while the kick lasts, M116 ties RH to VDD and M128 holds GOOD low. RAIL_OK then rises 3.0 to 3.1 us after VDDH at ss_cold, and with C3 at 4 x 4 um the reference stays within 4.8 mV of its value after the kick with VDD present (ss_hot) and the detector's current settles in 18.9 us at ss_cold (bench detector_powerup). With VDD absent the tap is tied to 0 V and rises from below, which the datasheet's power-up condition covers.
 - **Wake counted short after a brown-out at ss_cold.** With the new detector, bench brownout gave 368 ns from RAIL_OK to the row at ss_cold after the brown-out, against 670 to 720 ns. The counter jumped from 0 to 16 when RAIL_OK released the reset during the clock's high phase, the numerical flop flip that bench top met before (section Benches). Bench brownout was the one sequencer bench without ``trtol = 1``; with it the wake is 683 and 691 ns.
+
+- **Rising trip spread by a slow GOOD.** With the detector drawn, the rising VDD trip over 20 mismatch samples had a sigma of 28 mV at ss_cold and 16 to 20 mV at ss_hot and ff_hot, and its highest sample reached 1.582 V at ff_hot (bench detector_mismatch, extracted detector, runs outside CI). CLAMP fell as much as 210 mV above the falling trip in some samples, against the taps' 50 to 70 mV: GOOD's pull-up M40, four units of the narrow PBF mirror, charged GOOD's 40 fF in about 14 us at ss_cold, and the ramp of 8 mV/us turned that delay and its spread into trip. Attempts, each a run of that bench with the extracted detector: M125 at twelve units gave a rising sigma of 16.2 mV at ff_hot and 28.2 mV at ss_cold; at thirty-six units, with the fast comparator's load mirror at 4 / 2 um (which brought the falling sigma to 7 mV), 16.5 and 30.7 mV; M40 at forty units, 11.9 and 18.0 mV; M40 at eighty units, the figures of the CI run. M40 conducts only while GOOD switches, so its size costs no static current. The tap string also moved by one strip, RH1 to RH4 over RL1 to RL42, for more hysteresis at ss_cold (29.8 mV in one sample on the schematic) without raising the rising trip.
+- **VDDH hysteresis at ss_cold.** With HSB's pull-up M88 at seven PBF units, the VDDH comparator's hysteresis was 28.5 mV in one sample at ss_cold (bench detector_mismatch on the schematic). M88 at 11.76 um, about the current of the first design's four bias units, gives 136 mV or more.
+- **Statistic rows could not read bench detector_mismatch.** ngspice prints every measure, and the bench printed trip_rise_v twice with two values (CLAMP alone, then the later of CLAMP and RAIL_OK), so the sigma rows saw two values a sample. The measures now have names of their own.
 
 Layout
 ------

@@ -79,6 +79,19 @@ OWN = [
     ("VDDH dips: RAIL_OK back to HOLD falling, worst (ns)", "670 to 710", "vddh_dip_count", "max", 0, "vddh_dip", WHOLE),
     ("VDDH dips: VDDH through 2.6 V to RAIL_OK falling, worst (ns)", "500", "vddh_dip_detect", "max", 0, "vddh_dip", WHOLE),
     ("VDDH in range to RAIL_OK, core rail present, ramps of 1 us and 1 ms (us)", "10", "detector_vddh_start", "max", 1, "detector_vddh_start", DETECTOR),
+    ("Falling VDD trip, sigma over 20 mismatch samples (V)", "0.015", "detector_mismatch_fall_sigma", "max", 4, "detector_mismatch", DETECTOR),
+    ("Rising VDD trip, sigma over 20 mismatch samples (V)", "0.015", "detector_mismatch_rise_sigma", "max", 4, "detector_mismatch", DETECTOR),
+    ("Falling VDD trip, mean less three sigma (V)", "1.10 or more", "detector_mismatch_fall_3sigma", "min", 3, "detector_mismatch", DETECTOR),
+    ("Rising VDD trip, mean plus three sigma (V)", "1.55", "detector_mismatch_rise_3sigma", "max", 3, "detector_mismatch", DETECTOR),
+    ("1 us VDD collapse to CLAMP, detector alone, worst of 20 samples (ns)", "395", "detector_collapse_clamp", "max", 0, "detector_collapse", DETECTOR),
+    ("1 us collapse from RAIL_OK's first rise after power-up to CLAMP (ns)", "395", "rail_ok_collapse_powerup_clamp", "max", 0, "rail_ok_collapse", WHOLE),
+    ("Same collapse: row samples above 0.3 V after 400 ns", "0", "rail_ok_collapse_powerup_row", "max", 0, "rail_ok_collapse", WHOLE),
+    ("1 us collapse from RAIL_OK's return after a VDDH dip to CLAMP (ns)", "395", "rail_ok_collapse_dip_clamp", "max", 0, "rail_ok_collapse", WHOLE),
+    ("Same collapse: row samples above 0.3 V after 400 ns", "0", "rail_ok_collapse_dip_row", "max", 0, "rail_ok_collapse", WHOLE),
+    ("Detector reference loop gain, peak magnitude", "0.8", "reference_loop_gain", "max", 2, "reference_loop", DETECTOR),
+    ("Detector reference settling, VDDH ramp of 1 us (us)", "20", "reference_settle", "max", 1, "reference_startup", DETECTOR),
+    ("Detector reference below its end value after start-up, VDD present (mV)", "5", "reference_undershoot", "max", 2, "reference_startup", DETECTOR),
+    ("Noise of the reference's strips at RL, 1 Hz to 1 MHz (uV rms)", "1 or more at tt", "reference_strip_noise", "min", 1, "reference_noise", DETECTOR),
 ]
 
 ONE_CORNER = [

@@ -709,8 +709,8 @@ def draw_detector(layout, draft):
         ("M80", "NV0", "PDH", "VDDH", 0.42, 0.5, 1), ("M60", "NO", "PDH", "VDDH", 1, 0.5, 1),
         ("M61", "CLAMPB", "BAD", "NO", 1, 0.5, 1), ("M64", "CLAMP", "CLAMPB", "VDDH", 2, 0.5, 1),
         ("M43", "BAD", "GOOD", "VDDH", 0.42, 0.5, 1), ("M49", "BAD", "FAST_GOOD", "VDDH", 0.42, 0.5, 1),
-        ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1), ("M40", "NG", "PBF", "VDDH", 1.68, 2, 1),
-        ("M119", "GOODB", "GOOD", "VDDH", 0.42, 1, 1), ("M88", "HSB", "PBF", "VDDH", 2.94, 2, 1),
+        ("M41", "GOOD", "SENSE", "NG", 0.42, 0.5, 1), ("M40", "NG", "PBF", "VDDH", 33.6, 2, 1),
+        ("M119", "GOODB", "GOOD", "VDDH", 0.42, 1, 1), ("M88", "HSB", "PBF", "VDDH", 11.76, 2, 1),
         ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1), ("M90", "NG1", "CLAMP", "VDDH", 0.84, 0.5, 1),
         ("M94", "GOODHB", "GOODH", "VDDH", 0.42, 0.5, 1)]
     n_bias = [  # the bias diode, PBF's unit and the start-up ties of RH and GOOD
@@ -726,12 +726,12 @@ def draw_detector(layout, draft):
             ("M131a", "FAST", "VDD", "NTF", 5, 2.5, 1), ("M131b", "FAST", "VDD", "NTF", 5, 2.5, 1),
             ("M132b", "NFD", "VSEL", "NTF", 5, 2.5, 1), ("dummy", "VDDH", "VDDH", "VDDH", 5, 2.5, 1)]
     fast_load = [  # with FAST's own pull-down and inverter, to keep FAST short
-        ("M134", "FAST", "NFD", "VSS", 2, 1, 1), ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1),
-        ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1), ("M133", "NFD", "NFD", "VSS", 2, 1, 1)]
+        ("M134", "FAST", "NFD", "VSS", 4, 2, 1), ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1),
+        ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1), ("M133", "NFD", "NFD", "VSS", 4, 2, 1)]
     p_bias = [  # FAST's inverter, the comparators' tails and the start-up
         ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1), ("M35", "NF", "PBF", "VDDH", 1.68, 2, 1),
         ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M120", "NTA", "PBF", "VDDH", 0.42, 2, 1),
-        ("M125", "NTA", "PBF", "NW", 1.68, 2, 1),
+        ("M125", "NTA", "PBF", "NW", 15.12, 2, 1),
         ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1), ("M130", "NTF", "PBF", "NW", 201.6, 2, 24),
         ("M106", "STARTB", "START", "VDDH", 0.42, 1, 1), ("M5", "N1", "START", "VDDH", 0.42, 4, 1),
         ("M108", "NB", "START", "VDDH", 0.42, 8, 1)]
@@ -800,14 +800,14 @@ def draw_detector(layout, draft):
     bus.blocks.append((pnp_ring.left, pnp_ring.bottom, pnp_ring.top))
 
     # RESISTOR
-    # The nine RP strips, which carry the delta VBE from R1T to E2, lie evenly among the 48 of
+    # The nine RP strips, which carry the delta VBE from R1T to E2, lie evenly among the 46 of
     # RH and RL, so that both share one centroid. R1T leaves on the left and E2 on the right,
     # next to the PNP array, and E3 leaves there too.
     order = []
     for index in range(9):
-        order += ["RL"] * (int((index + 0.5) * 57 / 9) - len(order)) + ["RP"]
-    order += ["RL"] * (57 - len(order))
-    chains = {"RL": (1, {0: "RH", 3: "RL", 48: "E3"}), "RP": (0, {0: "R1T", 9: "E2"})}
+        order += ["RL"] * (int((index + 0.5) * 55 / 9) - len(order)) + ["RP"]
+    order += ["RL"] * (55 - len(order))
+    chains = {"RL": (1, {0: "RH", 4: "RL", 46: "E3"}), "RP": (0, {0: "R1T", 9: "E2"})}
     bottom = max(y, pnp_ring.top) + 0.6
     y_array = bottom + bus.height({net: [0.0] for net in ("VSS", "RH", "RL", "E3", "R1T", "E2", "E1")}) + 1.0
     leads = resistor_array(sheet, RESISTOR_X, y_array, order, chains)

@@ -7,7 +7,7 @@ Reference
 ---------
 
 - Q1 (one cell) and Q2_1 to Q2_48 (48 cells) carry equal currents, set by the PMOS mirror M110 (diode, PB) and M111. The NMOS pair M114 (diode, N1) and M115 holds the emitter of Q1 and the top of the strips RP1 to RP9 at one voltage, so the current is Ut ln 48 over 1.67 Mohm, about 58 nA at tt.
-- M112 copies 1.4 times that current into the string RH, RH1 to RH3, RL, RL1 to RL45 and Q3. RL sits at VBE of Q3 plus a resistor ratio times Ut ln 48, 1.34 V at tt, and RH 49 mV above it. Every strip is res_high_po of 0.35 by 200 um, so the ratio holds over process and temperature, and ngspice keeps the strips' temperature coefficient.
+- M112 copies 1.4 times that current into the string RH, RH1 to RH4, RL, RL1 to RL42 and Q3. RL sits at VBE of Q3 plus a resistor ratio times Ut ln 48, about 1.32 V at tt, and RH about 65 mV above it. Every strip is res_high_po of 0.35 by 200 um, so the ratio holds over process and temperature, and ngspice keeps the strips' temperature coefficient.
 - The falling trip rises about 0.5 mV/K, so it is highest at 85 C, where a 1 us collapse from 1.98 V is hardest to clamp in time.
 - The mirror stacks are long (0.42 / 80 um) for a mirror error near 1% at 58 nA, which slows the loop to a time constant of several microseconds. The 48 to 1 ratio gives a 100 mV delta-VBE, so the pair's offset and the mirror errors weigh less in the tap.
 
@@ -22,7 +22,7 @@ Comparators
 -----------
 
 - VSEL is RL while GOOD is high (M117) and RH otherwise (M118, driven by GOODB, a full-swing inverter of GOOD), so both comparators see the same tap and share the hysteresis.
-- The accurate comparator (tail M120 from PBF, with four more units from M125 while PD is low, inputs M121 on VDD and M122 on VSEL) and the fast one (tail M130, about 1 uA at tt, on only while PD is low through M15, inputs M131 and M132) have their load diodes on the VSEL side. Their tails then follow the tap, not VDD, and a collapsing VDD does not drag the high-impedance tap down through the input capacitance. SENSE and FAST are high while VDD is below the tap.
+- The accurate comparator (tail M120 from PBF, with thirty-six more units from M125 while PD is low, inputs M121 on VDD and M122 on VSEL) and the fast one (tail M130, about 1 uA at tt, on only while PD is low through M15, inputs M131 and M132) have their load diodes on the VSEL side. Their tails then follow the tap, not VDD, and a collapsing VDD does not drag the high-impedance tap down through the input capacitance. SENSE and FAST are high while VDD is below the tap.
 - GOOD follows SENSE through the starved inverter M40 to M42 (threshold lifted by M48), and FAST_GOOD follows FAST through M35 to M37. BAD is their NAND, with its pull-down starved through M45 from NB, so BAD is high while the bias is absent. In power-down M15 is off and M34 holds FAST low.
 - PBF is one NMOS unit from NB (M70) into the short diode M71, so the fast tail's gate hangs neither on PB nor on its settling.
 
@@ -79,12 +79,12 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - 0.35 / 200 each
      - n/a
      - 1.67 Mohm, sets the unit current from a 100 mV delta-VBE
-   * - RH1 to RH3
+   * - RH1 to RH4
      - res_high_po
      - 0.35 / 200 each
      - n/a
-     - hysteresis, 49 mV between the taps at tt
-   * - RL1 to RL45
+     - hysteresis, about 65 mV between the taps at tt
+   * - RL1 to RL42
      - res_high_po
      - 0.35 / 200 each
      - n/a
@@ -151,9 +151,9 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - accurate comparator's tail, 13 nA from PBF, its only current in power-down
    * - M125
      - pfet_g5v0d10v5
-     - 1.68 / 2
+     - 15.12 / 2
      - not read
-     - four more PBF units into the tail while PD is low (from NW), so the drawn SENSE slews in time
+     - thirty-six more PBF units into the tail while PD is low (from NW), so the drawn SENSE slews in time on a slow VDD ramp
    * - M121a, M121b, M122a, M122b
      - pfet_g5v0d10v5
      - 2.5 / 5 each
@@ -176,9 +176,9 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - fast comparator's inputs (VDD, VSEL)
    * - M133, M134
      - nfet_g5v0d10v5
-     - 2 / 1
-     - 18.0
-     - load mirror, diode on the VSEL side
+     - 4 / 2
+     - not read
+     - load mirror, diode on the VSEL side; 4 / 2 keeps its offset, which sets the falling trip, near 2 mV
    * - M70
      - nfet_g5v0d10v5
      - 1.5 / 2
@@ -186,9 +186,9 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - PBF unit, 12 nA from NB
    * - M40
      - pfet_g5v0d10v5
-     - 1.68 / 2
+     - 33.6 / 2
      - not read
-     - GOOD's pull-up, four PBF units; without bias it is off, so GOOD needs the bias
+     - GOOD's pull-up, eighty PBF units. It conducts only while GOOD switches, so its size costs no static current, and a slow GOOD spread the rising trip over mismatch; without bias it is off, so GOOD needs the bias
    * - M35
      - pfet_g5v0d10v5
      - 1.68 / 2
@@ -196,9 +196,9 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - FAST_GOOD's pull-up, four PBF units
    * - M88
      - pfet_g5v0d10v5
-     - 2.94 / 2
-     - 19.2
-     - HSB's pull-up, seven PBF units (32 nA)
+     - 11.76 / 2
+     - not read
+     - HSB's pull-up, about the current of the first design's four bias units, which the VDDH comparator's hysteresis needs
    * - M96
      - nfet_01v8
      - 0.42 / 2
