@@ -123,10 +123,9 @@ Three rows belong to the crossings alone:
 The bias, level shifter and driver rows below come from the first run, with the
 level shifter simulated from its extracted layout (capacitance only) and the
 bias, detector and driver from their schematics. The detector's rows come from
-a second run of its two benches once the detector was drawn and extracted
+a third run of its two benches with the bandgap detector drawn and extracted
 (``python3 bench/crossings.py --bench detector_trip --bench detector_startup``
-on commit cb384e9, whose working tree differed only in benches top and top_long
-and in documents), with Gear integration in detector_trip.
+on a clean clone of commit c1b754d), with Gear integration in detector_trip.
 
 Results
 -------
@@ -272,7 +271,7 @@ PD release and the 100 us core ramp.
      - 2.04
      - 2.03
 
-**Detector trips** (bench detector_trip), drawn detector.
+**Detector trips** (bench detector_trip), drawn detector with the bandgap reference, commit c1b754d.
 
 .. list-table::
    :header-rows: 1
@@ -283,52 +282,52 @@ PD release and the 100 us core ramp.
      - Hysteresis (mV), at least 30
      - VDD less falling trip (mV), at least 50
    * - ss_cold_high_supply
-     - 1.212
-     - 1.269
-     - 56.4
-     - 767
+     - 1.296
+     - 1.365
+     - 69.3
+     - 684
    * - ff_hot_low_supply
-     - 1.199
-     - 1.274
-     - 75.7
-     - 421
+     - 1.287
+     - 1.373
+     - 86.1
+     - 333
    * - ss_hot_low_passives
-     - 1.333
-     - 1.409
-     - 76.6
-     - 287
+     - 1.314
+     - 1.402
+     - 87.9
+     - 306
    * - ss_cold_low_passives
-     - 1.228
-     - 1.290
+     - 1.281
+     - 1.343
      - 62.6
-     - 392
+     - 339
    * - ff_hot_high_passives
-     - 1.234
-     - 1.327
-     - 92.3
-     - 746
+     - 1.341
+     - 1.433
+     - 92.6
+     - 639
    * - ff_cold_high_passives
-     - 1.120
-     - 1.187
+     - 1.299
+     - 1.366
      - 66.9
-     - 860
+     - 681
    * - ff_cold_high_passives_low_supply
-     - **1.069, missed**
-     - 1.137
-     - 68.7
-     - 551
+     - 1.271
+     - 1.337
+     - 66.2
+     - 349
    * - ss_hot_low_passives_high_supply
-     - 1.426
-     - 1.499
-     - 73.0
-     - 554
+     - 1.323
+     - 1.413
+     - 89.7
+     - 657
    * - ss_hot_low_passives_high_vddh
-     - 1.426
-     - 1.499
-     - 73.0
-     - 194
+     - 1.323
+     - 1.413
+     - 89.7
+     - 297
 
-**Detector timing and start-up** (benches detector_trip and detector_startup), drawn detector.
+**Detector timing and start-up** (benches detector_trip and detector_startup), drawn detector with the bandgap reference, commit c1b754d.
 
 .. list-table::
    :header-rows: 1
@@ -339,50 +338,50 @@ PD release and the 100 us core ramp.
      - Bias settling (us), at most 20
      - Lowest CLAMP over VDDH, at least 0.5
    * - ss_cold_high_supply
-     - 4.68 / 1.70
-     - 59.0
-     - 6.28
-     - 0.849
+     - 5.08 / 2.10
+     - 84.0
+     - 3.12
+     - 0.840
    * - ff_hot_low_supply
-     - 6.06 / 1.94
-     - 55.9
-     - 4.07
+     - 6.58 / 2.48
+     - 72.9
+     - 1.84
      - 1.000
    * - ss_hot_low_passives
-     - 7.80 / 2.46
-     - 56.9
-     - 3.49
-     - 0.826
+     - 8.42 / 3.12
+     - 78.2
+     - 3.06
+     - 0.994
    * - ss_cold_low_passives
-     - 5.64 / 2.10
-     - 60.7
-     - 4.11
-     - 0.816
+     - 6.11 / 2.78
+     - 81.7
+     - 3.28
+     - 0.810
    * - ff_hot_high_passives
-     - 5.14 / 1.72
-     - 55.0
-     - 5.13
+     - 5.58 / 2.10
+     - 72.0
+     - 1.94
      - 1.000
    * - ff_cold_high_passives
-     - 3.76 / 1.42
-     - 64.0
-     - 8.99
-     - 0.847
+     - 4.09 / 1.75
+     - 76.0
+     - 1.45
+     - 0.842
    * - ff_cold_high_passives_low_supply
-     - 4.51 / 1.74
-     - 72.7
-     - 8.08
-     - 0.847
+     - 4.89 / 2.30
+     - 85.6
+     - 2.63
+     - 0.842
    * - ss_hot_low_passives_high_supply
-     - 6.37 / 1.94
-     - 55.0
-     - 3.91
-     - 0.824
+     - 6.89 / 2.40
+     - 75.0
+     - 2.64
+     - 0.932
    * - ss_hot_low_passives_high_vddh
-     - 6.62 / 2.55
-     - 53.8
-     - 3.91
-     - 0.824
+     - 7.09 / 3.14
+     - 74.1
+     - 2.64
+     - 0.932
 
 What moved
 ----------
@@ -399,31 +398,18 @@ What moved
   floor and 231 mV under that crossing's own falling trip.
 - The driver's delays stay between 1.44 and 2.21 ns and the nominal pulse-width
   distortion below 0.37 ns.
-- The drawn detector's trips move far less than those of the schematic first
-  run here. Besides its wiring, it has since gained a fast replica cascode (M31)
-  and a mirror (M11) twice as wide, and the VDDH comparator. Low-resistance
-  passives still raise both trips (the falling trip goes from 1.236 V at ss_hot
-  to 1.333 V with low passives), and cold fast devices with high passives lower
-  them. Over all crossings the falling trip spans 1.069 to 1.426 V and the
-  rising trip 1.138 to 1.499 V.
+- The detector now sets its trips with a PNP bandgap reference, and over all
+  crossings its falling trip spans 1.271 to 1.341 V and its rising trip
+  1.337 to 1.433 V, against 1.069 to 1.426 V and 1.138 to 1.499 V with the
+  replica comparators it replaced. Every detector row holds at the nine crossings.
 
 Misses
 ------
 
-- **Falling trip below 1.10 V** at ff, -40 C, high passives, VDD 1.62 V and
-  VDDH 4.5 V: 1.069 V (the schematic detector gave 1.059 V there, and 1.098 V at
-  1.98 V and 5.5 V, which the drawn one now meets at 1.120 V). The level
-  shifter's control-loss VDD at that crossing is 0.872 V, so the clamp still
-  comes 0.2 V before control is lost, but the row is missed.
-
-The schematic detector also missed the rising trip (1.646 V at ss, 85 C, low
-passives, 1.98 V and 5.5 V) and never called the rail good at ss, 85 C, low
-passives, VDD 1.62 V and VDDH 5.5 V. The drawn detector's rising trip is at most
-1.499 V at both, below the lowest VDD.
-With the drawn detector the whole circuit wakes at the second of these
-(``signoff sim build/crossings/crossings.toml top --corner
-ss_hot_low_passives_high_vddh -j 1``): no wrong row level, a wake of 732 ns and
-2.11 ns of delay, with RAIL_OK 33 ns after PD.
+None with the bandgap detector. The replica detector missed the falling trip
+(1.069 V at ff, -40 C, high passives, VDD 1.62 V and VDDH 4.5 V), which the
+bandgap detector now places at 1.271 V, 0.4 V above the level shifter's
+control-loss VDD there (0.872 V, first run).
 
 Not run
 -------

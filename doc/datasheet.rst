@@ -6,7 +6,7 @@ ADARS drives one transfer-gate row of a CMOS image sensor. A 1.8 V command on IN
 Operation
 ---------
 
-The figures in the text come from the run ``signoff run signoff/adars.toml --release`` of commit fdf06e8, with the level shifter and the detector extracted, unless a run is named beside them.
+The figures in the text come from the clean-clone CI run of commit c1b754d (``signoff run signoff/adars.toml``), with the level shifter and the detector extracted, unless a run is named beside them.
 
 Awake, IN passes through the gating to the level shifter. Its thin pull-downs sit behind thick cascodes gated from VDD and overpower a PMOS latch whose pull-up current is a 12:1 mirror of the reference (42 uA at tt in bench ratio). The latch's output drives a four-stage tapered inverter chain on VDDH, whose final stage has a split, non-overlapping predrive.
 
@@ -14,7 +14,7 @@ When PD is asserted the reference stops, so the latch loses its pull-up, the seq
 
 When PD falls the reference restarts and settles within about 70 ns. The sequencer drops HOLD exactly N + 2 rising CLK edges after the first edge that samples the released reset, so the first edge reaches the row 712 to 773 ns after PD falls at the default count of 32 and 50 MHz, depending on the phase of PD against CLK and on the 23 to 74 ns that RAIL_OK takes to follow PD.
 
-With VDDH present and VDD absent the detector keeps CLAMP high. When the core rail sags while awake, the detector's fast comparator clamps the row before the level shifter loses control, and RAIL_OK resets the sequencer, so the row comes back N + 2 cycles after the rail does.
+With VDDH present and VDD absent the detector keeps CLAMP high. The detector compares VDD, on a comparator gate, with a tap of a PNP bandgap reference made on VDDH; an accurate comparator runs at all times on a few nA and a fast one carries about 1 uA while PD is low, and either one calling the rail bad raises CLAMP. When the core rail sags while awake, the fast comparator clamps the row before the level shifter loses control, and RAIL_OK resets the sequencer, so the row comes back N + 2 cycles after the rail does.
 
 Pins
 ----
@@ -95,7 +95,9 @@ Supply order
 
 The detector also watches VDDH. RAIL_OK reads low by default on the core side and rises only when the 5 V side reports that VDD and VDDH are both good and PD is low, so the sequencer holds the row while VDDH is absent, ramping or dipping. The VDDH trip lies at 3.09 to 3.62 V falling and 3.32 to 3.78 V rising over the corners and 20 mismatch samples (bench detector_mismatch). With VDD up and PD low, a VDDH ramp of 1, 10 or 100 us leaves the row below 0.3 V until HOLD falls, 683 to 697 ns after RAIL_OK (bench supply_order, whole circuit, every corner).
 
-After VDDH enters its range with VDD present, RAIL_OK needs up to 5.7 us (ss_hot) for the detector's bias to start (bench detector_vddh_start). VDDH must therefore be in range for 6 us before PD is released for the 1 us wake to hold. A slower VDDH ramp passes the trip after the bias has started, and then RAIL_OK is already high when VDDH reaches 4.5 V.
+After VDDH enters its range with VDD present, RAIL_OK needs about 3 us (bench detector_vddh_start) for the detector's reference to start: during its start-up kick the reference's tap is tied to VDD and CLAMP is held high, and afterwards the tap comes down from VDD, so the reference settles from above and never reads a low VDD as good. VDDH must therefore be in range for 4 us before PD is released for the 1 us wake to hold. A slower VDDH ramp passes the trip after the bias has started, and then RAIL_OK is already high when VDDH reaches 4.5 V.
+
+If VDDH comes up while VDD is absent, the tap is tied to 0 V during the kick and rises from below afterwards, settling within 20 us of VDDH entering its range (bench reference_startup). VDD cannot read good while it is absent, but a core rail applied in that time would meet trips that are still low. Keep PD asserted, or apply VDD first, until VDDH has been in range for 20 us (``power_up_vdd_late`` in ``signoff/pending``).
 
 Because RAIL_OK follows PD through the detector, and the VDDH comparator restarts from HS low after every power-down, the sequencer's reset ends 23 to 74 ns after PD falls (bench top, pd_rail_ok_ns), so the wake is 712 to 773 ns over the corners at the default count.
 
@@ -120,7 +122,9 @@ Operating range
    * - Row load
      - 500 ohm in series with 2 pF, edges and delays taken at the far node
    * - VDDH in range before PD is released
-     - 6 us, for the wake to stay within 1 us
+     - 4 us with VDD present, for the wake to stay within 1 us
+   * - VDD applied after VDDH
+     - keep PD asserted until VDDH has been in range for 20 us
    * - WAKE_COUNT
      - 0 (32), 1 to 25 (26) or 26 to 43 for a wake within 1 us
 
@@ -176,8 +180,8 @@ The curves are drawn by ``bench/plots/datasheet.py`` from the runs that ``bench/
 Open items
 ----------
 
-The first two stand in ``signoff/pending`` with their reasons, and the attempts at each are in the design failure notes.
+Each stands in ``signoff/pending`` with its reason, and the attempts are in the design failure notes.
 
-- The detector's rising VDD trip spreads with a sigma of about 70 to 100 mV over mismatch, and its highest sample at ff_hot lies above 1.55 V (row detector_mismatch_rise). The falling trip stays above 1.10 V in every sample. A part whose rail is called good late wakes late, and never lifts the row early.
-- At one crossing of process, passives and supplies (ff, -40 C, high-resistance passives, VDD 1.62 V, VDDH 4.5 V) the detector's falling trip is 1.069 V, below the 1.10 V row, though still 0.2 V above the VDD at which the level shifter loses control there (the crossing notes). Every other detector row holds at the nine crossings, and the whole circuit wakes at the crossing where the schematic detector never called the rail good.
-- Energy per row cycle is 70.5 pJ at tt against the 70 pJ stretch goal, which gates nothing.
+- With VDDH coming up while VDD is absent, the detector's reference rises from below after its start-up kick and takes up to 20 us to settle. The operating range asks for PD held, or VDD applied first, meanwhile.
+- Row reference_strip_noise cannot read the drawn detector, whose netlist numbers the reference's strips instead of naming them. On the schematic the strips give 288 uV rms of the 548 uV at RL from 1 Hz to 1 MHz at tt.
+- The clean-clone CI run takes longer than the 30 minutes aimed at (the README gives the time).
