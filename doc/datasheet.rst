@@ -14,7 +14,7 @@ When PD is asserted the reference stops, so the latch loses its pull-up, the seq
 
 When PD falls the reference restarts and settles within about 70 ns. The sequencer drops HOLD exactly N + 2 rising CLK edges after the first edge that samples the released reset, so the first edge reaches the row 712 to 773 ns after PD falls at the default count of 32 and 50 MHz, depending on the phase of PD against CLK and on the 23 to 74 ns that RAIL_OK takes to follow PD.
 
-With VDDH present and VDD absent the detector keeps CLAMP high. The detector compares VDD, on a comparator gate, with a tap of a PNP bandgap reference made on VDDH; an accurate comparator runs at all times on a few nA and a fast one carries about 1 uA while PD is low, and either one calling the rail bad raises CLAMP. When the core rail sags while awake, the fast comparator clamps the row before the level shifter loses control, and RAIL_OK resets the sequencer, so the row comes back N + 2 cycles after the rail does.
+With VDDH present and VDD absent the detector keeps CLAMP high. The detector compares VDD, on a comparator gate, with a tap of a PNP bandgap reference made on VDDH; an accurate comparator runs at all times on a few nA and a fast one carries about 1 uA while PD is low, and either one calling the rail bad raises CLAMP. Both release CLAMP on the same rising tap; on a falling rail the fast one trips on a tap two strips higher, so that a fast collapse is clamped sooner. When the core rail sags while awake, the fast comparator clamps the row before the level shifter loses control, and RAIL_OK resets the sequencer, so the row comes back N + 2 cycles after the rail does.
 
 Pins
 ----

@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R17
      - A falling trip near 1.30 V is crossed 343 ns into a 1 us collapse from 1.98 V at ff_hot, so with a trip-to-row path of 47 to 68 ns the row falls at about 390 ns, and past 400 ns for a sample three sigma low.
      - serious
-     - The falling trip rises about 0.5 mV/K, so it is highest where the collapse is fastest, about 1.38 V at ff_hot, with a sigma near 11 mV. The fast comparator shares the accurate one's tap.
+     - The falling trip rises about 0.5 mV/K, so it is highest where the collapse is fastest. Sharing the accurate comparator's tap, 12 of 80 samples of the clean-clone CI run of commit adc003a clamped after 395 ns (408.7 ns at ff_hot), so the fast comparator now falls on its own tap RF, two strips over the accurate one's RL, while CLAMP is low, and rises on RH with it (the review's other way); one strip more under RL lifts every tap, and RH5 keeps RH three strips over RF for the hysteresis. The architecture's "same two inputs" now holds for the rising trip only.
      - Simulated: the 1 us collapse from the corner's VDD on 20 mismatch samples, detector with its next stage (bench detector_collapse), and row sag_fast_clamp (bench sag, whole circuit).
    * - R18
      - At nA currents the reference settles slowly, and a reference that settles from below reads a low VDD as good for several microseconds after the bias starts, with the falling trip in the level shifter's control-loss band.

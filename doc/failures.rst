@@ -91,6 +91,13 @@ The notes below are runs of the detector alone with the kit's corner files (ngsp
 - **Rising trip spread by a slow GOOD.** With the detector drawn, the rising VDD trip over 20 mismatch samples had a sigma of 28 mV at ss_cold and 16 to 20 mV at ss_hot and ff_hot, and its highest sample reached 1.582 V at ff_hot (bench detector_mismatch, extracted detector, runs outside CI). CLAMP fell as much as 210 mV above the falling trip in some samples, against the taps' 50 to 70 mV: GOOD's pull-up M40, four units of the narrow PBF mirror, charged GOOD's 40 fF in about 14 us at ss_cold, and the ramp of 8 mV/us turned that delay and its spread into trip. Attempts, each a run of that bench with the extracted detector: M125 at twelve units gave a rising sigma of 16.2 mV at ff_hot and 28.2 mV at ss_cold; at thirty-six units, with the fast comparator's load mirror at 4 / 2 um (which brought the falling sigma to 7 mV), 16.5 and 30.7 mV; M40 at forty units, 11.9 and 18.0 mV; M40 at eighty units, the figures of the CI run. M40 conducts only while GOOD switches, so its size costs no static current. The tap string also moved by one strip, RH1 to RH4 over RL1 to RL42, for more hysteresis at ss_cold (29.8 mV in one sample on the schematic) without raising the rising trip.
 - **VDDH hysteresis at ss_cold.** With HSB's pull-up M88 at seven PBF units, the VDDH comparator's hysteresis was 28.5 mV in one sample at ss_cold (bench detector_mismatch on the schematic). M88 at 11.76 um, about the current of the first design's four bias units, gives 136 mV or more.
 - **Statistic rows could not read bench detector_mismatch.** ngspice prints every measure, and the bench printed trip_rise_v twice with two values (CLAMP alone, then the later of CLAMP and RAIL_OK), so the sigma rows saw two values a sample. The measures now have names of their own.
+- **CLAMP chattered at the rising trip.** In the clean-clone CI run of commit adc003a the model's fit found CLAMP crossing VDDH/2 eleven times where seven were expected (rows model_delay and model_pwd gave no value, and fault mirror_finger could catch nothing). On a slow rise FAST_GOOD climbed through M35's four PBF units over about 5 us, BAD's NAND, starved through M45, sat near mid-rail for microseconds, and the drawn wiring coupled CLAMP's edges back, so CLAMP pulsed for 30 to 100 ns after each rising trip (model bench at tt, extracted detector, outside CI). M135, in parallel with M45 and gated from CLAMPB, latches BAD low once CLAMP has let go, and the fit now reads one crossing for each event.
+- **Collapse clamped late at ff_hot.** The same CI run gave 408.7 ns from the start of a 1 us collapse to CLAMP at ff_hot (row detector_collapse_clamp, 12 of 80 samples over 395 ns). The falling tap RL was 1.31 to 1.34 V there, crossed about 330 ns into the collapse, and the fast comparator's FAST node took about 60 ns to reach M37's threshold. Attempts, each a run of bench detector_collapse at ff_hot (20 samples, extracted detector, outside CI): with M135 alone, 383.6 to 407.6 ns; M37 at 2 / 0.5 um took 10 ns off one sample; with it, the fast comparator on its own tap RF two strips over RL while CLAMP is low (M136, M137), 351.5 to 377.8 ns; with M138 as below, 356.4 to 390.2 ns; with one strip more under RL (RL43), 346.8 to 376.0 ns; with M37 back at 0.42 / 1 um (below), 355.3 to 381.1 ns.
+- **Fast tap gated from FAST floated.** M136 and M137 were first gated from FAST_GOOD and FAST. M137 needs FAST above RH plus a threshold, so while FAST sat near 0.5 V and FAST_GOOD had fallen both switches were off, VSF floated, and FAST_GOOD bounced twice at a falling trip (bench detector_mismatch at ss_cold, one sample rerun with probes). They are gated from CLAMPB and CLAMP, full-swing and complementary.
+- **FAST_GOOD too slow for the fast tap.** With the tap swapped only when CLAMP falls and M37 at 2 / 0.5 um, FAST_GOOD's four-unit pull-up lifted the rising trip: 18.9 mV of rising sigma at tt (bench detector_mismatch). M138 adds sixteen units while PD is low: 12.5 mV at tt, in a run with the tap then gated from FAST. Fed from NW, which floats low in power-down, M138 conducted backwards from NF and drew M35's current: row detector_powerdown_current gave 391 nA at ff_hot against 400 nA (371 nA without it). M138 is now fed from VDDH through M139, gated from PDH: 371 nA.
+- **An unstarved NAND tail chattered.** On the rising trip at ss_cold BAD fell 2.6 us after GOOD crossed mid-rail, because M43 turns off only near VDDH and M45 is starved. M140, a tail gated from GOOD, made the NAND strong while FAST_GOOD fell slowly on a falling ramp, and BAD and CLAMP oscillated at about 100 MHz at the falling trip (bench detector_trip at ss_cold: hysteresis -0.001 mV). It was dropped.
+- **Hysteresis with two strips.** With RH two strips over RF the hysteresis was 33.3 mV in one sample at ss_cold (bench detector_mismatch) against 30 mV. RH5 makes it three strips: 53.0 mV or more.
+- **Rising sigma with a strong M37.** M37 at 2 / 0.5 um needs FAST further down before FAST_GOOD rises, which spread the rising trip over 15.3 mV at ss_cold (bench detector_mismatch) against 15 mV. Back at 0.42 / 1 um: 11.6 mV at ss_cold and 10.5 mV at ff_hot, highest rising sample 1.492 V at ff_hot, at the cost of 5 ns of collapse clamp.
 
 Layout
 ------

@@ -117,10 +117,10 @@ Detector
 
 .. image:: plots/layout_detector.png
 
-The detector is a second cell of the same script, 211.7 um wide and 142.1 um tall (30,086 um2). The reference's resistor spans the top, the PNP array stands under it at the right, and the devices stand in three rows to its left and below it, each group in its own guard ring. From the bottom up:
+The detector is a second cell of the same script, 255.2 um wide and 166.2 um tall (42,411 um2 in signoff's area figure, at this commit). The reference's resistor spans the top, the PNP array stands under it at the right, and the devices stand in three rows to its left and below it, each group in its own guard ring. From the bottom up:
 
-- The logic row. M97, a 5 V PMOS whose body is VDD, sits in a ring and n-well of its own. The thin devices follow, outside the thick-oxide marker (M96, M99, M105, M51, M55 and M57 in a p-tap ring on VSS, M50, M100 and M104 in an n-well on VDD). Then come the 5 V NMOS of HS, RAIL_OK, GOOD's inverter, the tap switches, BAD, the CLAMP OR and the PD latch, their PMOS in the mirrored order in an n-tap ring on VDDH, and the bias NMOS M1, M70, M116 and M128.
-- The comparator row. The accurate pair and the fast pair have a ring each, with their loads (M123 and M124, M133 and M134) in p-tap rings beside them. FAST's pull-down M34 and its inverter NMOS M37 share M134's ring. The last PMOS ring holds M36, M35, the tails M120 and M130 with M15, PBF's diode M71 and the start-up PMOS M5, M106 and M108.
+- The logic row. M97, a 5 V PMOS whose body is VDD, sits in a ring and n-well of its own. The thin devices follow, outside the thick-oxide marker (M96, M99, M105, M51, M55 and M57 in a p-tap ring on VSS, M50, M100 and M104 in an n-well on VDD). Then come the 5 V NMOS of HS, RAIL_OK, GOOD's inverter, the tap switches of both comparators (M117, M118, M136, M137), BAD with its latch M135, the CLAMP OR and the PD latch, their PMOS in the mirrored order in an n-tap ring on VDDH, and the bias NMOS M1, M70, M116 and M128.
+- The comparator row. The accurate pair and the fast pair have a ring each, with their loads (M123 and M124, M133 and M134) in p-tap rings beside them. FAST's pull-down M34 and its inverter NMOS M37 share M134's ring. The last PMOS ring holds M36, M35, FAST_GOOD's awake pull-up M138 and its switch M139, the tails M120 and M130 with M15, PBF's diode M71 and the start-up PMOS M5, M106 and M108.
 - The mirror row. The PMOS stacks M110 to M113 with M6, the pair M114 and M115, and the long NMOS M101, M102, M107 and M116, all upright.
 
 Devices of L = 8 um or more in the 5 V rows stand upright, with the gate across the diffusion's length and the gate contact at its foot. M101 stands drain down, so that HS leaves towards the logic row. The MIM capacitors C3 (START over VSS), C18 (VDDH over HS) and C17 (VDDH over CLAMP) stand right of the logic row under the PNP array and reach their nets in met4. Every thick ring carries its own thick-oxide marker, and the PNP array and the resistor lie outside it.
@@ -139,8 +139,8 @@ Matching
      - Arrangement
    * - Q1, Q2_1 to Q2_48, Q3
      - The kit's fixed cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40, read from the PDK's GDS when the script runs, nine by nine at a 6.7 um pitch. Q1 is in the middle and the 48 Q2 cells fill the 7 x 7 block round it, so both share its centroid. The outer ring holds 31 dummies with emitter, base and collector on VSS, and Q3 at its top middle. The collector taps are merged into one grid inside a p-tap guard ring on VSS, and each base is tied to the collector grid in li. E2 runs on met2 over every block row, and E1 and E3 leave upwards in met1.
-   * - RP1 to RP9, RH1 to RH4, RL1 to RL42
-     - 55 res_high_po strips of 0.35 x 200 um at a 0.83 um pitch, with a dummy strip on VSS at each end. The RP strips are spread evenly along the array, so their centroid is the array's. Strips that are neighbours in a chain are joined in met1 at their ends, and the others in met2 on a column of their chain.
+   * - RP1 to RP9, RH1 to RH5, RL1 to RL43
+     - 57 res_high_po strips of 0.35 x 200 um at a 0.83 um pitch, with a dummy strip on VSS at each end. The RP strips are spread evenly along the array, so their centroid is the array's. Strips that are neighbours in a chain are joined in met1 at their ends, and the others in met2 on a column of their chain.
    * - M114a, M114b, M115a, M115b
      - D A B B A D, upright (W = 10 um, L = 20 um), A being M114. The dummies have the same size and every terminal on VSS.
    * - M121a, M121b, M122a, M122b
@@ -152,6 +152,8 @@ Matching
 
 Results
 ~~~~~~~
+
+The tables of this section were made before the fast comparator got its own tap and BAD its latch (design failure notes, Detector reference) and were not rerun since; the detector's rows of the CI run are in the README's results.
 
 ``signoff run signoff/detector.toml`` ends in SIGNOFF PASS: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, and the row below. Density and antenna rules are not run. The row holds the delay from PD at the pin to CLAMP through VDDH/2, on the slower edge, in bench ``detector_pd``, against the 20 ns of the architecture's budget.
 

@@ -699,7 +699,9 @@ def draw_detector(layout, draft):
         ("M85", "NH4", "NB", "VSS", 8, 2, 2), ("M48", "NC", "NC", "VSS", 0.42, 1, 1),
         ("M42", "GOOD", "SENSE", "NC", 0.42, 1, 1), ("M127", "GOODB", "GOOD", "VSS", 0.42, 1, 1),
         ("M117", "VSEL", "GOOD", "RL", 0.42, 1, 1), ("M118", "VSEL", "GOODB", "RH", 0.42, 1, 1),
+        ("M136", "VSF", "CLAMPB", "RF", 0.42, 1, 1), ("M137", "VSF", "CLAMP", "RH", 0.42, 1, 1),
         ("M39", "NN", "FAST_GOOD", "ND", 0.42, 0.5, 1), ("M44", "BAD", "GOOD", "NN", 0.42, 0.5, 1),
+        ("M135", "ND", "CLAMPB", "VSS", 0.42, 0.5, 1),
         ("M63", "CLAMPB", "BAD", "VSS", 0.42, 0.5, 1), ("M65", "CLAMP", "CLAMPB", "VSS", 1, 0.5, 1),
         ("M62", "CLAMPB", "PDH", "VSS", 0.42, 0.5, 1), ("M103", "HS", "PDH", "VSS", 0.42, 0.5, 1),
         ("M56", "PDH", "VDD", "NL2", 2, 0.5, 1), ("M54", "PDHB", "VDD", "NL1", 2, 0.5, 1)]
@@ -722,15 +724,15 @@ def draw_detector(layout, draft):
                 ("M122a", "NAD", "VSEL", "NTA", 2.5, 5, 1), ("M122b", "NAD", "VSEL", "NTA", 2.5, 5, 1),
                 ("M121b", "SENSE", "VDD", "NTA", 2.5, 5, 1), ("dummy", "VDDH", "VDDH", "VDDH", 2.5, 5, 1)]
     accurate_load = [("M123", "NAD", "NAD", "VSS", 1, 4, 1), ("M124", "SENSE", "NAD", "VSS", 1, 4, 1)]
-    fast = [("dummy", "VDDH", "VDDH", "VDDH", 5, 2.5, 1), ("M132a", "NFD", "VSEL", "NTF", 5, 2.5, 1),
+    fast = [("dummy", "VDDH", "VDDH", "VDDH", 5, 2.5, 1), ("M132a", "NFD", "VSF", "NTF", 5, 2.5, 1),
             ("M131a", "FAST", "VDD", "NTF", 5, 2.5, 1), ("M131b", "FAST", "VDD", "NTF", 5, 2.5, 1),
-            ("M132b", "NFD", "VSEL", "NTF", 5, 2.5, 1), ("dummy", "VDDH", "VDDH", "VDDH", 5, 2.5, 1)]
+            ("M132b", "NFD", "VSF", "NTF", 5, 2.5, 1), ("dummy", "VDDH", "VDDH", "VDDH", 5, 2.5, 1)]
     fast_load = [  # with FAST's own pull-down and inverter, to keep FAST short
         ("M134", "FAST", "NFD", "VSS", 4, 2, 1), ("M34", "FAST", "PDH", "VSS", 0.42, 0.5, 1),
         ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1), ("M133", "NFD", "NFD", "VSS", 4, 2, 1)]
     p_bias = [  # FAST's inverter, the comparators' tails and the start-up
         ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1), ("M35", "NF", "PBF", "VDDH", 1.68, 2, 1),
-        ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M120", "NTA", "PBF", "VDDH", 0.42, 2, 1),
+        ("M138", "NF2", "PBF", "VDDH", 6.72, 2, 1), ("M139", "NF", "PDH", "NF2", 0.42, 0.5, 1), ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M120", "NTA", "PBF", "VDDH", 0.42, 2, 1),
         ("M125", "NTA", "PBF", "NW", 15.12, 2, 1),
         ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1), ("M130", "NTF", "PBF", "NW", 201.6, 2, 24),
         ("M106", "STARTB", "START", "VDDH", 0.42, 1, 1), ("M5", "N1", "START", "VDDH", 0.42, 4, 1),
@@ -760,7 +762,7 @@ def draw_detector(layout, draft):
     foot = ("M101",)
     # The comparators' nodes carry nA and PDH rises through a long PMOS, so their wires are kept shortest.
     bus = Bus(sheet, ["FAST", "PDH", "CLAMP", "NFD", "NTF", "NW", "FAST_GOOD", "BAD", "CLAMPB", "PDHB",
-                      "SENSE", "NAD", "NTA", "VSEL", "GOOD", "GOODB", "GOODH", "GOODHB", "HS", "HSB"], draft)
+                      "SENSE", "NAD", "NTA", "VSEL", "VSF", "GOOD", "GOODB", "GOODH", "GOODHB", "HS", "HSB"], draft)
 
     # DEVICE ROWS
     # Every row has its gate channel below it. Rings within 5 um of one height share a
@@ -800,16 +802,16 @@ def draw_detector(layout, draft):
     bus.blocks.append((pnp_ring.left, pnp_ring.bottom, pnp_ring.top))
 
     # RESISTOR
-    # The nine RP strips, which carry the delta VBE from R1T to E2, lie evenly among the 46 of
+    # The nine RP strips, which carry the delta VBE from R1T to E2, lie evenly among the 48 of
     # RH and RL, so that both share one centroid. R1T leaves on the left and E2 on the right,
     # next to the PNP array, and E3 leaves there too.
     order = []
     for index in range(9):
-        order += ["RL"] * (int((index + 0.5) * 55 / 9) - len(order)) + ["RP"]
-    order += ["RL"] * (55 - len(order))
-    chains = {"RL": (1, {0: "RH", 4: "RL", 46: "E3"}), "RP": (0, {0: "R1T", 9: "E2"})}
+        order += ["RL"] * (int((index + 0.5) * 57 / 9) - len(order)) + ["RP"]
+    order += ["RL"] * (57 - len(order))
+    chains = {"RL": (1, {0: "RH", 3: "RF", 5: "RL", 48: "E3"}), "RP": (0, {0: "R1T", 9: "E2"})}
     bottom = max(y, pnp_ring.top) + 0.6
-    y_array = bottom + bus.height({net: [0.0] for net in ("VSS", "RH", "RL", "E3", "R1T", "E2", "E1")}) + 1.0
+    y_array = bottom + bus.height({net: [0.0] for net in ("VSS", "RH", "RF", "RL", "E3", "R1T", "E2", "E1")}) + 1.0
     leads = resistor_array(sheet, RESISTOR_X, y_array, order, chains)
     bus.channel(leads + emitters, bottom, below=True)
 

@@ -1,13 +1,13 @@
 detector
 ========
 
-The detector compares VDD, on a gate, with a tap of a PNP delta-VBE reference in the 5 V domain. Two comparators take the same two inputs: an accurate one that runs at all times on a few nA, and a fast one that carries about 1 uA only while PD is low. Either one calling the rail bad raises CLAMP. A VDDH comparator, the PD latch and RAIL_OK's default-low stage complete the block.
+The detector compares VDD, on a gate, with a tap of a PNP delta-VBE reference in the 5 V domain. Two comparators compare VDD with taps of one string: an accurate one that runs at all times on a few nA, and a fast one that carries about 1 uA only while PD is low and falls on a tap two strips higher. Either one calling the rail bad raises CLAMP. A VDDH comparator, the PD latch and RAIL_OK's default-low stage complete the block.
 
 Reference
 ---------
 
 - Q1 (one cell) and Q2_1 to Q2_48 (48 cells) carry equal currents, set by the PMOS mirror M110 (diode, PB) and M111. The NMOS pair M114 (diode, N1) and M115 holds the emitter of Q1 and the top of the strips RP1 to RP9 at one voltage, so the current is Ut ln 48 over 1.67 Mohm, about 58 nA at tt.
-- M112 copies 1.4 times that current into the string RH, RH1 to RH4, RL, RL1 to RL42 and Q3. RL sits at VBE of Q3 plus a resistor ratio times Ut ln 48, about 1.32 V at tt, and RH about 65 mV above it. Every strip is res_high_po of 0.35 by 200 um, so the ratio holds over process and temperature, and ngspice keeps the strips' temperature coefficient.
+- M112 copies 1.4 times that current into the string RH, RH5, RH1 to RH4, RL, RL1 to RL43 and Q3, about 16 mV a strip at tt. RL sits at VBE of Q3 plus a resistor ratio times Ut ln 48, the fast comparator's tap RF two strips above it and RH three strips above RF. Every strip is res_high_po of 0.35 by 200 um, so the ratio holds over process and temperature, and ngspice keeps the strips' temperature coefficient.
 - The falling trip rises about 0.5 mV/K, so it is highest at 85 C, where a 1 us collapse from 1.98 V is hardest to clamp in time.
 - The mirror stacks are long (0.42 / 80 um) for a mirror error near 1% at 58 nA, which slows the loop to a time constant of several microseconds. The 48 to 1 ratio gives a 100 mV delta-VBE, so the pair's offset and the mirror errors weigh less in the tap.
 
@@ -21,9 +21,9 @@ Start-up
 Comparators
 -----------
 
-- VSEL is RL while GOOD is high (M117) and RH otherwise (M118, driven by GOODB, a full-swing inverter of GOOD), so both comparators see the same tap and share the hysteresis.
+- VSEL, the accurate comparator's tap, is RL while GOOD is high (M117) and RH otherwise (M118, driven by GOODB, a full-swing inverter of GOOD). VSF, the fast comparator's tap, is RF while CLAMP is low (M136) and RH while CLAMP is high (M137). Both rise on RH; on a falling VDD the fast path trips on RF, two strips before the accurate one, so that a 1 us collapse from 1.98 V is clamped within 400 ns at ff_hot (R17). CLAMP and CLAMPB are full-swing and complementary, so VSF never floats.
 - The accurate comparator (tail M120 from PBF, with thirty-six more units from M125 while PD is low, inputs M121 on VDD and M122 on VSEL) and the fast one (tail M130, about 1 uA at tt, on only while PD is low through M15, inputs M131 and M132) have their load diodes on the VSEL side. Their tails then follow the tap, not VDD, and a collapsing VDD does not drag the high-impedance tap down through the input capacitance. SENSE and FAST are high while VDD is below the tap.
-- GOOD follows SENSE through the starved inverter M40 to M42 (threshold lifted by M48), and FAST_GOOD follows FAST through M35 to M37. BAD is their NAND, with its pull-down starved through M45 from NB, so BAD is high while the bias is absent. In power-down M15 is off and M34 holds FAST low.
+- GOOD follows SENSE through the starved inverter M40 to M42 (threshold lifted by M48), and FAST_GOOD follows FAST through M35 to M37, with sixteen more units from M138 through M139 while PD is low. BAD is their NAND, with its pull-down starved through M45 from NB, so BAD is high while the bias is absent; M135 latches it low once CLAMP has let go, so that BAD falls in one step however slowly its inputs rise. In power-down M15 is off and M34 holds FAST low.
 - PBF is one NMOS unit from NB (M70) into the short diode M71, so the fast tail's gate hangs neither on PB nor on its settling.
 
 VDDH sense, RAIL_OK and PD
@@ -79,16 +79,16 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - 0.35 / 200 each
      - n/a
      - 1.67 Mohm, sets the unit current from a 100 mV delta-VBE
-   * - RH1 to RH4
+   * - RH5, RH1 to RH4
      - res_high_po
      - 0.35 / 200 each
      - n/a
-     - hysteresis, about 65 mV between the taps at tt
-   * - RL1 to RL42
+     - hysteresis: RH three strips over RF, the fast path's falling tap between RH2 and RH3, two strips over RL; three strips keep 30 mV of hysteresis at ss_cold with margin
+   * - RL1 to RL43
      - res_high_po
      - 0.35 / 200 each
      - n/a
-     - the PTAT part of the falling tap; the count sets the trip
+     - the PTAT part of the falling taps; the count sets the trips, and the 43rd strip lifts them so that the fast path clamps a collapse at ff_hot in time
    * - Q1, Q2_1 to Q2_48, Q3
      - pnp_05v5_W3p40L3p40
      - 3.4 x 3.4
@@ -139,6 +139,11 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - 0.42 / 1
      - switch
      - tap select, full-swing gates GOOD and GOODB
+   * - M136, M137
+     - nfet_g5v0d10v5
+     - 0.42 / 1
+     - switch
+     - the fast comparator's tap select, full-swing gates CLAMPB and CLAMP
    * - M119, M127
      - pfet, nfet_g5v0d10v5
      - 0.42 / 1
@@ -193,7 +198,22 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - pfet_g5v0d10v5
      - 1.68 / 2
      - 16.7
-     - FAST_GOOD's pull-up, four PBF units
+     - FAST_GOOD's pull-up, four PBF units, the only one in power-down
+   * - M138, M139
+     - pfet_g5v0d10v5
+     - 6.72 / 2, 0.42 / 0.5
+     - not read, switch
+     - sixteen more PBF units on FAST_GOOD while PD is low (M139 off in power-down), so that FAST_GOOD rises in about half a microsecond and a slow VDD ramp does not lift the rising trip; fed from VDDH, not NW, which floats low in power-down and drew M35's current backwards through it
+   * - M37
+     - nfet_g5v0d10v5
+     - 0.42 / 1
+     - switch
+     - FAST_GOOD's pull-down; at 2 / 0.5 it clamped a collapse 10 ns sooner but spread the rising trip over 15 mV at ss_cold
+   * - M135
+     - nfet_g5v0d10v5
+     - 0.42 / 0.5
+     - switch
+     - BAD's latch, in parallel with M45 while CLAMPB is high; without it BAD sat mid-rail on a slow rise and CLAMP chattered with the drawn wiring
    * - M88
      - pfet_g5v0d10v5
      - 11.76 / 2
