@@ -1,7 +1,7 @@
 detector reference output noise at RL
 * Both rails at the corner's values with PD low, so that the comparators see RL.
 * The strips' part is summed from the thermal and flicker generators of every
-* RP, RH and RL strip, so a resistor model that makes no noise gives zero.
+* res_high_po strip of the detector, so a resistor model that makes no noise gives zero.
 * The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and M117 is
 * such a switch between RL and VSEL, so the total may read low.
 
@@ -54,27 +54,13 @@ noise v(xdut.rl) vvdd dec 20 1 1meg 1
 setplot noise2
 
 * STRIPS
-* The integrated parts are rms voltages and add in power.
-let strips_sq = 0
-let k = 1
-while k <= 9
-  let strips_sq = strips_sq + onoise_total_r.xdut.xrp{$&k}.rbody^2 + onoise_total_r.xdut.xrp{$&k}.rhead^2
-  let k = k + 1
-end
-let k = 1
-while k <= 3
-  let strips_sq = strips_sq + onoise_total_r.xdut.xrh{$&k}.rbody^2 + onoise_total_r.xdut.xrh{$&k}.rhead^2
-  let k = k + 1
-end
-let k = 1
-while k <= 45
-  let strips_sq = strips_sq + onoise_total_r.xdut.xrl{$&k}.rbody^2 + onoise_total_r.xdut.xrl{$&k}.rhead^2
-  let k = k + 1
-end
+* Every generator's integrated noise goes to noise.raw. The strips are summed after the
+* run by bench/reference_noise_strips.py, which finds them in the netlist by model, so
+* the sum reads the drawn detector's numbered strips as well as the schematic's names.
+set filetype=ascii
+write noise.raw all
 
 let total_noise_uv = onoise_total * 1e6
-let strips_noise_uv = sqrt(strips_sq) * 1e6
 echo "total_noise_uv = $&total_noise_uv"
-echo "strips_noise_uv = $&strips_noise_uv"
 .endc
 .end

@@ -183,6 +183,5 @@ Open items
 Each stands in ``signoff/pending`` with its reason, and the attempts are in the design failure notes.
 
 - With VDDH coming up while VDD is absent, the detector's reference rises from below after its start-up kick and takes up to 20 us to settle. The operating range asks for PD held, or VDD applied first, meanwhile.
-- Row reference_strip_noise cannot read the drawn detector, whose netlist numbers the reference's strips instead of naming them. On the schematic the strips give 288 uV rms of the 548 uV at RL from 1 Hz to 1 MHz at tt.
-- After both rails come up together, the detector's VDDH current settles within 10% in 20.97 us at ss_cold, against the 20 us of row detector_powerup (10.5 to 17.1 us at the other corners); RAIL_OK itself rises within 3.2 us.
+- Planted fault top_loose_step, which removes bench top's tight truncation error, no longer makes row function_cold fail with the bandgap detector, so it guards nothing until a stimulus puts the second wake's release inside the clock's high phase again.
 - The clean-clone CI run takes longer than the 30 minutes aimed at (the README gives the time).

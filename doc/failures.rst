@@ -98,6 +98,8 @@ The notes below are runs of the detector alone with the kit's corner files (ngsp
 - **An unstarved NAND tail chattered.** On the rising trip at ss_cold BAD fell 2.6 us after GOOD crossed mid-rail, because M43 turns off only near VDDH and M45 is starved. M140, a tail gated from GOOD, made the NAND strong while FAST_GOOD fell slowly on a falling ramp, and BAD and CLAMP oscillated at about 100 MHz at the falling trip (bench detector_trip at ss_cold: hysteresis -0.001 mV). It was dropped.
 - **Hysteresis with two strips.** With RH two strips over RF the hysteresis was 33.3 mV in one sample at ss_cold (bench detector_mismatch) against 30 mV. RH5 makes it three strips: 53.0 mV or more.
 - **Rising sigma with a strong M37.** M37 at 2 / 0.5 um needs FAST further down before FAST_GOOD rises, which spread the rising trip over 15.3 mV at ss_cold (bench detector_mismatch) against 15 mV. Back at 0.42 / 1 um: 11.6 mV at ss_cold and 10.5 mV at ff_hot, highest rising sample 1.492 V at ff_hot, at the cost of 5 ns of collapse clamp.
+- **Current settled late after power-up at ss_cold.** Row detector_powerup read 20.97 us in the clean-clone CI run of commit c1b754d and 21.40 us with this commit's detector (bench detector_powerup at ss_cold, extracted, outside CI), against 20 us. The last node to settle is PBF: one 12 nA unit into the diode M71 drives about 550 um2 of mirror gates, M130's 24 fingers most of it, with a time constant of several microseconds. M70 now gives two units into two diodes (M71, M71b), which keeps PBF's voltage and every mirror's current and halves the time constant: 15.67 us at ss_cold, and 387.7 nA of power-down current at ff_hot (bench detector_trip) against 400 nA.
+- **Noise row blind to the drawn strips.** Bench reference_noise summed the strips' noise by their schematic names, which the extracted netlist does not keep, so the row read nothing in CI. The deck now writes every generator's integrated noise to a rawfile, and bench/reference_noise_strips.py finds the strips in the netlist by model (dummies, with both ends on one net, left out): 57 strips, 225.7 uV of 461 uV at RL on the drawn detector at tt, 274.6 of 523 uV on the schematic.
 
 Layout
 ------

@@ -120,7 +120,7 @@ Detector
 The detector is a second cell of the same script, 255.2 um wide and 166.2 um tall (42,411 um2 in signoff's area figure, at this commit). The reference's resistor spans the top, the PNP array stands under it at the right, and the devices stand in three rows to its left and below it, each group in its own guard ring. From the bottom up:
 
 - The logic row. M97, a 5 V PMOS whose body is VDD, sits in a ring and n-well of its own. The thin devices follow, outside the thick-oxide marker (M96, M99, M105, M51, M55 and M57 in a p-tap ring on VSS, M50, M100 and M104 in an n-well on VDD). Then come the 5 V NMOS of HS, RAIL_OK, GOOD's inverter, the tap switches of both comparators (M117, M118, M136, M137), BAD with its latch M135, the CLAMP OR and the PD latch, their PMOS in the mirrored order in an n-tap ring on VDDH, and the bias NMOS M1, M70, M116 and M128.
-- The comparator row. The accurate pair and the fast pair have a ring each, with their loads (M123 and M124, M133 and M134) in p-tap rings beside them. FAST's pull-down M34 and its inverter NMOS M37 share M134's ring. The last PMOS ring holds M36, M35, FAST_GOOD's awake pull-up M138 and its switch M139, the tails M120 and M130 with M15, PBF's diode M71 and the start-up PMOS M5, M106 and M108.
+- The comparator row. The accurate pair and the fast pair have a ring each, with their loads (M123 and M124, M133 and M134) in p-tap rings beside them. FAST's pull-down M34 and its inverter NMOS M37 share M134's ring. The last PMOS ring holds M36, M35, FAST_GOOD's awake pull-up M138 and its switch M139, the tails M120 and M130 with M15, PBF's diodes M71 and M71b and the start-up PMOS M5, M106 and M108.
 - The mirror row. The PMOS stacks M110 to M113 with M6, the pair M114 and M115, and the long NMOS M101, M102, M107 and M116, all upright.
 
 Devices of L = 8 um or more in the 5 V rows stand upright, with the gate across the diffusion's length and the gate contact at its foot. M101 stands drain down, so that HS leaves towards the logic row. The MIM capacitors C3 (START over VSS), C18 (VDDH over HS) and C17 (VDDH over CLAMP) stand right of the logic row under the PNP array and reach their nets in met4. Every thick ring carries its own thick-oxide marker, and the PNP array and the resistor lie outside it.

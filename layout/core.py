@@ -716,7 +716,7 @@ def draw_detector(layout, draft):
         ("M91", "GOODH", "HSB", "NG1", 0.84, 0.5, 1), ("M90", "NG1", "CLAMP", "VDDH", 0.84, 0.5, 1),
         ("M94", "GOODHB", "GOODH", "VDDH", 0.42, 0.5, 1)]
     n_bias = [  # the bias diode, PBF's unit and the start-up ties of RH and GOOD
-        ("M1", "NB", "NB", "VSS", 3.9, 2, 1), ("M70", "PBF", "NB", "VSS", 1.5, 2, 1),
+        ("M1", "NB", "NB", "VSS", 3.9, 2, 1), ("M70", "PBF", "NB", "VSS", 3, 2, 1),
         ("M116", "RH", "STARTB", "VDD", 0.42, 1, 1), ("M128", "GOOD", "STARTB", "VSS", 0.42, 1, 1)]
 
     # Each pair runs D A B B A D in its own ring, the dummies with every terminal on the body.
@@ -732,7 +732,7 @@ def draw_detector(layout, draft):
         ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1), ("M133", "NFD", "NFD", "VSS", 4, 2, 1)]
     p_bias = [  # FAST's inverter, the comparators' tails and the start-up
         ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1), ("M35", "NF", "PBF", "VDDH", 1.68, 2, 1),
-        ("M138", "NF2", "PBF", "VDDH", 6.72, 2, 1), ("M139", "NF", "PDH", "NF2", 0.42, 0.5, 1), ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M120", "NTA", "PBF", "VDDH", 0.42, 2, 1),
+        ("M138", "NF2", "PBF", "VDDH", 6.72, 2, 1), ("M139", "NF", "PDH", "NF2", 0.42, 0.5, 1), ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M71b", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M120", "NTA", "PBF", "VDDH", 0.42, 2, 1),
         ("M125", "NTA", "PBF", "NW", 15.12, 2, 1),
         ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1), ("M130", "NTF", "PBF", "NW", 201.6, 2, 24),
         ("M106", "STARTB", "START", "VDDH", 0.42, 1, 1), ("M5", "N1", "START", "VDDH", 0.42, 4, 1),

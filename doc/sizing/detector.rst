@@ -24,7 +24,7 @@ Comparators
 - VSEL, the accurate comparator's tap, is RL while GOOD is high (M117) and RH otherwise (M118, driven by GOODB, a full-swing inverter of GOOD). VSF, the fast comparator's tap, is RF while CLAMP is low (M136) and RH while CLAMP is high (M137). Both rise on RH; on a falling VDD the fast path trips on RF, two strips before the accurate one, so that a 1 us collapse from 1.98 V is clamped within 400 ns at ff_hot (R17). CLAMP and CLAMPB are full-swing and complementary, so VSF never floats.
 - The accurate comparator (tail M120 from PBF, with thirty-six more units from M125 while PD is low, inputs M121 on VDD and M122 on VSEL) and the fast one (tail M130, about 1 uA at tt, on only while PD is low through M15, inputs M131 and M132) have their load diodes on the VSEL side. Their tails then follow the tap, not VDD, and a collapsing VDD does not drag the high-impedance tap down through the input capacitance. SENSE and FAST are high while VDD is below the tap.
 - GOOD follows SENSE through the starved inverter M40 to M42 (threshold lifted by M48), and FAST_GOOD follows FAST through M35 to M37, with sixteen more units from M138 through M139 while PD is low. BAD is their NAND, with its pull-down starved through M45 from NB, so BAD is high while the bias is absent; M135 latches it low once CLAMP has let go, so that BAD falls in one step however slowly its inputs rise. In power-down M15 is off and M34 holds FAST low.
-- PBF is one NMOS unit from NB (M70) into the short diode M71, so the fast tail's gate hangs neither on PB nor on its settling.
+- PBF is two NMOS units from NB (M70) into the short diodes M71 and M71b, so the fast tail's gate hangs neither on PB nor on its settling.
 
 VDDH sense, RAIL_OK and PD
 --------------------------
@@ -186,9 +186,14 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - load mirror, diode on the VSEL side; 4 / 2 keeps its offset, which sets the falling trip, near 2 mV
    * - M70
      - nfet_g5v0d10v5
-     - 1.5 / 2
-     - 17.6
-     - PBF unit, 12 nA from NB
+     - 3 / 2
+     - 17.6 (at 1.5 / 2)
+     - two PBF units from NB, about 24 nA at tt, into two diodes; PBF drives about 550 um2 of mirror gates (M130 most of it), and one unit gave it a time constant of several microseconds, so the detector's current took 21.4 us to settle after power-up at ss_cold; two units halve it (15.7 us) for about 12 nA more in power-down
+   * - M71, M71b
+     - pfet_g5v0d10v5
+     - 0.42 / 2 each
+     - not read
+     - PBF's diodes, short so that PBF is light; two narrow ones rather than one wide, so that PBF's voltage, and every PBF mirror's current, stay those of one unit into one diode
    * - M40
      - pfet_g5v0d10v5
      - 33.6 / 2
