@@ -10,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "bench/reference_noise_strips.py"
 CASE = ROOT / "tests/cases/reference_noise"
+# The rawfile is kept as noise_raw.txt, since the repository ignores *.raw (waveforms).
+RAW = CASE / "noise_raw.txt"
 
 
 def run(folder):
@@ -18,8 +20,8 @@ def run(folder):
 
 
 def test_strips_add_in_power_and_skip_the_dummy(tmp_path):
-    for name in ("cells.spice", "noise.raw"):
-        shutil.copy(CASE / name, tmp_path / name)
+    shutil.copy(CASE / "cells.spice", tmp_path / "cells.spice")
+    shutil.copy(RAW, tmp_path / "noise.raw")
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     lines = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
@@ -30,7 +32,7 @@ def test_strips_add_in_power_and_skip_the_dummy(tmp_path):
 
 def test_a_strip_without_its_vector_fails(tmp_path):
     shutil.copy(CASE / "cells.spice", tmp_path / "cells.spice")
-    text = (CASE / "noise.raw").read_text().replace("x1.x0.rhead", "x1.x0.rheadless")
+    text = RAW.read_text().replace("x1.x0.rhead", "x1.x0.rheadless")
     (tmp_path / "noise.raw").write_text(text)
     done = run(tmp_path)
     assert done.returncode != 0
