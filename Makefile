@@ -34,13 +34,23 @@ check: setup netlists layout rtl tests signoff
 tests: setup
 	$(VENV_PYTHON) -m pytest -q tests
 
-# Every configuration runs, and the target fails if any of them did.
+# Every configuration runs, and the target fails if any of them did. They run side
+# by side, the drawn cells' short runs beside the whole circuit's, each into a log of
+# its own that is printed when all are done.
 CONFIGS := signoff/level_shifter.toml signoff/detector.toml signoff/adars.toml
 
 signoff:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs && rm -f build/logs/*.rc build/logs/*.log
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 netlists: $(NETLISTS)
 

@@ -58,8 +58,10 @@ let half = vdd_run / 2
 
 * The run stops 450 ns after HOLD falls, which covers one high and one low
 * half of IN; until then the clock-driven part is the costly one.
+* Steps may grow to 25 ns, which matters while VDDH ramps for up to 100 us with the
+* clock stopped; once the clock runs its edges set the steps.
 stop when time > 2u
-tran 1n $&t_stop 0 5n uic
+tran 1n $&t_stop 0 25n uic
 delete all
 stop when v(xdut.hold) < $&half
 resume

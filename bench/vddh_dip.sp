@@ -9,7 +9,14 @@
 * The clock starts after the latest RAIL_OK that row detector_powerup_rail_ok allows
 * (10 us after power-up), so the circuit is awake at every corner when VDDH dips.
 .param t_clock=11u t_dip=12.5u
+* The clock runs 50 periods for the wake, which ends with HOLD falling 34 periods
+* after 11 us, and restarts on the same 20 ns grid as VDDH passes 2.6 V on its way
+* back, below the lowest rising VDDH trip (row vddh_trip_rise), so before RAIL_OK
+* can return. In between, the sequencer is awake and counted out, then held in
+* reset by RAIL_OK, and clocking it cost most of the run's time.
+.param t_return={t_clock + 20n * floor((t_dip + 7u + 1u * (2.6 - vddh_low) / (vddh - vddh_low) - t_clock) / 20n)}
 .csparam t_dip={t_dip}
+.csparam t_return={t_return}
 * IN stays low until the clock starts: nothing is judged before the dip, and
 * IN toggling through the rails' power-up cost run time for no check.
 .csparam t_in={t_clock}
@@ -22,7 +29,8 @@ vvddh vddh 0 pwl(0 0 1u {vddh} {t_dip} {vddh} {t_dip + 5u} {vddh_low} {t_dip + 7
 + {t_dip + 8u} {vddh})
 
 * CORE INPUTS THROUGH BUFFERS
-vclk_src clk_src 0 pulse(0 {vdd} {t_clock} 0.1n 0.1n 9.9n 20n)
+vclk_wake clk_src clk_mid pulse(0 {vdd} {t_clock} 0.1n 0.1n 9.9n 20n 50)
+vclk_return clk_mid 0 pulse(0 {vdd} {t_return} 0.1n 0.1n 9.9n 20n)
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 vpd_src pd_src 0 0
 xbpd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
@@ -95,7 +103,7 @@ if row_low > 0.3
   let errors = errors + 1
 end
 
-if (t_wake > 0) & (t_wake < t_dip) & (t_out > t_dip) & (t_back > t_out) & (t_hold > t_back) & (t_last > t_low_end)
+if (t_wake > 0) & (t_wake < t_dip) & (t_out > t_dip) & (t_back > t_return) & (t_hold > t_back) & (t_last > t_low_end)
   let hold_after_rail_ns = hold_to_rail * 1e9
   echo "errors = $&errors"
   echo "row_out_v = $&row_out"
@@ -106,7 +114,7 @@ if (t_wake > 0) & (t_wake < t_dip) & (t_out > t_dip) & (t_back > t_out) & (t_hol
     echo "rail_loss_delay_ns = $&rail_loss_delay_ns"
   end
 else
-  echo "vddh_dip not measured: no wake before the dip, RAIL_OK did not fall and return, or HOLD never fell again"
+  echo "vddh_dip not measured: no wake before the dip, RAIL_OK did not fall, or returned before the clock restarted, or HOLD never fell again"
 end
 .endc
 .end

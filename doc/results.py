@@ -111,7 +111,8 @@ def read(path):
                 value = float(record["value"])
             except ValueError:
                 continue
-            values[record["row"]][record["where"].split()[0]].append(value)
+            # "tt sample 3", "tt vddh_low=0" and a statistic row's "tt, sigma of 20 samples"
+            values[record["row"]][record["where"].split()[0].rstrip(",")].append(value)
     return values
 
 
