@@ -100,7 +100,7 @@ The notes below are runs of the detector alone with the kit's corner files (ngsp
 - **Rising sigma with a strong M37.** M37 at 2 / 0.5 um needs FAST further down before FAST_GOOD rises, which spread the rising trip over 15.3 mV at ss_cold (bench detector_mismatch) against 15 mV. Back at 0.42 / 1 um: 11.6 mV at ss_cold and 10.5 mV at ff_hot, highest rising sample 1.492 V at ff_hot, at the cost of 5 ns of collapse clamp.
 - **Current settled late after power-up at ss_cold.** Row detector_powerup read 20.97 us in the clean-clone CI run of commit c1b754d and 21.40 us with this commit's detector (bench detector_powerup at ss_cold, extracted, outside CI), against 20 us. The last node to settle is PBF: one 12 nA unit into the diode M71 drives about 550 um2 of mirror gates, M130's 24 fingers most of it, with a time constant of several microseconds. M70 now gives two units into two diodes (M71, M71b), which keeps PBF's voltage and every mirror's current and halves the time constant: 15.67 us at ss_cold, and 387.7 nA of power-down current at ff_hot (bench detector_trip) against 400 nA.
 - **Noise row blind to the drawn strips.** Bench reference_noise summed the strips' noise by their schematic names, which the extracted netlist does not keep, so the row read nothing in CI. The deck now writes every generator's integrated noise to a rawfile, and bench/reference_noise_strips.py finds the strips in the netlist by model (dummies, with both ends on one net, left out): 57 strips, 225.7 uV of 461 uV at RL on the drawn detector at tt, 274.6 of 523 uV on the schematic.
-- **Reference start-up over its rows again.** In the clean-clone CI run of commit 08ecb89 row reference_settle read 20.81 us at ss_cold with the core rail present and 20.08 us at ss_hot with it absent, against 20 us, and row reference_undershoot 12.68 mV at ss_hot with the core rail present, against 5 mV; both had been met in the CI run of commit adc003a. Runs of bench reference_startup with the core rail present (the extracted netlist of that commit edited, outside CI) show the kick ending with the core below its final current at ss_hot (PB 2.66 V against 2.60 V) and about 8% above it at ss_cold, where it relaxes with a time constant near 8 us. Putting back PBF's single unit, or tying the fast comparator's tap to RF, left 13.9 mV and 20.7 us, and 18.9 mV and 20.8 us, so neither is the cause. Attempts, each giving the undershoot at ss_hot and the settling at ss_cold: C3 at 3.5 um, 41.8 mV and 18.6 us; at 4.2 um, 1.36 mV and 21.5 us; at 4.5 um, 0.01 mV and 22.5 us; at 5 um, 0.02 mV and 23.8 us; M5 at L = 2 um, 0.02 mV and 23.0 us; at 3 um, 0.01 mV and 21.8 us; at 6 um, 46.2 mV and 18.8 us; M108 at L = 4 um, 24.6 mV and 21.1 us; at 16 um, 13.6 mV and 20.2 us; C3 at 4.2 um with M5 at 6 um, 34.5 mV and 19.8 us; with M108 at 16 um, 1.04 mV and 21.0 us. No size of the kick serves both corners, since it ends low when hot and high when cold; both rows stay open (signoff/pending), and the kick is as it was.
+- **Reference start-up over its rows again.** In the clean-clone CI run of commit 08ecb89 row reference_settle read 20.81 us at ss_cold with the core rail present and 20.08 us at ss_hot with it absent, against 20 us, and row reference_undershoot 12.68 mV at ss_hot with the core rail present, against 5 mV; both had been met in the CI run of commit adc003a. Runs of bench reference_startup with the core rail present (the extracted netlist of that commit edited, outside CI) show the kick ending with the core below its final current at ss_hot (PB 2.66 V against 2.60 V) and about 8% above it at ss_cold, where it relaxes with a time constant near 8 us. Putting back PBF's single unit, or tying the fast comparator's tap to RF, left 13.9 mV and 20.7 us, and 18.9 mV and 20.8 us, so neither is the cause. Attempts, each giving the undershoot at ss_hot and the settling at ss_cold: C3 at 3.5 um, 41.8 mV and 18.6 us; at 4.2 um, 1.36 mV and 21.5 us; at 4.5 um, 0.01 mV and 22.5 us; at 5 um, 0.02 mV and 23.8 us; M5 at L = 2 um, 0.02 mV and 23.0 us; at 3 um, 0.01 mV and 21.8 us; at 6 um, 46.2 mV and 18.8 us; M108 at L = 4 um, 24.6 mV and 21.1 us; at 16 um, 13.6 mV and 20.2 us; C3 at 4.2 um with M5 at 6 um, 34.5 mV and 19.8 us; with M108 at 16 um, 1.04 mV and 21.0 us. No size of the kick serves both corners, since it ends low when hot and high when cold. Part of the slow tail at ss_cold is M5 itself: START approaches VDDH slowly through M6, and M5 keeps feeding N1 below threshold meanwhile. A PMOS from VDDH to START gated from STARTB (M141 in the netlist, not in the design), which snaps START to VDDH once the kick ends, gave 33.6 mV and 18.4 us; with C3 at 4.5 um, 3.31 mV and 20.8 us; at 5 um, 0.01 mV and 22.5 us; at 6 um, 0.02 mV and 24.9 us; with M5 at L = 2 um, 0.01 mV and 21.4 us. Both rows stay open (signoff/pending), and the kick is as it was.
 
 Layout
 ------
@@ -148,4 +148,4 @@ Benches
 - **Sag bench too slow with the sequencer.** The 100 us sag with the sequencer's 52 cells in transistors would have taken about 20 minutes a corner. The sag bench now holds HOLD low itself and keeps only the four analog blocks, which is the harder case for the row, and takes about 45 s.
 - **CI over its 30 minutes.** With the drawn detector in every bench a clean-clone `.ci/run` took 37.9 minutes on 8 cores. The whole-circuit benches spend about 2,900 time points per microsecond while the clock runs, against about 225 while it is stopped (a hand run of bench supply_order at tt with `rusage`). IN now toggles once per fiftieth of a VDDH ramp until the clock starts (supply_order) or stays low until it starts (vddh_dip), supply_order's clock starts at 3.1 V of VDDH instead of 2.9 V, the 5.5 V PD-latch run of detector_trip ends after its PD edges, detector_trip's slow ramps take 20 ns steps with Gear integration and a coarser step train over the rail loss, railloss's 1 ms ramp takes 100 ns steps, and the rows of the longest benches come first so that their runs start first. trtol = 3 in the sequencer's benches gave a fifth fewer time points, but we kept trtol = 1 once a looser step was found to flip the counter's flops (see the wake sequencer's notes). The clean-clone run then took 34.6 minutes, with 14,500 s of CPU in the runs of signoff/adars.toml. Listed as open (ci_time).
 - **Rising trip read low with the trapezoidal rule.** Bench detector_trip at 20 ns steps read the rising VDD trip 5 to 6 mV lower and the hysteresis 4 to 6 mV smaller than at 2 ns steps (tt and ff_hot). Gear integration at 20 ns steps gives the 2 ns figures within 0.5 mV. Bench detector_mismatch, which had run at 20 ns steps with the trapezoidal rule, now uses Gear too, and its rising trips read 3 to 13 mV higher (three samples at ff_hot), within 1 mV of Gear at 10 ns steps. Gear at 50 ns moved one sample by 10 mV, so the steps stay at 20 ns.
-- **CI at 57.5 minutes with the bandgap detector's rows.** The clean-clone CI run of commit 08ecb89 took 57.5 minutes and 405 CPU-minutes; supply_order, vddh_dip and brownout took 245 of the 433 CPU-minutes of signoff/adars.toml's runs (from each run folder's file times, with other runs beside them). Bench vddh_dip clocked the sequencer through the whole dip, with RAIL_OK low. Its clock now runs 50 periods for the wake and restarts on the same 20 ns grid as VDDH passes 2.6 V on its return, below the lowest rising VDDH trip, so before RAIL_OK can return: 244 s at tt with vddh_low = 0, against 789 s in that CI run with other runs beside it. Its count moved from 683.89 to 689.42 ns there (684.90 and 684.87 ns with vddh_low = 2.5): with the clock stopped through the dip the steps grew, and RAIL_OK, which ends a slow nA comparator's swing, returned 5.5 ns later; the count is whole periods from that return, so it follows by the same amount, inside its 670 to 710 ns. Bench supply_order may now take 25 ns steps where 5 ns were the limit, which matters while VDDH ramps for 100 us with the clock stopped: 778 against 895 s at tt, the count 682.86 against 684.05 ns (RAIL_OK 1.2 ns later, VDDH 0.1 mV higher there). A clock stopped between the first wake and the brown-out in bench brownout saved nothing (824 against 737 s at tt, both beside other runs), and was dropped. The three configurations now run side by side in `make signoff`. Tried and dropped: Gear integration in place of trtol = 1 in bench vddh_dip, stopped unfinished after 6 minutes beside other runs, where the trapezoidal run had taken 4 minutes alone.
+- **CI at 57.5 minutes with the bandgap detector's rows.** The clean-clone CI run of commit 08ecb89 took 57.5 minutes and 405 CPU-minutes; supply_order, vddh_dip and brownout took 245 of the 433 CPU-minutes of signoff/adars.toml's runs (from each run folder's file times, with other runs beside them). Bench vddh_dip clocked the sequencer through the whole dip, with RAIL_OK low. Its clock now runs 50 periods for the wake and restarts on the same 20 ns grid as VDDH passes 2.6 V on its return, below the lowest rising VDDH trip, so before RAIL_OK can return: 244 s at tt with vddh_low = 0, against 789 s in that CI run with other runs beside it. Its count moved from 683.89 to 689.42 ns there (684.90 and 684.87 ns with vddh_low = 2.5): with the clock stopped through the dip the steps grew, and RAIL_OK, which ends a slow nA comparator's swing, returned 5.5 ns later; the count is whole periods from that return, so it follows by the same amount, inside its 670 to 710 ns. Bench supply_order may now take 25 ns steps where 5 ns were the limit, which matters while VDDH ramps for 100 us with the clock stopped: 778 against 895 s at tt, the count 682.86 against 684.05 ns (RAIL_OK 1.2 ns later, VDDH 0.1 mV higher there). A clock stopped between the first wake and the brown-out in bench brownout saved nothing (824 against 737 s at tt, both beside other runs), and was dropped. The three configurations now run side by side in `make signoff`. With these, the clean-clone CI run of commit 5c35ec7 took 44.8 minutes and 341 CPU-minutes, still over the 30 minutes aimed at. Tried and dropped: Gear integration in place of trtol = 1 in bench vddh_dip, stopped unfinished after 6 minutes beside other runs, where the trapezoidal run had taken 4 minutes alone.

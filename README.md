@@ -127,7 +127,7 @@ Two commands do all the set-up on a fresh machine:
 
 Our own tests run in a virtual environment, `build/venv`, which `make setup` makes with pytest in it and with the system's packages visible. On a Debian machine without `python3-venv`, `.ci/run` installs that package first.
 
-On 8 cores a clean clone's `.ci/run`, with an empty HOME, took 57.5 minutes of wall time and 405 CPU-minutes at commit 08ecb89, against the 30 minutes we aim at (open, `ci_time` in `signoff/pending`; 34.6 minutes at commit 261aee0, before the bandgap detector and its rows). The long benches are the VDDH ramps and dips, the brown-out and the wakes of the whole circuit, where the sequencer's standard cells run as transistors, clocked at 50 MHz; since that run, bench vddh_dip stops its clock while the sequencer is counted out or held in reset, and the three configurations run side by side. That run ended `SIGNOFF PASS` for the level shifter and the detector, and `SIGNOFF FAIL` for `signoff/adars.toml`, on rows reference_settle and reference_undershoot, which are now on the pending list, so that the whole circuit's run ends `SIGNOFF OPEN`.
+On 8 cores a clean clone's `.ci/run`, with an empty HOME, took 44.8 minutes of wall time and 341 CPU-minutes at commit 5c35ec7, against the 30 minutes we aim at (open, `ci_time` in `signoff/pending`; 57.5 minutes at commit 08ecb89, before bench vddh_dip stopped its clock while the sequencer is counted out or held in reset and the three configurations ran side by side; 34.6 minutes at commit 261aee0, before the bandgap detector and its rows). The long benches are the VDDH ramps and dips, the brown-out and the wakes of the whole circuit, where the sequencer's standard cells run as transistors, clocked at 50 MHz. That run ended `SIGNOFF PASS` for the level shifter and the detector, and `SIGNOFF OPEN` for `signoff/adars.toml`: rows reference_settle and reference_undershoot and the planted fault top_loose_step are the open items that failed, all on the pending list. The results tables above come from the run of commit 08ecb89, whose design is the same; the run of 5c35ec7 changed only the benches vddh_dip and supply_order.
 
 `signoff run --release` on `signoff/level_shifter.toml` and `signoff/detector.toml` ends `SIGNOFF PASS` (run outside CI on the design of commit 08ecb89). On `signoff/adars.toml` it was not run for this design: the release bar admits nothing open, and the keyed items `adars:spec:reference_settle`, `adars:spec:reference_undershoot` and `adars:faults:top_loose_step` are open, so it cannot end in `SIGNOFF PASS` until they are mended.
 
