@@ -59,7 +59,8 @@ let half = vdd_run / 2
 * The run stops 450 ns after HOLD falls, which covers one high and one low
 * half of IN; until then the clock-driven part is the costly one.
 * Steps may grow to 25 ns, which matters while VDDH ramps for up to 100 us with the
-* clock stopped; once the clock runs its edges set the steps.
+* clock stopped; once the clock runs its edges set the steps. row_before is read at
+* the run's own points, and an edge of the row would itself force short steps.
 stop when time > 2u
 tran 1n $&t_stop 0 25n uic
 delete all

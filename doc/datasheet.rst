@@ -185,4 +185,5 @@ Each stands in ``signoff/pending`` with its reason, and the attempts are in the 
 - After VDDH comes up in 1 us, the reference's tap RL settles within 2% in 20.81 us at ss_cold with VDD present and 20.08 us at ss_hot with VDD absent, against 20 us, and falls 12.68 mV below its end value after the start-up kick at ss_hot with VDD present, against 5 mV (clean-clone CI run of commit 08ecb89, extracted detector). The kick ends low when hot and high when cold, and no size of it meets both.
 - With VDDH coming up while VDD is absent, the detector's reference rises from below after its start-up kick and takes up to 20 us to settle. The operating range asks for PD held, or VDD applied first, meanwhile.
 - Planted fault top_loose_step, which removes bench top's tight truncation error, no longer makes row function_cold fail with the bandgap detector, so it guards nothing until a stimulus puts the second wake's release inside the clock's high phase again.
+- The detector's nine crossings (the corner crossing notes) ran on the design of commit c1b754d, before the fast comparator's own tap and the changes after it, and were not rerun.
 - The clean-clone CI run takes longer than the 30 minutes aimed at (the README gives the time).

@@ -148,4 +148,4 @@ Benches
 - **Sag bench too slow with the sequencer.** The 100 us sag with the sequencer's 52 cells in transistors would have taken about 20 minutes a corner. The sag bench now holds HOLD low itself and keeps only the four analog blocks, which is the harder case for the row, and takes about 45 s.
 - **CI over its 30 minutes.** With the drawn detector in every bench a clean-clone `.ci/run` took 37.9 minutes on 8 cores. The whole-circuit benches spend about 2,900 time points per microsecond while the clock runs, against about 225 while it is stopped (a hand run of bench supply_order at tt with `rusage`). IN now toggles once per fiftieth of a VDDH ramp until the clock starts (supply_order) or stays low until it starts (vddh_dip), supply_order's clock starts at 3.1 V of VDDH instead of 2.9 V, the 5.5 V PD-latch run of detector_trip ends after its PD edges, detector_trip's slow ramps take 20 ns steps with Gear integration and a coarser step train over the rail loss, railloss's 1 ms ramp takes 100 ns steps, and the rows of the longest benches come first so that their runs start first. trtol = 3 in the sequencer's benches gave a fifth fewer time points, but we kept trtol = 1 once a looser step was found to flip the counter's flops (see the wake sequencer's notes). The clean-clone run then took 34.6 minutes, with 14,500 s of CPU in the runs of signoff/adars.toml. Listed as open (ci_time).
 - **Rising trip read low with the trapezoidal rule.** Bench detector_trip at 20 ns steps read the rising VDD trip 5 to 6 mV lower and the hysteresis 4 to 6 mV smaller than at 2 ns steps (tt and ff_hot). Gear integration at 20 ns steps gives the 2 ns figures within 0.5 mV. Bench detector_mismatch, which had run at 20 ns steps with the trapezoidal rule, now uses Gear too, and its rising trips read 3 to 13 mV higher (three samples at ff_hot), within 1 mV of Gear at 10 ns steps. Gear at 50 ns moved one sample by 10 mV, so the steps stay at 20 ns.
-- **CI at 57.5 minutes with the bandgap detector's rows.** The clean-clone CI run of commit 08ecb89 took 57.5 minutes and 405 CPU-minutes; supply_order, vddh_dip and brownout took 245 of the 433 CPU-minutes of signoff/adars.toml's runs (from each run folder's file times, with other runs beside them). Bench vddh_dip clocked the sequencer through the whole dip, with RAIL_OK low. Its clock now runs 50 periods for the wake and restarts on the same 20 ns grid as VDDH passes 2.6 V on its return, below the lowest rising VDDH trip, so before RAIL_OK can return: 244 s at tt with vddh_low = 0, against 789 s in that CI run with other runs beside it. Its count moved from 683.89 to 689.42 ns there (684.90 and 684.87 ns with vddh_low = 2.5): with the clock stopped through the dip the steps grew, and RAIL_OK, which ends a slow nA comparator's swing, returned 5.5 ns later; the count is whole periods from that return, so it follows by the same amount, inside its 670 to 710 ns. Bench supply_order may now take 25 ns steps where 5 ns were the limit, which matters while VDDH ramps for 100 us with the clock stopped: 778 against 895 s at tt, the count 682.86 against 684.05 ns (RAIL_OK 1.2 ns later, VDDH 0.1 mV higher there). A clock stopped between the first wake and the brown-out in bench brownout saved nothing (824 against 737 s at tt, both beside other runs), and was dropped. The three configurations now run side by side in `make signoff`. With these, the clean-clone CI run of commit 5c35ec7 took 44.8 minutes and 341 CPU-minutes, still over the 30 minutes aimed at. Tried and dropped: Gear integration in place of trtol = 1 in bench vddh_dip, stopped unfinished after 6 minutes beside other runs, where the trapezoidal run had taken 4 minutes alone.
+- **CI at 57.5 minutes with the bandgap detector's rows.** The clean-clone CI run of commit 08ecb89 took 57.5 minutes and 405 CPU-minutes; supply_order, vddh_dip and brownout took 245 of the 433 CPU-minutes of signoff/adars.toml's runs (from each run folder's file times, with other runs beside them). Bench vddh_dip clocked the sequencer through the whole dip, with RAIL_OK low. Its clock now runs 50 periods for the wake and restarts on the same 20 ns grid as VDDH passes 2.6 V on its return, below the lowest rising VDDH trip, so before RAIL_OK can return: 244 s at tt with vddh_low = 0, against 789 s in that CI run with other runs beside it. Its count moved from 683.89 to 689.42 ns there (684.90 and 684.87 ns with vddh_low = 2.5): with the clock stopped through the dip the steps grew, and RAIL_OK, which ends a slow nA comparator's swing, returned 5.5 ns later; the count is whole periods from that return, so it follows by the same amount, inside its 670 to 710 ns. Bench supply_order may now take 25 ns steps where 5 ns were the limit, which matters while VDDH ramps for 100 us with the clock stopped: 778 against 895 s at tt, both beside other runs, the count 682.86 against 684.05 ns (RAIL_OK 1.2 ns later, VDDH 0.1 mV higher there). A clock stopped between the first wake and the brown-out in bench brownout saved nothing (824 against 737 s at tt, both beside other runs), and was dropped. The three configurations now run side by side in `make signoff`. With these, the clean-clone CI run of commit 5c35ec7 took 44.8 minutes and 341 CPU-minutes, still over the 30 minutes aimed at. Tried and dropped: Gear integration in place of trtol = 1 in bench vddh_dip, stopped unfinished after 6 minutes beside other runs, where the trapezoidal run had taken 4 minutes alone.

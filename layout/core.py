@@ -732,7 +732,9 @@ def draw_detector(layout, draft):
         ("M37", "FAST_GOOD", "FAST", "VSS", 0.42, 1, 1), ("M133", "NFD", "NFD", "VSS", 4, 2, 1)]
     p_bias = [  # FAST's inverter, the comparators' tails and the start-up
         ("M36", "FAST_GOOD", "FAST", "NF", 0.42, 0.5, 1), ("M35", "NF", "PBF", "VDDH", 1.68, 2, 1),
-        ("M138", "NF2", "PBF", "VDDH", 6.72, 2, 1), ("M139", "NF", "PDH", "NF2", 0.42, 0.5, 1), ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M71b", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M120", "NTA", "PBF", "VDDH", 0.42, 2, 1),
+        ("M138", "NF2", "PBF", "VDDH", 6.72, 2, 1), ("M139", "NF", "PDH", "NF2", 0.42, 0.5, 1),
+        ("M71", "PBF", "PBF", "VDDH", 0.42, 2, 1), ("M71b", "PBF", "PBF", "VDDH", 0.42, 2, 1),
+        ("M120", "NTA", "PBF", "VDDH", 0.42, 2, 1),
         ("M125", "NTA", "PBF", "NW", 15.12, 2, 1),
         ("M15", "NW", "PDH", "VDDH", 2, 0.5, 1), ("M130", "NTF", "PBF", "NW", 201.6, 2, 24),
         ("M106", "STARTB", "START", "VDDH", 0.42, 1, 1), ("M5", "N1", "START", "VDDH", 0.42, 4, 1),
