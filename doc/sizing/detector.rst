@@ -188,7 +188,7 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - nfet_g5v0d10v5
      - 3 / 2
      - 17.6 (at 1.5 / 2)
-     - two PBF units from NB, about 24 nA at tt, into two diodes; PBF drives about 550 um2 of mirror gates (M130 most of it), and one unit gave it a time constant of several microseconds, so the detector's current took 21.4 us to settle after power-up at ss_cold; two units halve it (15.7 us) for about 12 nA more in power-down
+     - two PBF units from NB, twice the 12 nA read at tt with one, into two diodes; PBF drives about 550 um2 of mirror gates (M130 most of it), and with one unit the detector's current took 21.4 us to settle after power-up at ss_cold; with two, 15.7 us (bench detector_powerup), for 16.5 nA more in power-down at ff_hot (bench detector_trip, 371.2 to 387.7 nA)
    * - M71, M71b
      - pfet_g5v0d10v5
      - 0.42 / 2 each
@@ -208,7 +208,7 @@ The values were read from an operating point of the block at tt, awake, with VDD
      - pfet_g5v0d10v5
      - 6.72 / 2, 0.42 / 0.5
      - not read, switch
-     - sixteen more PBF units on FAST_GOOD while PD is low (M139 off in power-down), so that FAST_GOOD rises in about half a microsecond and a slow VDD ramp does not lift the rising trip; fed from VDDH, not NW, which floats low in power-down and drew M35's current backwards through it
+     - sixteen more PBF units on FAST_GOOD while PD is low (M139 off in power-down), so that the pull-up is five times M35's: with M35 alone FAST_GOOD took about 5 us to rise on a slow VDD ramp and lifted the rising trip (rising sigma 18.9 mV at tt, 12.5 mV with M138, bench detector_mismatch); fed from VDDH, not NW, which floats low in power-down and drew M35's current backwards through it
    * - M37
      - nfet_g5v0d10v5
      - 0.42 / 1
