@@ -33,8 +33,8 @@ xbcount4 count4_src 0 0 vdd vdd count4 sky130_fd_sc_hd__buf_2
 xbcount5 count5_src 0 0 vdd vdd count5 sky130_fd_sc_hd__buf_2
 
 * EXPECTED WAKES
-* The sequencer's reset ends when PD is low and RAIL_OK is high, and RAIL_OK
-* rises up to about 75 ns after PD falls, since the detector sends its good
+* The sequencer's reset ends when PD is low and RAIL_OK is high; RAIL_OK rises
+* some time after PD falls (pd_rail_ok_ns), since the detector sends its good
 * signal only while PD is low and its VDDH comparator restarts from HS low.
 * HOLD drops on the edge N + 2 periods after the
 * first rising CLK edge past that release. The row must stay low until 10 ns

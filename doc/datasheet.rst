@@ -12,7 +12,7 @@ Awake, IN passes through the gating to the level shifter. Its thin pull-downs si
 
 When PD is asserted the reference stops, so the latch loses its pull-up, the sequencer sets HOLD, which pulls OUT low from the core side, and the detector raises CLAMP, which pulls OUT low from the 5 V side. Each of these alone holds the row low.
 
-When PD falls the reference restarts and settles within about 70 ns. The sequencer drops HOLD exactly N + 2 rising CLK edges after the first edge that samples the released reset, so the first edge reaches the row 712 to 773 ns after PD falls at the default count of 32 and 50 MHz, depending on the phase of PD against CLK and on the 23 to 74 ns that RAIL_OK takes to follow PD.
+When PD falls the reference restarts and settles within about 70 ns. The detector sends its good signal only while PD is low, and its VDDH comparator restarts from HS low after every power-down, so RAIL_OK follows PD with a delay, and the sequencer's reset ends when RAIL_OK rises. The sequencer drops HOLD exactly N + 2 rising CLK edges after the first edge that samples the released reset, which comes within one period. At the default count of 32 and 50 MHz the first edge reaches the row at most 752 ns after PD falls at tt, 813 ns at ss_cold and ss_hot and 732 ns at ff_hot (row wake of the electrical characteristics, clean-clone CI run of commit 08ecb89: the whole circuit with the extracted core, CLK from a kit buffer, and the worse of bench top's two PD releases, one from the operating point with PD high and one after 211 ns of power-down). At another phase of PD against CLK the wake can be up to one period, 20 ns, longer. This is the wake time that the other sections refer to.
 
 With VDDH present and VDD absent the detector keeps CLAMP high. The detector compares VDD, on a comparator gate, with a tap of a PNP bandgap reference made on VDDH; an accurate comparator runs at all times on a few nA and a fast one carries about 1 uA while PD is low, and either one calling the rail bad raises CLAMP. Both release CLAMP on the same rising tap; on a falling rail the fast one trips on a tap two strips higher, so that a fast collapse is clamped sooner. When the core rail sags while awake, the fast comparator clamps the row before the level shifter loses control, and RAIL_OK resets the sequencer, so the row comes back N + 2 cycles after the rail does.
 
@@ -62,33 +62,46 @@ Pins
 Wake time against WAKE_COUNT
 ----------------------------
 
-The sequencer's reset ends when RAIL_OK rises, 23 to 74 ns after PD falls (bench top at the four corners), because the detector sends its good signal only while PD is low. HOLD falls N + 2 edges after the first edge that samples the released reset, and that edge comes within one period. At 50 MHz the first row edge therefore comes (N + 2) x 20 ns to (N + 3) x 20 ns after RAIL_OK rises, plus about 2 ns of propagation delay.
+The sequencer's reset ends when RAIL_OK rises, which follows PD with a delay (see Operation). HOLD falls N + 2 edges after the first edge that samples the released reset, and that edge comes within one period. At 50 MHz the first row edge therefore comes (N + 2) x 20 ns to (N + 3) x 20 ns after RAIL_OK rises, plus about 2 ns of propagation delay, and each count more or less moves the wake by one period.
+
+The table starts from the wake time at the default count given under Operation and adds (N - 32) x 20 ns. Its range runs from the fastest corner (ff_hot) to the slowest (ss_cold and ss_hot), at bench top's two PD phases. At another phase a wake can be up to 20 ns longer, so a count keeps the wake within 1 us at every PD phase only where the table's slowest figure is 980 ns or less.
 
 .. list-table::
    :header-rows: 1
 
    * - WAKE_COUNT
      - N
-     - Wake time at 50 MHz (ns)
+     - Wake at 50 MHz, ff_hot to ss_cold and ss_hot (ns)
+     - Within 1 us
    * - 0
      - 32
-     - 705 to 776
+     - 732 to 813
+     - at every corner and PD phase
    * - 1 to 25
      - 26
-     - 585 to 656
-   * - 26 to 43
+     - 612 to 693
+     - at every corner and PD phase
+   * - 26 to 40
      - WAKE_COUNT
-     - 585 to 996
-   * - 44 to 63
+     - 612 to 973
+     - at every corner and PD phase
+   * - 41
+     - 41
+     - 912 to 993
+     - at bench top's PD phases; at another phase up to 1013 ns at ss_cold and ss_hot
+   * - 42 to 63
      - WAKE_COUNT
-     - 945 to 1336, over the 1 us wake limit at some PD phases from 44 on
+     - 932 to 1433
+     - no: later than 1 us at ss_cold and ss_hot from 42 on (1013 ns at 42, 1033 ns at 43), at tt from 45 (1012 ns) and at ff_hot from 46 (1012 ns)
 
-The default count was simulated on transistors at every corner (712 to 773 ns over two PD phases, bench top), and WAKE_COUNT = 1, read as 26, at ss_cold (653 ns). The other rows of this table follow from the count, which the Icarus bench checks edge by edge on the RTL and on the synthesised gates.
+WAKE_COUNT = 43 therefore wakes later than 1 us at ss_cold and ss_hot, and 40 is the highest count that keeps the wake within 1 us at every corner and PD phase.
+
+The default count was simulated on transistors at every corner (row wake), and WAKE_COUNT = 1, read as 26, at ss_cold, with no wrong row level (row wake_count_1). The other rows of this table are computed from the default count's figures and were not simulated on transistors; the count itself is checked edge by edge by the Icarus bench, on the RTL and on the synthesised gates, for fifteen codes from 0 to 63.
 
 Power-up and brown-out
 ----------------------
 
-RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, extracted core, every corner), the row stays low until RAIL_OK has risen for the last time, and its first edge comes 685 to 701 ns later, both after power-up and after the brown-out. RAIL_OK rises 2.9 us (ff_hot) to 5.7 us (ss_hot) after the rails come up (bench detector_powerup) and 1.1 to 2.0 us after VDD returns from the brown-out (bench brownout). A first wake after power-up can be late by that time; a wake after PD release from the settled state takes 712 to 773 ns at every corner (bench top).
+RAIL_OK, the detector's decision, resets the sequencer together with PD. With PD held low, both rails brought up together from 0 and a 1 us loss of VDD at 13 us (bench brownout, extracted core, every corner), the row stays low until RAIL_OK has risen for the last time, and its first edge comes 685 to 701 ns later, both after power-up and after the brown-out. RAIL_OK rises 2.9 us (ff_hot) to 5.7 us (ss_hot) after the rails come up (bench detector_powerup) and 1.1 to 2.0 us after VDD returns from the brown-out (bench brownout). A first wake after power-up can be late by that time; a wake after PD release from the settled state takes the wake time given under Operation.
 
 Supply order
 ------------
@@ -99,7 +112,7 @@ After VDDH enters its range with VDD present, RAIL_OK needs about 3 us (bench de
 
 If VDDH comes up while VDD is absent, the tap is tied to 0 V during the kick and rises from below afterwards, settling within 20 us of VDDH entering its range (bench reference_startup). VDD cannot read good while it is absent, but a core rail applied in that time would meet trips that are still low. Keep PD asserted, or apply VDD first, until VDDH has been in range for 20 us (``power_up_vdd_late`` in ``signoff/pending``).
 
-Because RAIL_OK follows PD through the detector, and the VDDH comparator restarts from HS low after every power-down, the sequencer's reset ends 23 to 74 ns after PD falls (bench top, pd_rail_ok_ns), so the wake is 712 to 773 ns over the corners at the default count.
+Because RAIL_OK follows PD through the detector, and the VDDH comparator restarts from HS low after every power-down, the sequencer's reset ends only when RAIL_OK has followed PD; the wake time given under Operation includes that delay.
 
 A VDDH dip while awake forces a fresh count. A second reader of the VDDH comparator's node on the core rail sees a fall at 1.1 V/us to 0 V before VDDH passes 2.6 V at every corner (row vddh_dip_detect), the row stays low while VDDH is out, and HOLD falls 681 to 689 ns after RAIL_OK returns (bench vddh_dip).
 
@@ -126,28 +139,28 @@ Operating range
    * - VDD applied after VDDH
      - keep PD asserted until VDDH has been in range for 20 us
    * - WAKE_COUNT
-     - 0 (32), 1 to 25 (26) or 26 to 43 for a wake within 1 us
+     - 0 (32), 1 to 25 (26) or 26 to 40 for a wake within 1 us at every corner and PD phase; 43 wakes later than 1 us at ss_cold and ss_hot (Wake time against WAKE_COUNT)
 
 Electrical characteristics
 --------------------------
 
-Every figure below is the worst of its corner in one run of ``signoff run signoff/adars.toml``, over the mismatch samples and swept conditions that a row has. The level shifter and the detector are drawn and simulated from their extraction (capacitance only), while the bias, the driver and the sequencer's standard cells are simulated from their netlists. The source column says which: "extracted core" is the whole circuit or a part of it with both drawn cells, "extracted detector" a bench of the drawn detector alone, and "model" a figure of the Verilog-A model fitted at that corner on the extracted cells. The corners are tt (1.8 V, 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C), ss_hot (1.62 V, 4.5 V, 85 C) and ff_hot (1.98 V, 5.5 V, 85 C), with the passives moved with the process.
+Every figure below is the worst of its corner in one run of ``signoff run signoff/adars.toml``, over the mismatch samples and swept conditions that a row has. The level shifter and the detector are drawn and simulated from their extraction (capacitance only), while the bias, the driver and the sequencer's standard cells are simulated from their netlists. The source column says which: "extracted core" is the whole circuit or a part of it with both drawn cells, "extracted detector" a bench of the drawn detector alone, "extracted level shifter, no wire estimates" bench pwd's bias, drawn level shifter and driver without the wire capacitances that the top level puts between the blocks (8.5 fF on IN and 4.25 fF on OUT among them), which lengthen the rising delay, so that the whole circuit's pulse-width distortion is larger than that row's, and "model" a figure of the Verilog-A model fitted at that corner on the extracted cells. The corners are tt (1.8 V, 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C), ss_hot (1.62 V, 4.5 V, 85 C) and ff_hot (1.98 V, 5.5 V, 85 C), with the passives moved with the process.
 
 .. include:: results.rst
 
 Behavioural model
 -----------------
 
-``model/adars.va`` models the signal path from IN to ROW and the hold that the detector applies when VDD is lost or PD is asserted, with parameters fitted at each corner from block runs of the extracted level shifter and detector (the model notes give the equations and the fit). Its delay is within 1% of the transistors' at every corner (row model_delay, limit 15%), and it predicts 0.25 to 0.29 ns of pulse-width distortion without mismatch (row model_pwd, limit 0.7 ns, the systematic part of the budget). On bench railloss at tt its row stays at 0.06 to 0.12 mV, against 12 to 18 mV on the transistors (runs named in the model notes), because the model has no leakage or capacitance from VDDH to ROW. The model leaves out the wake sequencer, so a system simulation drives HOLD itself.
+``model/adars.va`` models the signal path from IN to ROW and the hold that the detector applies when VDD is lost or PD is asserted, with parameters fitted at each corner from block runs of the extracted level shifter and detector (the model notes give the equations and the fit). Its delay is within 1% of the transistors' at every corner (row model_delay, limit 15%), and it predicts 0.25 to 0.29 ns of pulse-width distortion without mismatch (row model_pwd, limit 0.7 ns, the systematic part of the budget). On bench railloss at tt its row stays at 0.06 to 0.12 mV, against 12 to 18 mV on the transistors (runs named in the model notes), because the model has no leakage or capacitance from VDDH to ROW. The model leaves out the wake sequencer, so a system simulation drives HOLD itself. The committed card, ``model/card.spice``, is an earlier tt fit and not the present design's; each corner's card comes from the model bench (the model notes, Fitting bench).
 
 Curves
 ------
 
-The curves are drawn by ``bench/plots/datasheet.py`` from the runs that ``bench/plots/sweeps.py`` makes with ``signoff sim``, one at a time, into ``build/plots`` (``make datasheet-plots``). They run at tt, except the power-down current, which is taken at ff_hot. Each figure prints the command that made it, and all come from the extracted core.
+The curves are drawn by ``bench/plots/datasheet.py`` from the runs that ``bench/plots/sweeps.py`` makes with ``signoff sim``, one at a time, into ``build/plots`` (``make datasheet-plots``). They run at tt, except the power-down current, which is taken at ff_hot. Each figure prints the command that made it, and all come from the extracted core. The curves were drawn for commit a53d037, and those of the wakes, the row edges and the delay again for commit 694f8d8, both before the bandgap detector, and have not been remade since; where a curve and the tables differ, the tables give the present design.
 
 .. figure:: plots/wake.png
 
-   PD, CLAMP and the far row node over two wakes at the default count and the short pattern at tt. The wakes take 732 and 721 ns. Run top_tt, extracted core.
+   PD, CLAMP and the far row node over two wakes at the default count and the short pattern at tt. Run top_tt, extracted core, commit 694f8d8; the present wake time is given under Operation.
 
 .. figure:: plots/row_edges.png
 
@@ -159,15 +172,15 @@ The curves are drawn by ``bench/plots/datasheet.py`` from the runs that ``bench/
 
 .. figure:: plots/pulse_width.png
 
-   Pulse-width distortion without mismatch at tt against VDD and temperature. Runs pwd_vdd and pwd_temp, extracted level shifter (bench pwd has no detector).
+   Pulse-width distortion without mismatch at tt against VDD and temperature. Runs pwd_vdd and pwd_temp: the bias, the extracted level shifter and the driver, with no detector and without the top level's wire estimates, which lengthen the rising delay, so that the whole circuit's distortion is larger.
 
 .. figure:: plots/current.png
 
-   Power-down current at ff_hot and active current at tt against temperature, both rails and each rail alone. Runs powerdown_temp and idle_temp, extracted core.
+   Power-down current at ff_hot with IN and CLK low, and active current at tt, against temperature, both rails and each rail alone. Runs powerdown_temp and idle_temp, extracted core. Bench powerdown holds IN and CLK low, so its figures are of that input state.
 
 .. figure:: plots/pwd_mismatch.png
 
-   Pulse-width distortion of 20 fixed-seed mismatch samples at each corner. Runs pwd_mismatch_tt, pwd_mismatch_ss_cold, pwd_mismatch_ss_hot and pwd_mismatch_ff_hot, extracted level shifter.
+   Pulse-width distortion of 20 fixed-seed mismatch samples at each corner. Runs pwd_mismatch_tt, pwd_mismatch_ss_cold, pwd_mismatch_ss_hot and pwd_mismatch_ff_hot: the bias, the extracted level shifter and the driver without the top level's wire estimates, which lengthen the rising delay, so that the whole circuit's distortion is larger.
 
 .. figure:: plots/layout_level_shifter.png
 

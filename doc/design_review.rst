@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The power-down budget gave the detector less than its own current and the logic too little, which summed to 1.23 uA.
      - serious
      - Detector 0.40 uA and logic 0.20 uA at ff_hot.
-     - Simulated in bench powerdown at ff_hot, as a transient, which prints each rail's current and the detector's share.
+     - Simulated in bench powerdown at ff_hot with IN and CLK low, as a transient, which prints each rail's current and the detector's share.
    * - R5
      - With no power-on reset, a brown-out with PD low leaves the flops unknown, so the row comes back at a random moment.
      - moderate

@@ -98,7 +98,7 @@ The extracted rising delay at ss_hot is 0.04 ns over the 0.95 ns budget. In the 
      - 2.19
      - 1.70
      - top
-   * - Pulse-width distortion, worst of 20 samples, extracted
+   * - Pulse-width distortion, worst of 20 samples, extracted; bench pwd's blocks without the top level's wire estimates, so the whole circuit's is larger
      - 0.29
      - 0.36
      - 0.31

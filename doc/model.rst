@@ -142,8 +142,14 @@ sky130_fd_sc_hd__buf_2 on VDD, HOLD stays low, PD is released at 10 ns, and the
 second pair of IN edges (500 ns and 550 ns) is measured, after the reference
 current has settled. In the transistor decks CLAMP is tied low by
 sky130_fd_sc_hd__conb_1. ``card.spice`` is the model card. Its committed values
-are the tt fit below, and the bench writes each corner's own into the copy in
-its run folder before the model decks run.
+are an earlier tt fit, made for commit 07c267c before the bandgap detector, and
+are not the present design's: their trips (trip_fall 1.185 V, trip_rise 1.255 V)
+lie well under the present detector's (1.342 V falling and 1.400 V rising at tt,
+bench detector_trip, in the results table of the clean-clone CI run of commit
+08ecb89). Each corner's card comes from the model bench, which fits it on the
+present netlists and writes it into the copy in its run folder
+(``spec/model/CORNER/card.spice`` under the run's ``--out`` folder) before the
+model decks run.
 
 The detector deck pulses PD from 1 us to 2 us, then takes VDD from the corner's
 value to 0.9 V and back at 10 mV/us, drops it to 0.9 V in 1 us and brings it up
@@ -172,7 +178,7 @@ the pfet_01v8 model). Another corner or netlist only needs other
    * - Parameter
      - Meaning
      - Set by
-     - tt
+     - Committed card, earlier tt fit (commit 07c267c)
    * - trip_fall
      - VDD at which a falling rail is lost
      - detector.sp, VDD where CLAMP rises on the 10 mV/us ramp
@@ -250,7 +256,11 @@ the schematic bias and driver, with::
 
 for NAME in tt, ss_cold, ss_hot and ff_hot. A corner takes 33 to 40 s of CPU
 time. Rows model_delay (at most 15%) and model_pwd (at most 0.7 ns) are met at
-every corner.
+every corner. These runs, like the committed card, were made for commit 07c267c,
+before the bandgap detector, so the detector parameters and the detector_trip
+figures of this section are of the earlier detector; the results table of the
+README and the datasheet gives rows model_delay and model_pwd of the present
+design.
 
 .. list-table:: Delay, model against transistors
    :header-rows: 1

@@ -23,6 +23,9 @@ END = "<!-- results: end -->"
 WHOLE = "extracted core"
 DETECTOR = "extracted detector"
 MODEL = "model, fitted on the extracted core"
+# Bench pwd runs the bias, the drawn level shifter and the driver without the
+# wire capacitances that spice/adars.spice puts between the blocks.
+BLOCKS = "extracted level shifter, no wire estimates"
 
 # ROWS: label, limit, row, worst is max or min, decimals, bench, source
 SPECIFICATION = [
@@ -35,9 +38,9 @@ SPECIFICATION = [
     ("Highest row voltage, core rail absent (V)", "0.3", "hold_core_absent", "max", 3, "railloss", WHOLE),
     ("Highest row voltage, core rail ramp in 1 us, PD asserted (V)", "0.3", "hold_ramp_1us", "max", 3, "ramp", WHOLE),
     ("Highest row voltage, core rail ramp in 100 us, PD asserted (V)", "0.3", "hold_ramp_100us", "max", 3, "ramp", WHOLE),
-    ("Power-down current, both rails (uA)", "1.0 at ff_hot", "powerdown_current", "max", 2, "powerdown", WHOLE),
+    ("Power-down current, both rails, IN and CLK low (uA)", "1.0 at ff_hot", "powerdown_current", "max", 2, "powerdown", WHOLE),
     ("Active static current, both rails (uA)", "40 at tt", "active_current", "max", 1, "idle", WHOLE),
-    ("Pulse-width distortion, worst of 20 mismatch samples (ns)", "1.5", "pulse_width_distortion", "max", 2, "pwd", WHOLE),
+    ("Pulse-width distortion, worst of 20 mismatch samples, blocks without the top level's wire estimates (ns)", "1.5", "pulse_width_distortion", "max", 2, "pwd", BLOCKS),
     ("Reference settling after PD release or a 100 us ramp (ns)", "500", "bias_startup", "max", 0, "startup", WHOLE),
     ("Detector bias settling, VDDH ramp with VDD absent (us)", "20", "detector_startup", "max", 1, "detector_startup", DETECTOR),
     ("Reference loop gain, peak magnitude", "0.8", "bias_loop", "max", 2, "bias_loop", WHOLE),

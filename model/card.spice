@@ -1,5 +1,8 @@
 * ADARS model card
 * fit.py sets every value below to its own fit at the corner it runs.
+* In the repository the values below are an earlier tt fit (commit 07c267c, before
+* the bandgap detector), not the present design's; the copy that fit.py writes
+* into its run folder holds the corner's own fit.
 
 * DETECTOR
 .param trip_fall=1.1846

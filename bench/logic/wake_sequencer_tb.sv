@@ -4,7 +4,7 @@ package wake_reference;
 
   localparam real PERIOD = 20.0;
   localparam real SETTLE = 4.0;            // gate-level netlist with unit delays settles well inside this
-  localparam real RAIL_OK_DELAY_MIN = 23.0; // RAIL_OK rise after PD falls, whole circuit
+  localparam real RAIL_OK_DELAY_MIN = 23.0; // RAIL_OK rise after PD falls, whole circuit, CI run of commit 126c2d5 (before the bandgap detector)
   localparam real RAIL_OK_DELAY_MAX = 74.0;
 
   // Rising CLK edges from the first edge that sees the released reset to
