@@ -64,7 +64,7 @@ Wake time against WAKE_COUNT
 
 The sequencer's reset ends when RAIL_OK rises, which follows PD with a delay (see Operation). HOLD falls N + 2 edges after the first edge that samples the released reset, and that edge comes within one period. At 50 MHz the first row edge therefore comes (N + 2) x 20 ns to (N + 3) x 20 ns after RAIL_OK rises, plus about 2 ns of propagation delay, and each count more or less moves the wake by one period.
 
-The table starts from the wake time at the default count given under Operation and adds (N - 32) x 20 ns. Its range runs from the fastest corner (ff_hot) to the slowest (ss_cold and ss_hot), at bench top's two PD phases. At another phase a wake can be up to 20 ns longer, so a count keeps the wake within 1 us at every PD phase only where the table's slowest figure is 980 ns or less.
+The table starts from the wake time at the default count given under Operation and adds (N - 32) x 20 ns. Its range runs from the fastest corner (ff_hot) to the slowest (ss_cold and ss_hot), at bench top's two PD phases. At another phase a wake can be up to 20 ns longer, so these figures keep a count's wake within 1 us at every PD phase where the table's slowest figure is 980 ns or less; for 41 they leave it open.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ The table starts from the wake time at the default count given under Operation a
      - 932 to 1433
      - no: later than 1 us at ss_cold and ss_hot from 42 on (1013 ns at 42, 1033 ns at 43), at tt from 45 (1012 ns) and at ff_hot from 46 (1012 ns)
 
-WAKE_COUNT = 43 therefore wakes later than 1 us at ss_cold and ss_hot, and 40 is the highest count that keeps the wake within 1 us at every corner and PD phase.
+WAKE_COUNT = 43 therefore wakes later than 1 us at ss_cold and ss_hot, and 40 is the highest count that these figures keep within 1 us at every corner and PD phase.
 
 The default count was simulated on transistors at every corner (row wake), and WAKE_COUNT = 1, read as 26, at ss_cold, with no wrong row level (row wake_count_1). The other rows of this table are computed from the default count's figures and were not simulated on transistors; the count itself is checked edge by edge by the Icarus bench, on the RTL and on the synthesised gates, for fifteen codes from 0 to 63.
 
